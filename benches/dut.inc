@@ -1,0 +1,11 @@
+* Twilog with its loads
+.include twilog.spice
+
+* device under test
+xdut vdda 0 vddd iin vout vtest vcm test range code4 code3 code2 code1 code0 trim2 trim1 trim0 twilog
+
+* sensor source capacitance, ADC input, vcm reference load, prober
+csource iin 0 5p
+cadc vout 0 10p
+cref vcm 0 10p
+ctester vtest 0 20p

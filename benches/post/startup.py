@@ -1,0 +1,24 @@
+#!/usr/bin/env python3
+"""Bias start-up time"""
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from twilog import measure  # noqa: E402
+
+# the live Iref from the operating point, as the deck printed it
+run = Path(os.environ.get("SIGNOFF_DIR", "."))
+log = (run / "run.log").read_text()
+found = re.search(r"^iref_live_ua\s*=\s*(\S+)", log, re.M)
+if not found:
+    sys.exit("startup: the deck printed no live Iref")
+live = float(found.group(1)) * 1e-6
+if not 0.5e-6 < live < 2e-6:
+    sys.exit(f"startup: the live operating point carries {live * 1e6:.3f} uA, not a live core near 1 uA")
+
+# time from the start of the ramp to within 5 % of the live value for good
+table = measure.read_table(run / "startup.txt", 2)
+settle = measure.settling_time(table[:, 0], table[:, 1], live, 0.05 * live)
+print(f"time_us = {settle * 1e6:.3f}")

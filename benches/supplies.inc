@@ -1,0 +1,3 @@
+* Static supplies
+vsupply vdda 0 {vdd}
+vlogic vddd 0 {vddd}

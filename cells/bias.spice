@@ -1,0 +1,117 @@
+* PTAT bias core
+
+.subckt bias up1 up2 up3 up1b up2b up3b dn1 dn2 dn3 dn4 dn1b dn2b dn3b dn4b iref idac iauxp iauxn ib1 ib2 ib3 vcm vdda vss
+
+* core PMOS mirror, diodes on the Q2 branch
+* gm/ID 10, L 4u for matching and output resistance
+xpm1 pm1 pg vdda vdda sg13_hv_pmos w=10u l=4u
+xpm2 pg pg vdda vdda sg13_hv_pmos w=10u l=4u
+* gm/ID 15, L 1u, low Vsg leaves pcg near 1.0 V at 3.0 V, 0 C
+xpc1 na pcg pm1 vdda sg13_hv_pmos w=8u l=1u
+xpc2 pcg pcg pg vdda sg13_hv_pmos w=8u l=1u
+
+* NMOS cascodes
+* xn1 is diode-connected and matched to xn2, so Q2's collector sits at Q1's Vbe and no Vce exceeds Vbe.
+* gm/ID 15, L 2u
+xn1 na na q1c vss sg13_hv_nmos w=5u l=2u
+xn2 pcg na q2c vss sg13_hv_nmos w=5u l=2u
+
+* Q1 in the centre of a 3x3 array, Q2 the eight around it
+xq1 q1c q1c vss vss npn13G2 Nx=1
+xq2a q2c q1c q2e vss npn13G2 Nx=1
+xq2b q2c q1c q2e vss npn13G2 Nx=1
+xq2c q2c q1c q2e vss npn13G2 Nx=1
+xq2d q2c q1c q2e vss npn13G2 Nx=1
+xq2e q2c q1c q2e vss npn13G2 Nx=1
+xq2f q2c q1c q2e vss npn13G2 Nx=1
+xq2g q2c q1c q2e vss npn13G2 Nx=1
+xq2h q2c q1c q2e vss npn13G2 Nx=1
+
+* PTAT resistor, about 55 kOhm at trim 000
+* Each segment moves Iref by a factor of 1.13. A closed switch grounds its tap, so only the
+* lowest closed tap carries current and exactly one switch is in series at every code.
+xrb q2e ru3 vss rppd w=1u l=146.99u b=0
+xru3 ru3 ru2 vss rppd w=1u l=19.03u b=0
+xru2 ru2 ru1 vss rppd w=1u l=21.55u b=0
+xru1 ru1 rd0 vss rppd w=1u l=24.47u b=0
+xrd1 rd0 rd1 vss rppd w=1u l=27.69u b=0
+xrd2 rd1 rd2 vss rppd w=1u l=31.31u b=0
+xrd3 rd2 rd3 vss rppd w=1u l=35.44u b=0
+xrd4 rd3 vss vss rppd w=1u l=40.07u b=0
+
+* trim switches, about 140 Ohm at Vgs = vdda
+xsu3 ru3 up3 vss vss sg13_hv_nmos w=10u l=0.45u
+xsu2 ru2 up2 vss vss sg13_hv_nmos w=10u l=0.45u
+xsu1 ru1 up1 vss vss sg13_hv_nmos w=10u l=0.45u
+xsd0 rd0 dn1b vss vss sg13_hv_nmos w=10u l=0.45u
+xsd1 rd1 dn2b vss vss sg13_hv_nmos w=10u l=0.45u
+xsd2 rd2 dn3b vss vss sg13_hv_nmos w=10u l=0.45u
+xsd3 rd3 dn4b vss vss sg13_hv_nmos w=10u l=0.45u
+
+* start-up
+* The pull-up chain passes about 0.1 uA, which xsdet (a 1 uA copy) sinks once the core runs.
+* The chain has about 10 us of distributed RC, so xskick lifts start along with the supply ramp.
+xsp1 vdda vss sp1 vdda sg13_hv_pmos w=0.3u l=50u
+xsp2 sp1 vss sp2 vdda sg13_hv_pmos w=0.3u l=50u
+xsp3 sp2 vss sp3 vdda sg13_hv_pmos w=0.3u l=50u
+xsp4 sp3 vss sp4 vdda sg13_hv_pmos w=0.3u l=50u
+xsp5 sp4 vss sp5 vdda sg13_hv_pmos w=0.3u l=50u
+xsp6 sp5 vss start vdda sg13_hv_pmos w=0.3u l=50u
+xsdet start nmg vss vss sg13_hv_nmos w=6u l=8u
+* pull the PMOS cascode gates low while start is high
+xsinj pcg start vss vss sg13_hv_nmos w=1u l=2u
+xskick vdda start cap_cmim w=7u l=7u
+
+* NMOS mirror reference, 1 uA
+xpmn pmn pg vdda vdda sg13_hv_pmos w=10u l=4u
+xpcn ncg pcg pmn vdda sg13_hv_pmos w=8u l=1u
+* gm/ID 15, L 1u cascode and gm/ID 10, L 8u mirror for matching to iref
+xncr ncg ncg nmg vss sg13_hv_nmos w=2u l=1u
+xnmr nmg nmg vss vss sg13_hv_nmos w=6u l=8u
+
+* iref and iauxp sources
+xpmr pmr pg vdda vdda sg13_hv_pmos w=10u l=4u
+xpcr iref pcg pmr vdda sg13_hv_pmos w=8u l=1u
+xpma pma pg vdda vdda sg13_hv_pmos w=10u l=4u
+xpca iauxp pcg pma vdda sg13_hv_pmos w=8u l=1u
+
+* idac sink, cascoded
+xnmd nmd nmg vss vss sg13_hv_nmos w=6u l=8u
+xncd idac ncg nmd vss sg13_hv_nmos w=2u l=1u
+
+* iauxn sink, no cascode so that it works down to 0.3 V
+xnma iauxn nmg vss vss sg13_hv_nmos w=6u l=8u
+
+* op-amp bias sinks, 5 uA each
+xnm1 nm1 nmg vss vss sg13_hv_nmos w=30u l=8u ng=5
+xnc1 ib1 ncg nm1 vss sg13_hv_nmos w=10u l=1u ng=5
+xnm2 nm2 nmg vss vss sg13_hv_nmos w=30u l=8u ng=5
+xnc2 ib2 ncg nm2 vss sg13_hv_nmos w=10u l=1u ng=5
+xnm3 nm3 nmg vss vss sg13_hv_nmos w=30u l=8u ng=5
+xnc3 ib3 ncg nm3 vss sg13_hv_nmos w=10u l=1u ng=5
+xnm4 nm4 nmg vss vss sg13_hv_nmos w=30u l=8u ng=5
+xnc4 ib4 ncg nm4 vss sg13_hv_nmos w=10u l=1u ng=5
+
+* vcm_raw, two Vbe
+* 4 uA puts vcm near 1.40 V at 27 C
+xpmv pmv pg vdda vdda sg13_hv_pmos w=40u l=4u ng=4
+xpcv vcm_raw pcg pmv vdda sg13_hv_pmos w=32u l=1u ng=4
+xqv2 vcm_raw vcm_raw qvm vss npn13G2 Nx=1
+xqv1 qvm qvm vss vss npn13G2 Nx=1
+
+* vcm buffer
+xa4 vcm_raw vcm vcm ib4 vdda vss opamp
+
+* wire loads
+xcw1 pg vss cparasitic c=5f
+xcw2 pcg vss cparasitic c=5f
+xcw3 nmg vss cparasitic c=5f
+xcw4 ncg vss cparasitic c=5f
+xcw5 q2e vss cparasitic c=3f
+xcw6 vcm_raw vss cparasitic c=3f
+xcw7 vcm vss cparasitic c=5f
+xcw8 iref vss cparasitic c=5f
+xcw9 idac vss cparasitic c=5f
+xcw10 start vss cparasitic c=2f
+
+.ends bias

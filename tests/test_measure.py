@@ -1,0 +1,340 @@
+"""Measurement module tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+from twilog import measure
+
+SLOPE = -0.23822
+CURRENT = np.logspace(-8, -5, 301)
+
+
+def log_law(current):
+    return 1.4 + SLOPE * np.log10(current / 1e-6)
+
+
+def with_input_error(errors):
+    volts = log_law(CURRENT)
+    for index, error in errors.items():
+        volts[index] = log_law(CURRENT[index] * (1.0 + error))
+    return volts
+
+
+def low_pass(freq, corner=4e3):
+    return np.abs(1.0 / (1.0 + 1j * freq / corner))
+
+
+def integrator_loop(freq, unity=1e6, pole=1e6):
+    return unity / (1j * freq) / (1.0 + 1j * freq / pole)
+
+
+def integrator_loop_answer(unity=1e6, pole=1e6):
+    crossover = pole * math.sqrt((math.sqrt(1.0 + 4.0 * unity**2 / pole**2) - 1.0) / 2.0)
+    return crossover, 90.0 - math.degrees(math.atan(crossover / pole))
+
+
+def dac(steps):
+    return np.concatenate([[0.0], np.cumsum(steps)]) * 1e-6
+
+
+# table reader
+
+def test_read_table_wrdata_pairs(tmp_path):
+    path = tmp_path / "law.txt"
+    path.write_text(" 1e-08 1.9 1e-08 0.5 \n 1e-07 1.66 1e-07 0.6 \n\n 1e-06 1.4 1e-06 0.7 \n")
+    table = measure.read_table(path, 3)
+    assert table.shape == (3, 3)
+    np.testing.assert_array_equal(table[:, 0], [1e-8, 1e-7, 1e-6])
+    np.testing.assert_array_equal(table[:, 1], [1.9, 1.66, 1.4])
+    np.testing.assert_array_equal(table[:, 2], [0.5, 0.6, 0.7])
+
+
+def test_read_table_plain(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1e3 0.99 -0.006\n1e4 0.96 -0.06\n")
+    assert measure.read_table(path, 3).shape == (2, 3)
+
+
+@pytest.mark.parametrize(
+    "text",
+    ["", "\n  \n", "1 2\n3 x\n", "1 2\n3 nan\n", "1 2 1 3\n4 5\n", "1 2 3 4 5\n", "1 2 9 3\n4 5 4 6\n"],
+    ids=["empty", "blank", "token", "nan", "ragged", "width", "scale_mismatch"],
+)
+def test_read_table_rejects_garbled(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        measure.read_table(path, 3)
+
+
+def test_read_table_rejects_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        measure.read_table(tmp_path / "absent.txt", 2)
+
+
+# log line and slope
+
+def test_fit_log_line_exact_law():
+    slope, intercept = measure.fit_log_line(CURRENT, log_law(CURRENT))
+    assert slope == pytest.approx(SLOPE, abs=1e-9)
+    assert intercept == pytest.approx(1.4 + 6.0 * SLOPE, abs=1e-9)
+
+
+def test_ideal_slope_at_27c():
+    assert measure.ideal_slope_v_per_decade(27.0) == pytest.approx(0.238224, abs=2e-6)
+    assert measure.ideal_slope_v_per_decade(27.0, gain=1.0) == pytest.approx(0.059556, abs=1e-6)
+
+
+def test_slope_error_of_exact_law_is_near_zero():
+    slope, _ = measure.fit_log_line(CURRENT, log_law(CURRENT))
+    assert abs(measure.slope_error_pct(slope, 27.0)) < 0.01
+
+
+def test_slope_error_of_steep_slope():
+    ideal = measure.ideal_slope_v_per_decade(70.0)
+    assert measure.slope_error_pct(-1.02 * ideal, 70.0) == pytest.approx(2.0, abs=1e-9)
+    assert measure.slope_error_pct(-0.97 * ideal, 70.0) == pytest.approx(-3.0, abs=1e-9)
+
+
+def test_slope_error_rejects_rising_output():
+    slope, _ = measure.fit_log_line(CURRENT, 2.8 - log_law(CURRENT))
+    with pytest.raises(ValueError, match="swapped"):
+        measure.slope_error_pct(slope, 27.0)
+
+
+# conformance
+
+def test_conformance_of_exact_law_is_zero():
+    assert measure.conformance_pct(CURRENT, log_law(CURRENT)) < 1e-9
+
+
+def test_conformance_finds_one_percent_input_error():
+    volts = with_input_error({150: 0.01})
+    worst, index, signed = measure.conformance_detail(CURRENT, volts)
+    assert index == 150
+    assert worst == pytest.approx(1.0, abs=0.01)
+    assert signed > 0
+
+
+def test_conformance_against_separate_fit():
+    volts = log_law(np.array([1e-9])) - 0.002
+    worst, index, signed = measure.conformance_detail([1e-9], volts, CURRENT, log_law(CURRENT))
+    expected = 100.0 * (10.0 ** (-0.002 / SLOPE) - 1.0)
+    assert index == 0
+    assert signed == pytest.approx(expected, abs=1e-9)
+    assert worst == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "errors, index, signed",
+    [
+        ({20: -0.02, 280: 0.005}, 20, -2.0),
+        ({20: 0.005, 280: -0.02}, 280, -2.0),
+        ({0: 0.015, 300: -0.004}, 0, 1.5),
+        ({0: 0.004, 300: -0.015}, 300, -1.5),
+    ],
+    ids=["larger_first", "larger_last", "larger_at_start", "larger_at_end"],
+)
+def test_conformance_picks_worst_in_either_order(errors, index, signed):
+    worst, found, found_signed = measure.conformance_detail(CURRENT, with_input_error(errors))
+    assert found == index
+    assert found_signed == pytest.approx(signed, abs=0.05)
+    assert worst == pytest.approx(abs(signed), abs=0.05)
+
+
+@pytest.mark.parametrize(
+    "current, volts",
+    [
+        ([1e-8, 1e-7], [1.9, 1.66]),
+        ([1e-8, 1e-7, 1e-6], [1.9, 1.66]),
+        ([1e-8, 0.0, 1e-6], [1.9, 1.66, 1.4]),
+        ([1e-8, 1e-7, 1e-6], [1.9, np.nan, 1.4]),
+        ([1e-7, 1e-7, 1e-7], [1.9, 1.66, 1.4]),
+        ([], []),
+    ],
+    ids=["too_few", "mismatched", "zero_current", "nan", "one_current", "empty"],
+)
+def test_log_fit_rejects_bad_input(current, volts):
+    with pytest.raises(ValueError):
+        measure.fit_log_line(current, volts)
+    with pytest.raises(ValueError):
+        measure.conformance_pct(current, volts)
+
+
+def test_conformance_needs_both_fit_vectors():
+    with pytest.raises(ValueError, match="together"):
+        measure.conformance_pct(CURRENT, log_law(CURRENT), fit_current_a=CURRENT)
+
+
+# DAC linearity
+
+def test_dnl_of_one_wide_step():
+    dnl = measure.dnl_lsb(dac([1, 1, 1, 1.5, 1, 1, 1]))
+    assert dnl[3] == pytest.approx(0.4, abs=1e-12)
+    np.testing.assert_allclose(np.delete(dnl, 3), -1.0 / 15.0, atol=1e-12)
+
+
+@pytest.mark.parametrize(
+    "steps, expected",
+    [
+        ([1.6, 1, 1, 1, 1, 1, 0.8, 0.6], 0.6),
+        ([0.6, 0.8, 1, 1, 1, 1, 1, 1.6], 0.6),
+        ([1.2, 1, 1, 1, 1, 1, 1.1, 0.7], 0.3),
+        ([0.7, 1.1, 1, 1, 1, 1, 1, 1.2], 0.3),
+    ],
+    ids=["wide_first", "wide_last", "narrow_last", "narrow_first"],
+)
+def test_max_abs_dnl_in_either_order(steps, expected):
+    assert measure.max_abs_dnl(dac(steps)) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize(
+    "currents",
+    [[0.0, 1e-6], [0.0, 0.0, 0.0], [2e-6, 1e-6, 0.0], [0.0, np.nan, 2e-6], []],
+    ids=["too_few", "dead", "reversed", "nan", "empty"],
+)
+def test_dnl_rejects_bad_transfer(currents):
+    with pytest.raises(ValueError):
+        measure.dnl_lsb(currents)
+
+
+# bandwidth
+
+def test_f3db_of_first_order_low_pass():
+    freq = np.logspace(0, 7, 71)
+    assert measure.f3db_hz(freq, low_pass(freq)) == pytest.approx(4e3, rel=0.005)
+
+
+def test_f3db_uses_lowest_frequency_as_reference():
+    freq = np.logspace(0, 7, 71)
+    assert measure.f3db_hz(freq, 2.5e6 * low_pass(freq, 40e3)) == pytest.approx(40e3, rel=0.005)
+
+
+def test_f3db_of_peaking_response_is_referred_to_low_frequency():
+    quality, natural = 2.0, 1e5
+    freq = np.logspace(2, 7, 101)
+    ratio = freq / natural
+    magnitude = np.abs(1.0 / (1.0 - ratio**2 + 1j * ratio / quality))
+    shape = 2.0 - 1.0 / quality**2
+    corner = natural * math.sqrt((shape + math.sqrt(shape**2 + 4.0)) / 2.0)
+    assert measure.f3db_hz(freq, magnitude) == pytest.approx(corner, rel=0.005)
+
+
+@pytest.mark.parametrize(
+    "freq, magnitude",
+    [
+        (np.logspace(0, 3, 31), low_pass(np.logspace(0, 3, 31))),
+        (np.logspace(7, 0, 71), low_pass(np.logspace(7, 0, 71))),
+        (np.logspace(0, 7, 71), low_pass(np.logspace(0, 7, 70))),
+        (np.logspace(0, 7, 71), -low_pass(np.logspace(0, 7, 71))),
+        ([1.0], [1.0]),
+    ],
+    ids=["never_falls", "decreasing_freq", "mismatched", "negative", "too_few"],
+)
+def test_f3db_rejects_bad_response(freq, magnitude):
+    with pytest.raises(ValueError):
+        measure.f3db_hz(freq, magnitude)
+
+
+# loop stability
+
+def test_phase_margin_of_integrator_with_second_pole():
+    freq = np.logspace(3, 9, 61)
+    crossover, margin = integrator_loop_answer()
+    assert measure.crossover_hz(freq, integrator_loop(freq)) == pytest.approx(crossover, rel=0.005)
+    assert measure.phase_margin_deg(freq, integrator_loop(freq)) == pytest.approx(margin, abs=0.05)
+
+
+def test_phase_margin_of_dc_gain_loop():
+    gain, first, second = 1e4, 100.0, 1e6
+    freq = np.logspace(0, 9, 181)
+    loop = gain / ((1.0 + 1j * freq / first) * (1.0 + 1j * freq / second))
+
+    # solve |T| = 1 for f squared
+    a, b, c = 1.0 / (first * second) ** 2, 1.0 / first**2 + 1.0 / second**2, 1.0 - gain**2
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4.0 * a * c)) / (2.0 * a))
+    margin = 180.0 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
+
+    assert measure.crossover_hz(freq, loop) == pytest.approx(crossover, rel=0.005)
+    assert measure.phase_margin_deg(freq, loop) == pytest.approx(margin, abs=0.5)
+
+
+def test_phase_margin_of_inverted_loop_is_not_large():
+    freq = np.logspace(0, 9, 181)
+    loop = -1e4 / ((1.0 + 1j * freq / 100.0) * (1.0 + 1j * freq / 1e6))
+    assert measure.phase_margin_deg(freq, loop) < 0.0
+    with pytest.raises(ValueError, match="inverted"):
+        measure.phase_margin_deg(np.logspace(3, 9, 121), -integrator_loop(np.logspace(3, 9, 121)))
+
+
+@pytest.mark.parametrize(
+    "freq, loop",
+    [
+        (np.logspace(3, 5, 41), integrator_loop(np.logspace(3, 5, 41))),
+        (np.logspace(7, 9, 41), integrator_loop(np.logspace(7, 9, 41))),
+        (np.logspace(9, 3, 121), integrator_loop(np.logspace(9, 3, 121))),
+        (np.logspace(3, 9, 121), integrator_loop(np.logspace(3, 9, 120))),
+        (np.logspace(3, 9, 3), [np.nan, 1.0, 0.1]),
+    ],
+    ids=["never_crosses", "starts_below_one", "decreasing_freq", "mismatched", "nan"],
+)
+def test_loop_measures_reject_bad_input(freq, loop):
+    with pytest.raises(ValueError):
+        measure.phase_margin_deg(freq, loop)
+    with pytest.raises(ValueError):
+        measure.crossover_hz(freq, loop)
+
+
+# transient settling
+
+def test_settling_time_of_exponential():
+    step = 1e-8
+    time = np.arange(0.0, 20e-6, step)
+    value = 1.0 - np.exp(-time / 1e-6)
+    assert measure.settling_time(time, value, 1.0, 1e-3) == pytest.approx(1e-6 * math.log(1e3), abs=step)
+
+
+def test_settling_time_counts_from_start_and_last_excursion():
+    step = 1e-8
+    time = np.arange(0.0, 30e-6, step)
+    value = np.where(time < 5e-6, 0.0, 1.0 - np.exp(-(time - 5e-6) / 1e-6))
+    value[(time > 15e-6) & (time < 16e-6)] += 0.01
+    assert measure.settling_time(time, value, 1.0, 1e-3, start=5e-6) == pytest.approx(11e-6, abs=step)
+
+
+def test_settling_time_from_above():
+    time = np.linspace(0.0, 10.0, 1001)
+    value = 2.0 + np.exp(-time)
+    assert measure.settling_time(time, value, 2.0, 0.01) == pytest.approx(math.log(100.0), abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "time, value, start",
+    [
+        (np.linspace(0, 1, 11), np.linspace(0, 1, 11), 0.0),
+        ([], [], 0.0),
+        (np.linspace(0, 1, 11), np.ones(10), 0.0),
+        (np.linspace(1, 0, 11), np.ones(11), 0.0),
+        (np.linspace(0, 1, 11), np.ones(11), 2.0),
+    ],
+    ids=["never_settles", "empty", "mismatched", "decreasing_time", "start_outside"],
+)
+def test_settling_time_rejects_bad_record(time, value, start):
+    with pytest.raises(ValueError):
+        measure.settling_time(time, value, 2.0, 0.01, start)
+
+
+def test_settled_value_is_time_weighted():
+    time = np.array([0.0, 0.1, 0.2, 1.0, 2.0])
+    assert measure.settled_value(time, time, 0.0, 1.0) == pytest.approx(0.5, abs=1e-12)
+    assert measure.settled_value(time, 3.0 + 0.0 * time, 0.05, 1.5) == pytest.approx(3.0, abs=1e-12)
+
+
+def test_settled_value_rejects_empty_window():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(ValueError, match="no samples"):
+        measure.settled_value(time, time, 0.51, 0.59)
+    with pytest.raises(ValueError):
+        measure.settled_value(time, time, 0.8, 0.2)

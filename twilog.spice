@@ -13,7 +13,7 @@ xls ten low high bit0 bit1 bit2 bit3 bit4 up1 up2 up3 dn1 dn2 dn3 dn4
 
 * bias core, references and vcm buffer
 xbias u1 u2 u3 u1b u2b u3b d1 d2 d3 d4 d1b d2b d3b d4b
-+ ref idac iauxp iauxn ib1 ib2 ib3 vcm vdda vss bias
++ ref idac iauxp iauxn ib1 ib2 ib3 vcm vcm vdda vss bias
 
 * signal path, sum is the input pin
 xcore iin iin vcm vlog ref ib1 iauxp iauxn vdda vss logcore

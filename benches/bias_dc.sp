@@ -19,11 +19,11 @@ vd3b dn3b 0 {vdd}
 vd4b dn4b 0 {vdd}
 
 xbias up1 up2 up3 up1b up2b up3b dn1 dn2 dn3 dn4 dn1b dn2b dn3b dn4b
-+ iref idac iauxp iauxn ib1 ib2 ib3 vcm vdda 0 bias
++ iref idac iauxp iauxn ib1 ib2 ib3 vcm vcm vdda 0 bias
 
 * hold the outputs at their working voltages
 viref iref 0 1.4
-vidac idac 0 {vdd-1.2}
+vidac idac 0 1.4
 viauxp iauxp 0 1.0
 viauxn iauxn 0 0.9
 vib1 ib1 0 {vdd-0.8}
@@ -52,7 +52,7 @@ op
 
 * collect the figures
 let iref_ua = i(viref)*1e6
-let idac_ua = -i(vidac)*1e6
+let idac_ua = i(vidac)*1e6
 let iauxp_ua = i(viauxp)*1e6
 let iauxn_ua = -i(viauxn)*1e6
 let ib_ua = -(i(vib1)+i(vib2)+i(vib3))*1e6/3

@@ -19,13 +19,13 @@ rpd3 vdda dn3b 1k
 rpd4 vdda dn4b 1k
 
 xbias up1 up2 up3 up1b up2b up3b dn1 dn2 dn3 dn4 dn1b dn2b dn3b dn4b
-+ iref idac iauxp iauxn ib1 ib2 ib3 vcm vdda 0 bias
++ iref idac iauxp iauxn ib1 ib2 ib3 vcm vcm vdda 0 bias
 
 * load iref with a transdiode stack and the rest with resistors
 viref iref iref_load 0
 xqa iref_load iref_load qam 0 npn13G2 Nx=2
 xqb qam qam 0 0 npn13G2 Nx=2
-ridac vdda idac 200k
+ridac idac 0 1.4meg
 riauxp iauxp 0 1Meg
 riauxn vdda iauxn 2Meg
 rib1 vdda ib1 100k

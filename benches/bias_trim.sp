@@ -21,11 +21,11 @@ vd3b dn3b 0 {code <= -3 ? 0 : vdd}
 vd4b dn4b 0 {code <= -4 ? 0 : vdd}
 
 xbias up1 up2 up3 up1b up2b up3b dn1 dn2 dn3 dn4 dn1b dn2b dn3b dn4b
-+ iref idac iauxp iauxn ib1 ib2 ib3 vcm vdda 0 bias
++ iref idac iauxp iauxn ib1 ib2 ib3 vcm vcm vdda 0 bias
 
 * hold the outputs at their working voltages
 viref iref 0 1.4
-vidac idac 0 {vdd-1.2}
+vidac idac 0 1.4
 viauxp iauxp 0 1.0
 viauxn iauxn 0 0.9
 vib1 ib1 0 {vdd-0.8}
@@ -80,7 +80,7 @@ let iref_ua_0 = op5.viref#branch*1e6
 let iref_ua_p1 = op6.viref#branch*1e6
 let iref_ua_p2 = op7.viref#branch*1e6
 let iref_ua_p3 = op8.viref#branch*1e6
-let dac_ratio_0 = -op5.vidac#branch/op5.viref#branch
+let dac_ratio_0 = op5.vidac#branch/op5.viref#branch
 
 * compute ratios and steps
 let ratio_m4 = iref_ua_m4/iref_ua_0

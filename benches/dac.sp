@@ -1,30 +1,20 @@
 Twilog test DAC testbench
 .include benches/blocks.inc
+.include benches/nodeset_blocks.inc
 
-* test mode on, every loop closed, the ammeter reads the DAC into sum
-.param dac_test=1
-vclose_log sense sum 0
-vclose_ref vlog_core vlog 0
-vclose_buf fbsense fb 0
+* 10 nA keeps the log loop in its range at code 0, and the ammeter reads the DAC alone
+iinput 0 sum dc 10n
 
-.nodeset v(sum)=1.4 v(vcm)=1.4 v(vlog)=1.4 v(ref)=1.4 v(vout)=1.4
-
+* each range from test mode off through its 32 codes, every loop closed
 .control
-shell rm -f dac.txt
-set appendwrite
 save i(vdacmeter)
 foreach range 0 1
-  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-    alterparam dac_range = $range
-    alterparam code_in = $code
-    reset
-    op
-    let range_index = $range
-    let code_index = $code
-    let current = i(vdacmeter)
-    wrdata dac.txt range_index code_index current
-    destroy
-  end
+  alterparam dac_range = $range
+  reset
+  tran 0.1u 430u
+  let current = i(vdacmeter)
+  wrdata dac_{$range}.txt current
+  destroy
 end
 .endc
 .end

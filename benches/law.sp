@@ -2,6 +2,7 @@ Twilog log law testbench
 .include benches/dut.inc
 .include benches/supplies.inc
 .include benches/pins.inc
+.include benches/trim_pins.inc
 .include benches/nodeset.inc
 
 * input current 10^v(decade) nA, swept from 1 nA to 10 uA

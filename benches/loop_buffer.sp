@@ -1,15 +1,11 @@
 Twilog output buffer loop testbench
 .include benches/blocks.inc
+.include benches/nodeset_blocks.inc
+.param ac_buffer=1
 
 * 1 uA puts vout near vcm
 iinput 0 sum dc 1u
 
-* break at A3's inverting input, close the other loops
-vprobe fbsense fb dc 0 ac 1
-vclose_log sense sum 0
-vclose_ref vlog_core vlog 0
-
-.nodeset v(sum)=1.4 v(vcm)=1.4 v(vlog)=1.4 v(ref)=1.4 v(vout)=1.4
 
 .control
 save v(fb) v(fbsense)

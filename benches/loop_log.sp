@@ -1,15 +1,11 @@
 Twilog log loop testbench
 .include benches/blocks.inc
+.include benches/nodeset_blocks.inc
+.param ac_log=1
 
 * 10 uA, the loop's worst point, through the 5 pF source
 iinput 0 sum dc 10u
 
-* break at A1's inverting input, close the other loops
-vprobe sense sum dc 0 ac 1
-vclose_ref vlog_core vlog 0
-vclose_buf fbsense fb 0
-
-.nodeset v(sum)=1.4 v(vcm)=1.4 v(vlog)=1.35 v(ref)=1.4 v(vout)=1.15
 
 .control
 save v(sum) v(sense)

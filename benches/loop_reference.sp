@@ -1,16 +1,12 @@
 Twilog reference loop testbench
 .include benches/blocks.inc
+.include benches/nodeset_blocks.inc
+.param ac_reference=1
 
 * input at 10 nA or 10 uA
 .param input_current=10n
 iinput 0 sum dc {input_current}
 
-* break between A2's output and Q2's base, close the other loops
-vprobe vlog_core vlog dc 0 ac 1
-vclose_log sense sum 0
-vclose_buf fbsense fb 0
-
-.nodeset v(sum)=1.4 v(vcm)=1.4 v(vlog)=1.4 v(ref)=1.4 v(vout)=1.4
 
 .control
 save v(vlog) v(vlog_core)

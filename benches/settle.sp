@@ -1,6 +1,7 @@
 Twilog power-up to a settled state
 .include benches/dut.inc
 .include benches/pins.inc
+.include benches/trim_pins.inc
 
 * supplies ramp from zero, 1 uA in, normal mode
 vsupply vdda 0 pwl(0 0 10u {vdd})

@@ -1,6 +1,6 @@
 * PTAT bias core
 
-.subckt bias up1 up2 up3 up1b up2b up3b dn1 dn2 dn3 dn4 dn1b dn2b dn3b dn4b iref idac iauxp iauxn ib1 ib2 ib3 vcm vdda vss
+.subckt bias up1 up2 up3 up1b up2b up3b dn1 dn2 dn3 dn4 dn1b dn2b dn3b dn4b iref idac iauxp iauxn ib1 ib2 ib3 vcm vcmsense vdda vss
 
 * core PMOS mirror, diodes on the Q2 branch
 * gm/ID 10, L 4u for matching and output resistance
@@ -17,15 +17,16 @@ xn1 na na q1c vss sg13_hv_nmos w=5u l=2u
 xn2 pcg na q2c vss sg13_hv_nmos w=5u l=2u
 
 * Q1 in the centre of a 3x3 array, Q2 the eight around it
-xq1 q1c q1c vss vss npn13G2 Nx=1
-xq2a q2c q1c q2e vss npn13G2 Nx=1
-xq2b q2c q1c q2e vss npn13G2 Nx=1
-xq2c q2c q1c q2e vss npn13G2 Nx=1
-xq2d q2c q1c q2e vss npn13G2 Nx=1
-xq2e q2c q1c q2e vss npn13G2 Nx=1
-xq2f q2c q1c q2e vss npn13G2 Nx=1
-xq2g q2c q1c q2e vss npn13G2 Nx=1
-xq2h q2c q1c q2e vss npn13G2 Nx=1
+* Self-heating is off in every npn of this block because it stalls the supply ramp at zero current, and each device dissipates under 1 uW.
+xq1 q1c q1c vss vss npn13G2 Nx=1 selft=0
+xq2a q2c q1c q2e vss npn13G2 Nx=1 selft=0
+xq2b q2c q1c q2e vss npn13G2 Nx=1 selft=0
+xq2c q2c q1c q2e vss npn13G2 Nx=1 selft=0
+xq2d q2c q1c q2e vss npn13G2 Nx=1 selft=0
+xq2e q2c q1c q2e vss npn13G2 Nx=1 selft=0
+xq2f q2c q1c q2e vss npn13G2 Nx=1 selft=0
+xq2g q2c q1c q2e vss npn13G2 Nx=1 selft=0
+xq2h q2c q1c q2e vss npn13G2 Nx=1 selft=0
 
 * PTAT resistor, about 55 kOhm at trim 000
 * Each segment moves Iref by a factor of 1.13. A closed switch grounds its tap, so only the
@@ -69,15 +70,15 @@ xpcn ncg pcg pmn vdda sg13_hv_pmos w=8u l=1u
 xncr ncg ncg nmg vss sg13_hv_nmos w=2u l=1u
 xnmr nmg nmg vss vss sg13_hv_nmos w=6u l=8u
 
-* iref and iauxp sources
+* iref, idac and iauxp sources
+* idac feeds the test DAC's NMOS reference mirror, so it is sourced like iref.
 xpmr pmr pg vdda vdda sg13_hv_pmos w=10u l=4u
 xpcr iref pcg pmr vdda sg13_hv_pmos w=8u l=1u
 xpma pma pg vdda vdda sg13_hv_pmos w=10u l=4u
 xpca iauxp pcg pma vdda sg13_hv_pmos w=8u l=1u
+xpmd pmd pg vdda vdda sg13_hv_pmos w=10u l=4u
+xpcd idac pcg pmd vdda sg13_hv_pmos w=8u l=1u
 
-* idac sink, cascoded
-xnmd nmd nmg vss vss sg13_hv_nmos w=6u l=8u
-xncd idac ncg nmd vss sg13_hv_nmos w=2u l=1u
 
 * iauxn sink, no cascode so that it works down to 0.3 V
 xnma iauxn nmg vss vss sg13_hv_nmos w=6u l=8u
@@ -96,11 +97,12 @@ xnc4 ib4 ncg nm4 vss sg13_hv_nmos w=10u l=1u ng=5
 * 4 uA puts vcm near 1.40 V at 27 C
 xpmv pmv pg vdda vdda sg13_hv_pmos w=40u l=4u ng=4
 xpcv vcm_raw pcg pmv vdda sg13_hv_pmos w=32u l=1u ng=4
-xqv2 vcm_raw vcm_raw qvm vss npn13G2 Nx=1
-xqv1 qvm qvm vss vss npn13G2 Nx=1
+xqv2 vcm_raw vcm_raw qvm vss npn13G2 Nx=1 selft=0
+xqv1 qvm qvm vss vss npn13G2 Nx=1 selft=0
 
 * vcm buffer
-xa4 vcm_raw vcm vcm ib4 vdda vss opamp
+* Its inverting input is the port vcmsense, joined to vcm at the top level for the loop testbench.
+xa4 vcm_raw vcmsense vcm ib4 vdda vss opamp
 
 * wire loads
 xcw1 pg vss cparasitic c=5f

@@ -29,9 +29,26 @@ xmov ve iauxp a1out vss sg13_hv_nmos w=34u l=0.5u
 
 * emitter clamp threshold, vcm less 1 uA through 300 kOhm
 xrx vcm xclamp vss rppd w=0.5u l=577u
-* replica and clamp matched 1:1 to keep the clamp's leakage out of the loop at 10 nA
-xmr iauxn iauxn xclamp xclamp sg13_hv_pmos w=2u l=2u
-xmc vss iauxn ve ve sg13_hv_pmos w=2u l=2u
+xmr iauxn iauxn xclamp xclamp sg13_hv_pmos w=10u l=2u
+
+* emitter clamp, a comparator on ve
+* Mc is a tenth of the replica, so it passes 0.1 uA when ve reaches the threshold and outruns the 0.1 uA
+* sink Mi. Below the threshold its own current, and so its load on ve, falls e-fold every 40 mV.
+* Mo then sinks all that A1 can source (45 uA) with ve only millivolts above the threshold.
+* Mo sinks at a1out, not ve, so A1's output stays within Iref*RE of ve while clamped and
+* has only the 0.2 V to the 10 nA operating point to travel on recovery.
+xmc cmp iauxn ve ve sg13_hv_pmos w=1u l=2u
+xmi cmp iauxp vss vss sg13_hv_nmos w=0.5u l=20u
+xcd cmp vss cap_cmim w=10u l=10u
+xmo a1out cmp vss vss sg13_hv_nmos w=4u l=0.5u
+
+* sum hold, on only while the clamp acts
+* It charges sum to vcm at power-up, which 10 nA alone would take milliseconds to do, and feeds a
+* reversed input from vcm. Off, it sits with sum and vcm equal, so it adds only junction leakage.
+xmhn holdb cmp vss vss sg13_hv_nmos w=1u l=1u
+xmhp holdb vss vdda vdda sg13_hv_pmos w=0.3u l=20u
+* Its on-resistance near 100 kOhm leaves A1 a millivolt of error at 10 nA, enough to leave the clamp quickly.
+xmh sum holdb vcm vcm sg13_hv_pmos w=0.5u l=4u
 
 * wire loads
 xcw1 sum vss cparasitic c=30f

@@ -5,12 +5,14 @@
 xa2 ref vcm vlog ib vdda vss opamp
 
 * series RC from ref, the loop's left-half-plane zero near 265 kHz
+* The RC returns to vcm, not vss, so that ref rises with vcm at power-up instead of waiting
+* for Iref to charge 40 pF, which took 90 us at trim code -4.
 xrz ref rc vss rppd w=1u l=57u
-xcz1 rc vss cap_cmim w=73u l=73u
-xcz2 rc vss cap_cmim w=73u l=73u
-xcz3 rc vss cap_cmim w=73u l=73u
-xcz4 rc vss cap_cmim w=73u l=73u
-xcz5 rc vss cap_cmim w=73u l=73u
+xcz1 rc vcm cap_cmim w=73u l=73u
+xcz2 rc vcm cap_cmim w=73u l=73u
+xcz3 rc vcm cap_cmim w=73u l=73u
+xcz4 rc vcm cap_cmim w=73u l=73u
+xcz5 rc vcm cap_cmim w=73u l=73u
 
 * wire loads
 xcw1 rc vss cparasitic c=10f

@@ -332,6 +332,17 @@ def test_settled_value_is_time_weighted():
     assert measure.settled_value(time, 3.0 + 0.0 * time, 0.05, 1.5) == pytest.approx(3.0, abs=1e-12)
 
 
+def test_repeated_time_stamps_are_accepted():
+    # a step at 1.0 printed twice, as ngspice does at a breakpoint
+    time = np.array([0.0, 0.5, 1.0, 1.0, 1.5, 2.0])
+    value = np.array([0.0, 0.0, 0.0, 1.0, 1.0, 1.0])
+    assert measure.settled_value(time, value, 1.0, 2.0) == pytest.approx(1.0, abs=1e-12)
+    assert measure.settled_value(time, value, 0.0, 2.0) == pytest.approx(0.5, abs=1e-12)
+    assert measure.settling_time(time, value, 1.0, 0.01) == pytest.approx(1.0, abs=1e-12)
+    with pytest.raises(ValueError):
+        measure.settled_value(np.array([0.0, 1.0, 0.5]), np.zeros(3), 0.0, 1.0)
+
+
 def test_settled_value_rejects_empty_window():
     time = np.linspace(0.0, 1.0, 11)
     with pytest.raises(ValueError, match="no samples"):

@@ -40,6 +40,14 @@ def _increasing(name, values):
         raise ValueError(f"{name} must be strictly increasing")
 
 
+def _time_order(values):
+    # ngspice prints breakpoints that lie closer than its number format as equal times
+    if np.any(np.diff(values) < 0):
+        raise ValueError("t must not decrease")
+    if values[-1] <= values[0]:
+        raise ValueError("t must span an interval")
+
+
 def _scalar(name, value):
     try:
         number = float(value)
@@ -271,7 +279,7 @@ def settling_time(t, v, final, tol, start=0.0):
     The last entry into the band is interpolated between samples.
     """
     time, value = _pair("t", t, "v", v, 2)
-    _increasing("t", time)
+    _time_order(time)
     final = _scalar("final", final)
     tol = _scalar("tol", tol)
     start = _scalar("start", start)
@@ -298,7 +306,7 @@ def settling_time(t, v, final, tol, start=0.0):
 def settled_value(t, v, t_from, t_to):
     """Time-weighted mean of v over the samples in [t_from, t_to]."""
     time, value = _pair("t", t, "v", v, 1)
-    _increasing("t", time)
+    _time_order(time)
     t_from = _scalar("t_from", t_from)
     t_to = _scalar("t_to", t_to)
     if t_to < t_from:

@@ -9,17 +9,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from twilog import measure  # noqa: E402
 
-# read one line per range and code
+# read each code over the last 2 us of its 10 us step
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
-table = measure.read_table(run / "dac.txt", 4)
-ranges, codes, current = table[:, 1], table[:, 2], table[:, 3]
-
-# take the DNL of each range with its end-point LSB
+step_end = 120e-6 + 10e-6 * np.arange(32)
 for index, name, unit, scale in ((0, "low", "na", 1e9), (1, "high", "ua", 1e6)):
-    pick = ranges == index
-    if pick.sum() != 32 or not np.array_equal(codes[pick], np.arange(32)):
-        sys.exit(f"dac: range {name} needs codes 0 to 31, got {codes[pick]}")
-    transfer = current[pick]
+    table = measure.read_table(run / f"dac_{index}.txt", 2)
+    off = measure.settled_value(table[:, 0], table[:, 1], 15e-6, 20e-6)
+    transfer = np.array([measure.settled_value(table[:, 0], table[:, 1], end - 2e-6, end) for end in step_end])
+    print(f"dac: {name} range: {1e12 * off:.3f} pA into sum with test mode off", flush=True)
+
+    # take the DNL with the end-point LSB
     dnl = measure.dnl_lsb(transfer)
     print(f"dnl_{name}_lsb = {np.max(np.abs(dnl)):.4f}")
     print(f"dnl16_{name}_lsb = {dnl[15]:.4f}")

@@ -9,17 +9,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from twilog import measure  # noqa: E402
 
-# read vout - vcm for codes -4 to +3
+# codes -4 to +3 in 20 us slots from 60 us, read over each slot's last 5 us
+CODES = np.arange(-4, 4)
+SLOT_END_S = 80e-6 + 20e-6 * np.arange(8)
+
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
-table = measure.read_table(run / "trim.txt", 3)
-codes, offset = table[:, 1], table[:, 2]
-if not np.array_equal(codes, np.arange(-4, 4)):
-    sys.exit(f"trim: expected codes -4 to 3 in order, got {codes}")
+table = measure.read_table(run / "trim.txt", 2)
+offset = np.array([measure.settled_value(table[:, 0], table[:, 1], end - 5e-6, end) for end in SLOT_END_S])
 
 # steps between neighbouring codes, negative where the trim runs backwards
 steps = np.diff(offset)
-for code, value in zip(codes, offset):
-    print(f"trim: code {int(code):+d}: vout - vcm = {1e3 * value:.2f} mV", flush=True)
+for code, value in zip(CODES, offset):
+    print(f"trim: code {code:+d}: vout - vcm = {1e3 * value:.2f} mV", flush=True)
 print(f"step_min_mv = {1e3 * steps.min():.3f}")
 print(f"step_max_mv = {1e3 * steps.max():.3f}")
 print(f"intercept_mv = {1e3 * offset[4]:.3f}")

@@ -1,0 +1,36 @@
+* Logic pins from numeric waveforms w_test, w_range, w_code and w_trim
+* Each pin is driven through 1 kOhm into 1 pF, so its edges take about 1 ns.
+
+* decode
+bpin_test s_test 0 v='vddd*u(v(w_test) - 0.5)'
+bpin_range s_range 0 v='vddd*u(v(w_range) - 0.5)'
+bpin_c4 s_c4 0 v='vddd*(floor(v(w_code)/16 + 0.01) - 2*floor(v(w_code)/32 + 0.01))'
+bpin_c3 s_c3 0 v='vddd*(floor(v(w_code)/8 + 0.01) - 2*floor(v(w_code)/16 + 0.01))'
+bpin_c2 s_c2 0 v='vddd*(floor(v(w_code)/4 + 0.01) - 2*floor(v(w_code)/8 + 0.01))'
+bpin_c1 s_c1 0 v='vddd*(floor(v(w_code)/2 + 0.01) - 2*floor(v(w_code)/4 + 0.01))'
+bpin_c0 s_c0 0 v='vddd*(floor(v(w_code) + 0.01) - 2*floor(v(w_code)/2 + 0.01))'
+bpin_t2 s_t2 0 v='vddd*u(-0.5 - v(w_trim))'
+bpin_t1 s_t1 0 v='vddd*(floor((v(w_trim) + 8*u(-0.5 - v(w_trim)))/2 + 0.01) - 2*floor((v(w_trim) + 8*u(-0.5 - v(w_trim)))/4 + 0.01))'
+bpin_t0 s_t0 0 v='vddd*(floor(v(w_trim) + 8*u(-0.5 - v(w_trim)) + 0.01) - 2*floor((v(w_trim) + 8*u(-0.5 - v(w_trim)))/2 + 0.01))'
+
+* source impedance and pin load
+rpin_test s_test test 1k
+rpin_range s_range range 1k
+rpin_c4 s_c4 code4 1k
+rpin_c3 s_c3 code3 1k
+rpin_c2 s_c2 code2 1k
+rpin_c1 s_c1 code1 1k
+rpin_c0 s_c0 code0 1k
+rpin_t2 s_t2 trim2 1k
+rpin_t1 s_t1 trim1 1k
+rpin_t0 s_t0 trim0 1k
+cpin_test test 0 1p
+cpin_range range 0 1p
+cpin_c4 code4 0 1p
+cpin_c3 code3 0 1p
+cpin_c2 code2 0 1p
+cpin_c1 code1 0 1p
+cpin_c0 code0 0 1p
+cpin_t2 trim2 0 1p
+cpin_t1 trim1 0 1p
+cpin_t0 trim0 0 1p

@@ -1,0 +1,28 @@
+#!/usr/bin/env python3
+"""Settled levels of the whole chain"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from twilog import measure  # noqa: E402
+
+# levels and the end of each one's slot, as the deck's input waveform holds them
+LEVELS_A = np.array([10e-9, 31.6e-9, 100e-9, 316e-9, 1e-6, 3.16e-6, 10e-6])
+SLOT_END_S = np.array([700e-6, 850e-6, 910e-6, 950e-6, 970e-6, 990e-6, 1010e-6])
+
+# average over the last 4 us of each slot
+run = Path(os.environ.get("SIGNOFF_DIR", "."))
+table = measure.read_table(run / "chain.txt", 2)
+settled = np.array([measure.settled_value(table[:, 0], table[:, 1], end - 4e-6, end) for end in SLOT_END_S])
+for level, value in zip(LEVELS_A, settled):
+    print(f"chain: {level * 1e9:8.1f} nA: vout {value:.4f} V", flush=True)
+
+# conformance of the settled levels, and the time from power-up to within 3 % at 10 nA
+print(f"conformance_pct = {measure.conformance_pct(LEVELS_A, settled):.4f}")
+slope, _ = measure.fit_log_line(LEVELS_A, settled)
+band = abs(slope) * np.log10(1.03)
+first = table[table[:, 0] <= SLOT_END_S[0]]
+print(f"powerup_10na_us = {1e6 * measure.settling_time(first[:, 0], first[:, 1], settled[0], band, start=first[0, 0]):.2f}")

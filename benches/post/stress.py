@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Collector-emitter voltages and recovery under stress"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from twilog import measure  # noqa: E402
+
+DEVICES = ["q1", "q2", "bias_q1", "bias_q2", "vcm_upper", "vcm_lower"]
+# returns to 10 nA: after 100 uA, after zero input, after -1 uA, each slot's end
+RECOVERIES = {"overload": (551e-6, 900e-6), "zero": (1001e-6, 1300e-6), "negative": (1401e-6, 1700e-6)}
+
+run = Path(os.environ.get("SIGNOFF_DIR", "."))
+late = measure.read_table(run / "stress_vddd_late.txt", 9)
+first = measure.read_table(run / "stress_vddd_first.txt", 9)
+
+# largest Vce of every npn over both supply orders
+worst = -np.inf
+for index, name in enumerate(DEVICES, start=2):
+    peak = max(late[:, index].max(), first[:, index].max())
+    print(f"stress: {name}: largest Vce {peak:.3f} V", flush=True)
+    worst = max(worst, peak)
+print(f"vce_max_v = {worst:.4f}")
+
+# recovery to within 3 % of the settled 10 nA output
+time, vout = late[:, 0], late[:, 1]
+band = 0.23822 * np.log10(1.03)
+for name, (start, end) in RECOVERIES.items():
+    settled = measure.settled_value(time, vout, end - 5e-6, end)
+    window = (time >= start) & (time <= end)
+    recovery = measure.settling_time(time[window], vout[window], settled, band, start=start)
+    print(f"recovery_{name}_us = {1e6 * recovery:.2f}")
+
+# the test pin must stay undriven while vdda is up and vddd absent
+undriven = late[(late[:, 0] > 20e-6) & (late[:, 0] < 200e-6), 8]
+print(f"vtest_without_vddd_mv = {1e3 * np.abs(undriven).max():.2f}")

@@ -1,0 +1,46 @@
+Twilog stress testbench
+.include benches/dut.inc
+
+* supplies, first vdda with vddd 200 us late, then vddd with vdda 100 us late
+.param vdda_delay=0 vddd_delay=200u
+vsupply vdda 0 pwl(0 0 {vdda_delay + 1n} 0 {vdda_delay + 10u} {vdd})
+vlogic vddd 0 pwl(0 0 {vddd_delay + 1n} 0 {vddd_delay + 10u} {vddd})
+
+* mode changes at the end: DAC full scale in test mode, then trim +3, -4 and 000
+vwave_test w_test 0 pwl(0 0 1700u 0 1700.001u 1 1800u 1 1800.001u 0)
+vwave_range w_range 0 pwl(0 0 1700u 0 1700.001u 1 1800u 1 1800.001u 0)
+vwave_code w_code 0 pwl(0 0 1700u 0 1700.001u 31 1800u 31 1800.001u 0)
+vwave_trim w_trim 0 pwl(0 0 1850u 0 1850.001u 3 1900u 3 1900.001u -4 1950u -4 1950.001u 0)
+.include benches/pin_drive.inc
+
+* overload to 100 uA, then zero and -1 uA input, each followed by 10 nA
+iinput 0 iin pwl(0 10n 300u 10n 301u 10u 350u 10u 351u 20u 400u 20u 401u 100u 450u 100u 451u 20u
++ 500u 20u 501u 10u 550u 10u 551u 10n 900u 10n 901u 0 1000u 0 1001u 10n 1300u 10n 1301u -1u
++ 1400u -1u 1401u 10n)
+
+.control
+save v(iin) v(vout) v(xdut.xcore.ve) v(xdut.ref) v(xdut.xbias.q1c) v(xdut.xbias.q2c) v(xdut.xbias.q2e)
++ v(xdut.xbias.vcm_raw) v(xdut.xbias.qvm) v(vtest) v(vdda) v(vddd)
+tran 0.2u 2000u uic
+let vce_q1 = v(iin) - v(xdut.xcore.ve)
+let vce_q2 = v(xdut.ref) - v(xdut.xcore.ve)
+let vce_bias1 = v(xdut.xbias.q1c)
+let vce_bias2 = v(xdut.xbias.q2c) - v(xdut.xbias.q2e)
+let vce_vcm2 = v(xdut.xbias.vcm_raw) - v(xdut.xbias.qvm)
+let vce_vcm1 = v(xdut.xbias.qvm)
+wrdata stress_vddd_late.txt v(vout) vce_q1 vce_q2 vce_bias1 vce_bias2 vce_vcm2 vce_vcm1 v(vtest)
+destroy
+
+alterparam vdda_delay = 100u
+alterparam vddd_delay = 0
+reset
+tran 0.2u 300u uic
+let vce_q1 = v(iin) - v(xdut.xcore.ve)
+let vce_q2 = v(xdut.ref) - v(xdut.xcore.ve)
+let vce_bias1 = v(xdut.xbias.q1c)
+let vce_bias2 = v(xdut.xbias.q2c) - v(xdut.xbias.q2e)
+let vce_vcm2 = v(xdut.xbias.vcm_raw) - v(xdut.xbias.qvm)
+let vce_vcm1 = v(xdut.xbias.qvm)
+wrdata stress_vddd_first.txt v(vout) vce_q1 vce_q2 vce_bias1 vce_bias2 vce_vcm2 vce_vcm1 v(vtest)
+.endc
+.end

@@ -2,7 +2,7 @@
 
 SETTLE := build/signoff/twilog-nodeset.sim.settle/spec/settle
 
-.PHONY: all ctrl nodeset test signoff chain law blocks clean
+.PHONY: all setup ctrl nodeset test signoff chain law blocks clean
 
 all: ctrl
 
@@ -17,8 +17,12 @@ nodeset: ctrl
 	signoff sim tools/nodeset.toml settle
 	python3 tools/nodeset.py $(SETTLE)/slow/settle.raw $(SETTLE)/tt/settle.raw $(SETTLE)/fast/settle.raw benches
 
+# Python packages
+setup:
+	python3 -m pip install -q -r requirements.txt
+
 # measurement tests
-test:
+test: setup
 	python3 -m pytest -q
 
 # the whole sign-off of the schematic
@@ -26,14 +30,14 @@ signoff: ctrl
 	signoff run signoff/twilog.toml
 
 # the main job: the whole chain at typical, with its plot
-chain: ctrl
+chain: setup ctrl
 	signoff sim signoff/twilog.toml chain --corner tt
 	python3 tools/plot.py chain build/signoff/twilog.sim.chain/spec/chain/tt/chain.txt doc/chain_tt.png
 
 # the law at typical, with its plot
-law: ctrl
+law: setup ctrl
 	signoff sim signoff/twilog.toml law --corner tt
-	python3 tools/plot.py law build/signoff/twilog.sim.law/spec/law/tt/law.txt doc/law_tt.png
+	python3 tools/plot.py law build/signoff/twilog.sim.law/spec/law/tt doc/law_tt.png
 
 # the block testbenches, at every corner
 blocks:

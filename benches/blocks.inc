@@ -1,26 +1,25 @@
 * Twilog blocks wired as at the top level, with a probe source at each loop's break point
 .param trim_in=0
-.param p_up1='trim_in >= 1' p_up2='trim_in >= 2' p_up3='trim_in >= 3'
-.param p_dn1='trim_in <= -1' p_dn2='trim_in <= -2' p_dn3='trim_in <= -3' p_dn4='trim_in <= -4'
 
 * supply
 vsupply vdda 0 {vdd}
 
-* trim thermometer at vdda levels, as the level shifters give it
-vup1 u1 0 {vdd*p_up1}
-vup2 u2 0 {vdd*p_up2}
-vup3 u3 0 {vdd*p_up3}
-vup1b u1b 0 {vdd*(1 - p_up1)}
-vup2b u2b 0 {vdd*(1 - p_up2)}
-vup3b u3b 0 {vdd*(1 - p_up3)}
-vdn1 d1 0 {vdd*p_dn1}
-vdn2 d2 0 {vdd*p_dn2}
-vdn3 d3 0 {vdd*p_dn3}
-vdn4 d4 0 {vdd*p_dn4}
-vdn1b d1b 0 {vdd*(1 - p_dn1)}
-vdn2b d2b 0 {vdd*(1 - p_dn2)}
-vdn3b d3b 0 {vdd*(1 - p_dn3)}
-vdn4b d4b 0 {vdd*(1 - p_dn4)}
+* trim thermometer at vdda levels, as the level shifters give it, decoded from the code on vtrim
+vtrim trim_code 0 {trim_in}
+bup1 u1 0 v='vdd*u(v(trim_code) - 0.5)'
+bup2 u2 0 v='vdd*u(v(trim_code) - 1.5)'
+bup3 u3 0 v='vdd*u(v(trim_code) - 2.5)'
+bdn1 d1 0 v='vdd*u(-0.5 - v(trim_code))'
+bdn2 d2 0 v='vdd*u(-1.5 - v(trim_code))'
+bdn3 d3 0 v='vdd*u(-2.5 - v(trim_code))'
+bdn4 d4 0 v='vdd*u(-3.5 - v(trim_code))'
+bup1b u1b 0 v='vdd - v(u1)'
+bup2b u2b 0 v='vdd - v(u2)'
+bup3b u3b 0 v='vdd - v(u3)'
+bdn1b d1b 0 v='vdd - v(d1)'
+bdn2b d2b 0 v='vdd - v(d2)'
+bdn3b d3b 0 v='vdd - v(d3)'
+bdn4b d4b 0 v='vdd - v(d4)'
 
 * blocks
 xbias u1 u2 u3 u1b u2b u3b d1 d2 d3 d4 d1b d2b d3b d4b ref idac iauxp iauxn ib1 ib2 ib3 vcm vcmsense vdda 0 bias

@@ -7,10 +7,10 @@ vsupply vdda 0 pwl(0 0 {vdda_delay + 1n} 0 {vdda_delay + 10u} {vdd})
 vlogic vddd 0 pwl(0 0 {vddd_delay + 1n} 0 {vddd_delay + 10u} {vddd})
 
 * mode changes at the end: DAC full scale in test mode, then trim +3, -4 and 000
-vwave_test w_test 0 pwl(0 0 1700u 0 1700.001u 1 1800u 1 1800.001u 0)
-vwave_range w_range 0 pwl(0 0 1700u 0 1700.001u 1 1800u 1 1800.001u 0)
-vwave_code w_code 0 pwl(0 0 1700u 0 1700.001u 31 1800u 31 1800.001u 0)
-vwave_trim w_trim 0 pwl(0 0 1850u 0 1850.001u 3 1900u 3 1900.001u -4 1950u -4 1950.001u 0)
+vwave_test w_test 0 pwl(0 0 1900u 0 1900.001u 1 2000u 1 2000.001u 0)
+vwave_range w_range 0 pwl(0 0 1900u 0 1900.001u 1 2000u 1 2000.001u 0)
+vwave_code w_code 0 pwl(0 0 1900u 0 1900.001u 31 2000u 31 2000.001u 0)
+vwave_trim w_trim 0 pwl(0 0 2050u 0 2050.001u 3 2100u 3 2100.001u -4 2150u -4 2150.001u 0)
 .include benches/pin_drive.inc
 
 * overload to 100 uA, then zero and -1 uA input, each followed by 10 nA
@@ -21,7 +21,7 @@ iinput 0 iin pwl(0 10n 300u 10n 301u 10u 350u 10u 351u 20u 400u 20u 401u 100u 45
 .control
 save v(iin) v(vout) v(xdut.xcore.ve) v(xdut.ref) v(xdut.xbias.q1c) v(xdut.xbias.q2c) v(xdut.xbias.q2e)
 + v(xdut.xbias.vcm_raw) v(xdut.xbias.qvm) v(vtest) v(vdda) v(vddd)
-tran 0.2u 2000u uic
+tran 0.2u 2200u uic
 let vce_q1 = v(iin) - v(xdut.xcore.ve)
 let vce_q2 = v(xdut.ref) - v(xdut.xcore.ve)
 let vce_bias1 = v(xdut.xbias.q1c)

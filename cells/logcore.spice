@@ -27,8 +27,10 @@ xre a1out ve vss rppd w=1u l=96u
 xmg iauxp iauxp vss vss sg13_hv_nmos w=1u l=4u
 xmov ve iauxp a1out vss sg13_hv_nmos w=34u l=0.5u
 
-* emitter clamp threshold, vcm less 1 uA through 300 kOhm
-xrx vcm xclamp vss rppd w=0.5u l=577u
+* emitter clamp threshold, vcm less 1 uA through 205 kOhm
+* Iaux follows the trim, so the depth runs from 0.12 V (slow, code -4) to 0.34 V (fast, code +3). 205 kOhm keeps
+* the deepest case 70 mV above Q1's Vbe at 10 nA and 70 C, so the clamp never acts inside the range.
+xrx vcm xclamp vss rppd w=0.5u l=403u
 xmr iauxn iauxn xclamp xclamp sg13_hv_pmos w=10u l=2u
 
 * emitter clamp, a comparator on ve

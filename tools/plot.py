@@ -28,7 +28,9 @@ def chain(source, target):
 
 def law(source, target):
     """Plot vout against the input current and the error against the best-fit line."""
-    table = measure.read_table(source, 4)
+    folder = Path(source)
+    table = np.vstack([measure.read_table(folder / "law_up.txt", 4), measure.read_table(folder / "law_down.txt", 4)[1:]])
+    table = table[np.argsort(table[:, 1])]
     current, vout = table[:, 1], table[:, 2]
     inside = current > 9.9e-9
     slope, intercept = measure.fit_log_line(current[inside], vout[inside])
@@ -48,6 +50,6 @@ def law(source, target):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4 or sys.argv[1] not in ("chain", "law"):
-        sys.exit("usage: plot.py chain|law DATA PNG")
+        sys.exit("usage: plot.py chain DATA PNG, or plot.py law RUN_FOLDER PNG")
     {"chain": chain, "law": law}[sys.argv[1]](sys.argv[2], sys.argv[3])
     print(f"plot: wrote {sys.argv[3]}")

@@ -9,9 +9,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from twilog import measure  # noqa: E402
 
-# read the sweep, 1 nA then 10 nA to 10 uA
+# join the sweeps up and down from 1 uA, which share their first point
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
-table = measure.read_table(run / "law.txt", 4)
+table = np.vstack([measure.read_table(run / "law_up.txt", 4), measure.read_table(run / "law_down.txt", 4)[1:]])
+table = table[np.argsort(table[:, 1])]
 current, vout, vcm = table[:, 1], table[:, 2], table[:, 3]
 inside = (current > 9.9e-9) & (current < 1.01e-5)
 if inside.sum() != 13 or not np.any(current < 1.1e-9):

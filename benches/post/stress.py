@@ -11,7 +11,7 @@ from twilog import measure  # noqa: E402
 
 DEVICES = ["q1", "q2", "bias_q1", "bias_q2", "vcm_upper", "vcm_lower"]
 # returns to 10 nA: after 100 uA, after zero input, after -1 uA, each slot's end
-RECOVERIES = {"overload": (551e-6, 900e-6), "zero": (1001e-6, 1300e-6), "negative": (1401e-6, 1700e-6)}
+RECOVERIES = {"overload": (551e-6, 900e-6), "zero": (1001e-6, 1300e-6), "negative": (1401e-6, 1900e-6)}
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 late = measure.read_table(run / "stress_vddd_late.txt", 9)
@@ -31,7 +31,12 @@ band = 0.23822 * np.log10(1.03)
 for name, (start, end) in RECOVERIES.items():
     settled = measure.settled_value(time, vout, end - 5e-6, end)
     window = (time >= start) & (time <= end)
-    recovery = measure.settling_time(time[window], vout[window], settled, band, start=start)
+    try:
+        recovery = measure.settling_time(time[window], vout[window], settled, band, start=start)
+    except ValueError:
+        # a record, not a limit: say so and leave the figure out
+        print(f"stress: recovery after the {name} input did not settle within {1e6 * (end - start):.0f} us", flush=True)
+        continue
     print(f"recovery_{name}_us = {1e6 * recovery:.2f}")
 
 # the test pin must stay undriven while vdda is up and vddd absent

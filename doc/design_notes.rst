@@ -1,0 +1,101 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix now in the design.
+All figures are from schematic simulations.
+
+Bias core
+---------
+
+Start-up held the core at a low current
+   The first start-up injector tied the PMOS cascode gate to the N1 diode node. At the slow corner that held
+   the core near 0.06 uA for 10 us, because the two stacked PMOS diodes had only 1.66 V across them, and
+   start-up took 25.4 us. The injector now pulls the cascode gate to vss.
+
+Start node lagged the supply ramp
+   The weak pull-up chain of the start node has about 10 us of distributed RC, so the core only started after
+   vdda had finished ramping. A 73 fF capacitor from vdda to the start node makes it follow the ramp, and
+   start-up at the slow corner is now 9.2 us (``bias_startup``).
+
+DAC reference current did not track Iref
+   With the NMOS mirror at W 3 um, L 4 um the sigma of idac/iref was 2.8 %. W 6 um, L 8 um brought it to
+   1.4 % over 24 hand-run mismatch samples.
+
+The DAC reference was sunk, but the DAC needs it sourced
+   The bias block sank idac through an NMOS, while the test DAC takes its reference into an NMOS mirror, so in
+   test mode the DAC had no reference and drove nothing into sum. idac is now a cascoded PMOS copy like iref.
+
+Self-heating stalled the supply ramp
+   The npn13G2 model's thermal node received NaN at zero current, and transient runs stopped with a
+   time step too small in the bias npns. Self-heating is off in the bias block and in the log core, where
+   every device dissipates under 10 uW (0.02 K, 0.05 mV at 10 uA in Q1).
+
+Log core and reference leg
+--------------------------
+
+Iref reached the wrong net
+   The top level wired the bias block's iref output to a net named iref, not to ref, so the reference
+   transdiode carried no current and the reference loop sat at its rail. The operating point that showed it
+   printed vlog at 1 mV. The bias output is now on ref in the top level and in the block harness.
+
+The reference leg took 90 us to come alive after power-up
+   ref and vlog start at 0 V, and the reference loop recovered only as Iref charged the 40 pF of its series RC
+   (0.61 uA at trim code -4). The RC now returns to vcm instead of vss, so ref rises with vcm during the ramp,
+   and the chain settles 15 us after the ramp at every trim code. The loop's phase margin is unchanged, because
+   vcm is an AC ground driven by A4.
+
+A single-device emitter clamp could not hold ve
+   With zero input, A1 sources its whole second-stage current (30 uA at tt, up to 45 uA) into RE. A PMOS
+   clamp matched 1:1 to its replica carried only about that current at 1.6 V of overdrive, so ve rose to 2.0 V,
+   above vcm. A wider clamp would have loaded ve in normal operation and cut the bandwidth at 10 nA. The clamp
+   is now a comparator: a sense device a tenth of the replica against a 0.1 uA sink drives a strong NMOS, so the
+   clamp is sharp and its load on ve below the threshold is one tenth of the earlier one.
+
+Power-up at 10 nA took milliseconds
+   sum starts at 0 V, and 10 nA alone would take milliseconds to charge it to vcm. A hold device now joins sum
+   to vcm while the clamp acts. An NMOS hold failed first, because the comparator node regulates at only
+   0.86 V, below sum. The hold is now a PMOS whose gate an NMOS on the comparator node pulls low.
+
+A1's output waited far above its operating point
+   With the clamp sinking at ve, A1's output rose to 1.85 V, and at 10 nA the integrator can walk it back only at
+   Iin/Cf (0.8 mV/us), about a millisecond for the 0.8 V. The clamp now sinks at A1's output, which then stays
+   within Iref*RE of ve, and the output is within 3 % of its 10 nA value 391 us after power-up (``chain``, tt).
+
+Test DAC and level shifters
+---------------------------
+
+DAC gain error
+   The first DAC reference mirror was a plain NMOS mirror whose output sat about 2 V above the diode, and the
+   LSB came out 1.5 % to 2.2 % high against Iref. A stacked cascode brought the error to 0.25 % or less.
+
+Level-shifter subcircuit defined twice
+   A helper subcircuit inside the level-shifter file was inlined again by the sign-off flow, and ngspice warned
+   of a redefinition. The fifteen shifters are written out flat.
+
+Testbenches
+-----------
+
+The whole circuit's operating point did not converge
+   From ngspice's own starting guess the operating point of the whole circuit failed every stepping method, and
+   the DC sweep aborted. ``make nodeset`` now powers the circuit up in a transient at each corner
+   (``benches/settle.sp``) and writes the settled net voltages as nodesets for the whole circuit and for the
+   block harness (``tools/nodeset.py``). Rerun it after a change that moves internal nets.
+
+Trim codes and DAC codes as separate operating points failed
+   An operating point per code, started from the trim 000 guess, fell back to a transient operating point and
+   took minutes a point. A DC sweep of the DAC code failed where several bits flip at once. The trim and DAC
+   testbenches are now transients: the trim code steps every 20 us through the real logic and level shifters,
+   and each DAC range counts through its codes at 10 us a code from pulse sources, one per bit.
+
+DAC reference settling after a range change
+   The DAC's unit gates take about 60 us to settle after the range changes, so the first high-range codes read
+   low and the DNL came out 0.39 LSB. Each range now runs from test mode off with 100 us at code 0 first.
+
+Repeated time stamps
+   ngspice writes two breakpoints closer than its number format as equal times, which the measurement code
+   refused. It now accepts equal times and still refuses a record whose time runs backwards.
+
+Transient steps collapsed during the supply ramp
+   A power-up transient stopped at 3.7 us with a time step too small on ref. Tighter charge and current
+   tolerances (abstol 1e-13, chgtol 1e-16) run it through. A larger gmin also did, but it adds junction
+   conductance at sum, which matters at 1 nA, so it was not used.

@@ -265,8 +265,10 @@ def test_phase_margin_of_inverted_loop_is_not_large():
     freq = np.logspace(0, 9, 181)
     loop = -1e4 / ((1.0 + 1j * freq / 100.0) * (1.0 + 1j * freq / 1e6))
     assert measure.phase_margin_deg(freq, loop) < 0.0
-    with pytest.raises(ValueError, match="inverted"):
-        measure.phase_margin_deg(np.logspace(3, 9, 121), -integrator_loop(np.logspace(3, 9, 121)))
+    # the same integrator fed back with the wrong sign has its margin less 180 deg
+    freq = np.logspace(3, 9, 241)
+    _, margin = integrator_loop_answer()
+    assert measure.phase_margin_deg(freq, -integrator_loop(freq)) == pytest.approx(margin - 180.0, abs=0.5)
 
 
 @pytest.mark.parametrize(

@@ -255,7 +255,7 @@ def phase_margin_deg(freq_hz, loop_gain):
     """Phase margin 180 + phase(T) at the first unity crossing of the complex return ratio T.
 
     The phase is unwrapped from the lowest frequency, where it is taken in (-270, 90] degrees,
-    and a margin above 180 degrees raises ValueError because it means an inverted return ratio.
+    and the margin is wrapped into (-180, 180], so a loop with positive feedback reads negative.
     """
     gain, index, fraction, _ = _unity_crossing(freq_hz, loop_gain)
 
@@ -269,7 +269,7 @@ def phase_margin_deg(freq_hz, loop_gain):
     crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
     margin = 180.0 + crossing_phase
     if margin > 180.0:
-        raise ValueError(f"phase leads by {crossing_phase:.1f} deg at crossover, the return ratio looks inverted")
+        margin -= 360.0
     return float(margin)
 
 

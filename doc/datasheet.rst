@@ -1,0 +1,180 @@
+Twilog datasheet
+================
+
+Twilog converts a sensor current from 10 nA to 10 uA into a voltage for the MCU's ADC. The output falls by
+4 kT/q ln10 for each decade of current, 238 mV at 27 C, and equals the reference ``vcm`` at the intercept
+current Iref, 1 uA at trim code 000:
+
+.. math::
+
+   V_{out} - V_{cm} = 4 \, n \frac{kT}{q} \ln \frac{I_{ref}}{I_{in}}
+
+The slope is proportional to absolute temperature (221 mV per decade at 0 C, 281 mV at 70 C) and carries
++2.3 % from the npn's emission coefficient and reverse Early effect. Iref is PTAT and set by an rppd resistor,
+so the intercept moves with the resistor spread until it is trimmed. A gain stage that tracks the slope over
+temperature is later work; until then you correct the slope for the die temperature in software.
+
+All figures in this document come from schematic simulations of the whole sign-off run
+(``signoff run signoff/twilog.toml``) unless another testbench is named. No layout has been drawn yet.
+
+Using the output
+----------------
+
+Read ``vout - vcm``, never ``vout`` alone. ``vcm`` comes from two stacked diodes and falls about 3.6 mV/K,
+and the whole law rides on it. Use a differential ADC input, or convert ``vcm`` and ``vout`` one after the
+other. The ``vcm`` pin drives up to 10 pF. ``vout`` drives the 10 pF ADC input.
+
+After power-up, the bias core starts within 10 us of a 10 us supply ramp. The output then needs the log loop to
+settle, which is slowest at low current: with 10 nA at the input the output was within 3 % (input-referred) of
+its final value 494 us after the start of the ramp at tt and 631 us at the slow corner (``chain``). Allow
+700 us before the first conversion.
+
+With no input or a reversed input (sensor open or leaking the wrong way), an emitter clamp holds the log core
+in range and a hold device keeps the input pin at ``vcm``. The output then sits above its 10 nA level. Recovery
+to within 3 % at 10 nA took 145 us to 158 us after zero input, and 331 us to 470 us after -1 uA at tt and fast.
+At the slow corner recovery after -1 uA took longer than the 499 us that ``stress`` allows, which is open.
+
+Electrical characteristics
+--------------------------
+
+Corners: tt (typical models, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, worst-case passives and npn), fast (ff, 3.6 V,
+70 C, best-case passives and npn). The logic supply is 1.2 V, 1.08 V and 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Result
+     - Testbench
+   * - Log conformance, input-referred
+     - 10 nA to 10 uA, trim 000, every corner
+     - 3 % max
+     - 0.13 % to 0.24 %
+     - ``law``
+   * - Slope error against 4 kT/q ln10
+     - 27 C, every process and supply corner
+     - ±3 %
+     - +2.33 % to +2.35 %
+     - ``law``
+   * - Conformance at 1 nA (stretch)
+     - 27 C
+     - 5 % max
+     - 0.05 % to 0.09 %
+     - ``law``
+   * - -3 dB bandwidth
+     - 10 nA, 5 pF source
+     - 2 kHz min
+     - 4.78 kHz to 4.98 kHz
+     - ``bandwidth``
+   * - Log loop phase margin
+     - 10 uA, 5 pF source, trim -4, 000 and +3
+     - 45 deg min
+     - 66.4 deg
+     - ``loop_log``
+   * - Reference loop phase margin
+     - 10 nA and 10 uA, three trim codes
+     - 45 deg min
+     - 54.9 deg
+     - ``loop_reference``
+   * - Output buffer phase margin
+     - 10 pF load, three trim codes
+     - 45 deg min
+     - 84.9 deg
+     - ``loop_buffer``
+   * - vcm buffer phase margin
+     - 10 pF on the pin, three trim codes
+     - 45 deg min
+     - 72.2 deg
+     - ``loop_vcm``
+   * - Bias start-up
+     - slow corner, 10 us ramp
+     - 50 us max
+     - 9.2 us
+     - ``startup``
+   * - DAC DNL, 10 nA range
+     - 24 mismatch samples, tt
+     - 0.5 LSB max
+     - 0.098 LSB
+     - ``dac``
+   * - DAC DNL, 320 nA range
+     - 24 mismatch samples, tt
+     - 0.5 LSB max
+     - 0.032 LSB
+     - ``dac``
+   * - Supply current
+     - tt, test mode off
+     - 0.35 mA max
+     - 0.183 mA
+     - ``idle``
+   * - Largest npn Vce
+     - ramp, overload to 100 uA, zero and -1 uA, supply order, mode changes
+     - 1.0 V max
+     - 0.82 V (slow)
+     - ``stress``
+   * - Whole chain in test mode
+     - tt, both DAC ranges, trim -4, 000, +3
+     - 3 % max
+     - 0.81 %
+     - ``selftest``
+   * - Whole chain, settled levels
+     - 10 nA to 10 uA through 5 pF, every corner
+     - 3 % max
+     - 0.11 % to 0.19 %
+     - ``chain``
+   * - Trim step at vout - vcm
+     - 1 uA forced, every corner
+     - 6.3 mV to 19 mV
+     - 11.6 mV to 14.9 mV
+     - ``trim``
+
+Test mode and trim
+------------------
+
+In test mode (``test`` = 1) the DAC sources ``code`` times its LSB into the input, 10 nA per LSB with
+``range`` = 0 and 320 nA with ``range`` = 1, and ``vout`` appears at ``vtest``. The DAC's reference is a copy
+of Iref, so the readings check the law, the slope and the conformance whatever the resistor spread, but they
+cannot see the intercept. On the prober:
+
+1. Enter test mode and read ``vtest - vcm`` at several codes of both ranges, for example 1, 3, 10 and 31.
+   Allow 50 us a code on the 320 nA range and up to 350 us at code 1 of the 10 nA range. Fit the readings
+   against the log of the nominal DAC current and check the slope and the conformance.
+2. Leave test mode, force 1 uA into ``iin`` and step ``trim`` through its eight codes. Keep the code that
+   brings ``vout`` closest to ``vcm``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trim[2:0]
+     - Code
+     - Iref against nominal (tt)
+   * - 100
+     - -4
+     - 0.61
+   * - 101 to 111
+     - -3 to -1
+     - 0.69, 0.78, 0.88
+   * - 000
+     - 0
+     - 1.00
+   * - 001 to 011
+     - +1 to +3
+     - 1.13, 1.28, 1.45
+
+The figures come from ``bias_trim`` (``make blocks``). Each step moves ``vout - vcm`` by 11.6 mV to 14.9 mV
+over the corners (``trim``). Over 24 mismatch samples at tt every sample could be trimmed through zero.
+
+Logic supply
+------------
+
+The control inputs are 1.2 V logic. While ``vddd`` is absent the level shifters hold the safe state: test mode
+off, the DAC off, trim 000. They release at ``vddd`` between 0.55 V and 0.72 V over the corners
+(``lvlshift_tran``). The supplies can come up in either order.
+
+Not yet shown
+-------------
+
+The core is not drawn, so nothing here comes from an extracted layout. The Verilog-A model, the OpenROAD flow
+of the control logic, and the planted layout, logic and model faults are not built. ``signoff/pending`` lists
+each.

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked
+concrete cases through it and reported faults they could show. A second reading of the plan added cases C1 to
+C4. The table gives each failing case, its severity, the fix and the run that covers it, with what that run
+showed on the schematic. Runs named ``signoff run`` are the whole sign-off run of ``signoff/twilog.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1
+     - A capacitor from vlog to ref feeds A2's output back to its non-inverting input. With the high-impedance
+       ref node the loop has two integrators and oscillates near 2 MHz.
+     - serious
+     - No capacitor between ref and vlog. A series RC (15 kOhm, 40 pF) from ref to an AC ground makes one
+       integrator with a left-half-plane zero. The RC returns to vcm so that ref rises with vcm at power-up.
+     - ``loop_reference`` at every corner, 10 nA and 10 uA, trim -4, 000 and +3: worst margin about 55 deg
+       (54.9 deg at fast, 10 nA, code -4). The planted fault ``refleg_cap_to_vlog`` puts the capacitor on vlog,
+       and the row then reads -77 deg at tt. The 200 us ringing check on vlog was not run.
+   * - R2
+     - A 100 uA overload opens the log loop, sum rises toward vdda and Q1's Vce exceeds BVceo.
+     - serious
+     - An HV NMOS across RE, biased from iauxp, carries the overload so that A1 keeps the loop closed.
+     - ``stress`` at every corner (10 uA, 20 uA, 100 uA and back): largest Vce of any npn 0.78 V at tt,
+       0.82 V at slow and 0.72 V at fast, against the 1.0 V limit. Recovery to within 3 % at 10 nA took
+       112 us to 124 us.
+   * - R3
+     - With zero or reversed input A1 drives ve high, Q2 saturates and A2 rails.
+     - serious
+     - A comparator clamp on ve sinks at A1's output, and a hold device joins sum to vcm while it acts. The
+       threshold depth is Iaux times 205 kOhm, 0.12 V (slow, code -4) to 0.34 V (fast, code +3) below vcm.
+       It stays 70 mV clear of Q1's Vbe at 10 nA and 70 C, but is shallower than the planned 0.3 V at low trim
+       codes and low temperature. This is still open.
+     - ``stress``: 10 nA to 0 to 10 nA and to -1 uA and back at every corner. Recovery took 145 us to
+       158 us after zero input, and 331 us (fast) and 470 us (tt) after -1 uA. At slow it had not
+       recovered 499 us after -1 uA, which is still open.
+   * - R4
+     - With vddd absent or late the level-shifter latches power up at random.
+     - serious
+     - A vddd-present detector in the level-shifter bank forces every control to its safe state. The trim
+       code is coded as steps away from nominal, so the safe state of every bit is 0.
+     - ``stress`` with vddd 200 us after vdda and with vddd first: vtest stays below 2 mV while vddd is
+       absent. ``lvlshift_tran``: the bank releases at vddd 0.55 V to 0.72 V over the corners.
+   * - R5
+     - The DAC is ratiometric to Iref, so test mode cannot see the intercept or the trim.
+     - moderate
+     - Test mode checks law, slope and conformance. The intercept is trimmed on the prober with 1 uA forced
+       into iin, as the datasheet states.
+     - ``selftest`` at trim -4, 000 and +3: worst conformance 0.81 % at tt. ``trim`` (see C3).
+   * - R6
+     - A1's lowest output at 10 uA is at the fast corner, not the slow one.
+     - minor
+     - A1's second-stage NMOS is sized for 0.3 V while sinking 12 uA.
+     - ``law`` at fast: A1's output 0.42 V at 10 uA, with 0.27 V between Vds and Vdsat of its output device.
+   * - R7
+     - The slope error is +2.3 % from NF and the reverse Early voltage, not +1.8 %.
+     - moderate
+     - The budget carries +2.3 %. The buffer gain stays 4.
+     - ``law`` at 27 C at each process and supply corner: slope error +2.33 % to +2.35 %.
+   * - R8
+     - The intercept spread needs about ±44 % of trim range.
+     - moderate
+     - Eight trim steps of 13 %, 0.61 to 1.45 of nominal.
+     - ``trim`` over 24 mismatch samples at tt: every sample trimmable (the stretch row ``trimmable``).
+   * - R9
+     - The MSB-carry DNL sigma of the 10 nA range is 0.13 LSB, not 0.11.
+     - minor
+     - Unit devices of 45 um2.
+     - ``dac`` over 24 mismatch samples at tt: the sigma of DNL at code 16 is 0.049 LSB on the 10 nA range
+       and 0.015 LSB on the 320 nA range. The largest DNL of any sample is 0.098 LSB.
+   * - R10
+     - A whole-circuit DAC transient over 24 samples would take hours of CI time.
+     - serious
+     - ``dac`` runs the DAC into the log input in the block harness, 10 us a code. ``chain`` steps only as
+       long as settling needs.
+     - Whole sign-off run on 8 cores: the spec check took 583 s. The longest single runs, from the times of
+       their run folders, were ``selftest`` 269 s, ``stress`` 200 s, ``trim`` 91 s, ``dac`` 70 s (one sample),
+       ``chain`` 57 s and ``startup`` 55 s. ``dac`` and ``trim`` take 1228 s and 2082 s of CPU over their
+       24 samples.
+   * - C1
+     - The output is referred to vcm, which falls about 3.6 mV/K and reached no port.
+     - serious
+     - vcm is a port, its load (10 pF) is in ``loop_vcm``, and the datasheet tells you to measure vout
+       against vcm.
+     - ``loop_vcm`` at every corner and trim code: worst margin 72.2 deg (fast).
+   * - C2
+     - Trim code -4 lowers every op-amp bias to 0.61 of nominal and with it A1's bandwidth.
+     - moderate
+     - Every loop testbench runs at trim -4, 000 and +3 and reports the lowest margin.
+     - ``loop_log`` worst 66.4 deg (fast, code -4). The other loops' worst cases are also at code -4.
+   * - C3
+     - Only test mode changed the trim on transistors, and it cannot see whether the trim works.
+     - moderate
+     - ``trim``: 1 uA forced, test mode off, all eight codes through the logic and level shifters, with rows
+       on the smallest and largest step.
+     - ``trim`` at every corner: steps 11.6 mV (slow) to 14.9 mV (fast), monotonic.
+   * - C4
+     - A start-up bench that compares Iref with its own final value passes a dead core.
+     - serious
+     - ``startup`` compares Iref with the live operating point at the same corner and fails unless that
+       point is near 1 uA.
+     - ``startup`` at slow: 9.2 us to within 5 % of the live 0.83 uA. Run without the operating-point
+       guess, the operating point settled on the dead state, and the bench failed as it must.

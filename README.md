@@ -51,7 +51,27 @@ Both commands install the Python packages in `requirements.txt` first. You also 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is the worst over the corners it names, from schematic simulation in the whole sign-off run (`signoff run signoff/twilog.toml`, testbench in the last column). No layout is drawn yet. The datasheet (`doc/datasheet.rst`) gives the ranges and conditions.
+
+| Row | Limit | Result | Corners | Testbench |
+|---|---|---|---|---|
+| Log conformance, 10 nA to 10 uA | 3 % max | 0.24 % | tt, slow, fast | `law` |
+| Slope error at 27 C | ±3 % | +2.35 % | tt, slow, fast | `law` |
+| Conformance at 1 nA (stretch) | 5 % max | 0.09 % | 27 C | `law` |
+| Bandwidth at 10 nA, 5 pF source | 2 kHz min | 4.78 kHz | tt, slow, fast | `bandwidth` |
+| Phase margin: log, reference, buffer, vcm loops | 45 deg min | 66.4, 54.9, 84.9, 72.2 deg | tt, slow, fast, trim -4, 000, +3 | `loop_*` |
+| Bias start-up | 50 us max | 9.2 us | slow | `startup` |
+| DAC DNL, 10 nA and 320 nA ranges | 0.5 LSB max | 0.098, 0.032 LSB | tt, 24 mismatch samples | `dac` |
+| Supply current | 0.35 mA max | 0.183 mA | tt | `idle` |
+| Largest npn Vce | 1.0 V max | 0.82 V | tt, slow, fast | `stress` |
+| Whole chain in test mode | 3 % max | 0.81 % | tt | `selftest` |
+| Whole chain, settled levels | 3 % max | 0.19 % | tt, slow, fast | `chain` |
+| Control logic bench: failures, unknown outputs | 0 | 0, 0 | once | `logic` |
+| Model agreement, logic flow | | not built | | listed in `signoff/pending` |
+
+![Whole chain at tt](doc/chain_tt.png)
+
+![Log law at tt](doc/law_tt.png)
 
 ## Layout of the repository
 

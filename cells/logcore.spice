@@ -23,12 +23,12 @@ xcf4 sum a1out cap_cmim w=44.7u l=44.7u
 xre a1out ve vss rppd w=1u l=96u
 
 * overload path, off while a1out stays above about 0.25 V
-* Mov is 270 times Mg in W/L, so it carries about 0.2 uA at the lowest normal a1out and 100 uA near the rail
+* Mov is 270 times Mg in W/L. By hand it carries about 0.2 uA at the lowest normal a1out and 100 uA near the rail.
 xmg iauxp iauxp vss vss sg13_hv_nmos w=1u l=4u
 xmov ve iauxp a1out vss sg13_hv_nmos w=34u l=0.5u
 
 * emitter clamp threshold, vcm less 1 uA through 205 kOhm
-* Iaux follows the trim, so the depth runs from 0.12 V (slow, code -4) to 0.34 V (fast, code +3). 205 kOhm keeps
+* Iaux follows the trim, so by hand the depth runs from 0.12 V (slow, code -4) to 0.34 V (fast, code +3). 205 kOhm keeps
 * the deepest case 70 mV above Q1's Vbe at 10 nA and 70 C, so the clamp never acts inside the range.
 xrx vcm xclamp vss rppd w=0.5u l=403u
 xmr iauxn iauxn xclamp xclamp sg13_hv_pmos w=10u l=2u

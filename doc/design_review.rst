@@ -35,7 +35,7 @@ showed on the schematic. Runs named ``signoff run`` are the whole sign-off run o
      - With zero or reversed input A1 drives ve high, Q2 saturates and A2 rails.
      - serious
      - A comparator clamp on ve sinks at A1's output, and a hold device joins sum to vcm while it acts. The
-       threshold depth is Iaux times 205 kOhm, 0.12 V (slow, code -4) to 0.34 V (fast, code +3) below vcm.
+       threshold depth is Iaux times 205 kOhm, by hand 0.12 V (slow, code -4) to 0.34 V (fast, code +3) below vcm.
        It stays 70 mV clear of Q1's Vbe at 10 nA and 70 C, but is shallower than the planned 0.3 V at low trim
        codes and low temperature. This is still open.
      - ``stress``: 10 nA to 0 to 10 nA and to -1 uA and back at every corner. Recovery took 145 us to

@@ -31,7 +31,7 @@ its final value 494 us after the start of the ramp at tt and 631 us at the slow 
 
 With no input or a reversed input (sensor open or leaking the wrong way), an emitter clamp holds the log core
 in range and a hold device keeps the input pin at ``vcm``. The output then sits above its 10 nA level. Recovery
-to within 3 % at 10 nA took 145 us to 158 us after zero input, and 331 us to 470 us after -1 uA at tt and fast.
+to within 3 % at 10 nA took 148 us to 154 us after zero input, and 326 us to 470 us after -1 uA at tt and fast.
 At the slow corner recovery after -1 uA took longer than the 499 us that ``stress`` allows, which is open.
 
 Electrical characteristics

@@ -30,7 +30,7 @@ showed on the schematic. Runs named ``signoff run`` are the whole sign-off run o
      - An HV NMOS across RE, biased from iauxp, carries the overload so that A1 keeps the loop closed.
      - ``stress`` at every corner (10 uA, 20 uA, 100 uA and back): largest Vce of any npn 0.78 V at tt,
        0.82 V at slow and 0.72 V at fast, against the 1.0 V limit. Recovery to within 3 % at 10 nA took
-       112 us to 124 us.
+       115 us to 119 us.
    * - R3
      - With zero or reversed input A1 drives ve high, Q2 saturates and A2 rails.
      - serious
@@ -38,8 +38,8 @@ showed on the schematic. Runs named ``signoff run`` are the whole sign-off run o
        threshold depth is Iaux times 205 kOhm, by hand 0.12 V (slow, code -4) to 0.34 V (fast, code +3) below vcm.
        It stays 70 mV clear of Q1's Vbe at 10 nA and 70 C, but is shallower than the planned 0.3 V at low trim
        codes and low temperature. This is still open.
-     - ``stress``: 10 nA to 0 to 10 nA and to -1 uA and back at every corner. Recovery took 145 us to
-       158 us after zero input, and 331 us (fast) and 470 us (tt) after -1 uA. At slow it had not
+     - ``stress``: 10 nA to 0 to 10 nA and to -1 uA and back at every corner. Recovery took 148 us to
+       154 us after zero input, and 326 us (fast) and 470 us (tt) after -1 uA. At slow it had not
        recovered 499 us after -1 uA, which is still open.
    * - R4
      - With vddd absent or late the level-shifter latches power up at random.

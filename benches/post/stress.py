@@ -25,9 +25,9 @@ for index, name in enumerate(DEVICES, start=2):
     worst = max(worst, peak)
 print(f"vce_max_v = {worst:.4f}")
 
-# recovery to within 3 % of the settled 10 nA output
+# recovery to within 3 % of the settled 10 nA output, with the ideal slope at this temperature
 time, vout = late[:, 0], late[:, 1]
-band = 0.23822 * np.log10(1.03)
+band = measure.ideal_slope_v_per_decade(float(os.environ["SIGNOFF_TEMP"])) * np.log10(1.03)
 for name, (start, end) in RECOVERIES.items():
     settled = measure.settled_value(time, vout, end - 5e-6, end)
     window = (time >= start) & (time <= end)

@@ -95,6 +95,11 @@ Repeated time stamps
    ngspice writes two breakpoints closer than its number format as equal times, which the measurement code
    refused. It now accepts equal times and still refuses a record whose time runs backwards.
 
+A loop with positive feedback gave no margin
+   With the planted fault (the reference capacitor on vlog) the loop gain leads by 103 deg at crossover, and the
+   phase-margin measurement refused it as an inverted probe, so the row errored instead of failing. The margin is
+   now wrapped into (-180, 180] deg, and the faulted loop reads -77 deg.
+
 Transient steps collapsed during the supply ramp
    A power-up transient stopped at 3.7 us with a time step too small on ref. Tighter charge and current
    tolerances (abstol 1e-13, chgtol 1e-16) run it through. A larger gmin also did, but it adds junction

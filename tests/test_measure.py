@@ -345,6 +345,31 @@ def test_repeated_time_stamps_are_accepted():
         measure.settled_value(np.array([0.0, 1.0, 0.5]), np.zeros(3), 0.0, 1.0)
 
 
+def test_settled_values_average_each_slot():
+    time = np.linspace(0.0, 3.0, 301)
+    value = np.floor(time)
+    values = measure.settled_values(time, value, [1.0, 3.0, 2.0], 0.5)
+    assert values == pytest.approx([0.0, 2.0, 1.0], abs=0.02)
+    with pytest.raises(ValueError):
+        measure.settled_values(time, value, [1.0], float("nan"))
+
+
+def test_read_law_sweep_joins_both_directions(tmp_path):
+    # up from 1 uA to 10 uA, down from 1 uA to 1 nA, each as wrdata pairs of current, vout and vcm
+    def write(name, decades):
+        rows = [f"{d} {1e-8 * 10 ** d} {d} {1.4 - 0.238 * (d - 2)} {d} 1.4" for d in decades]
+        (tmp_path / name).write_text("\n".join(rows) + "\n")
+
+    write("law_up.txt", [2.0, 2.5, 3.0])
+    write("law_down.txt", [2.0, 1.0, 0.0, -1.0])
+    table = measure.read_law_sweep(tmp_path)
+    assert table[:, 1] == pytest.approx([1e-9, 1e-8, 1e-7, 1e-6, 1e-6 * 10 ** 0.5, 1e-5])
+    assert table[-1, 2] == pytest.approx(1.4 - 0.238)
+    (tmp_path / "law_down.txt").unlink()
+    with pytest.raises(ValueError):
+        measure.read_law_sweep(tmp_path)
+
+
 def test_settled_value_rejects_empty_window():
     time = np.linspace(0.0, 1.0, 11)
     with pytest.raises(ValueError, match="no samples"):

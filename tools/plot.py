@@ -28,9 +28,7 @@ def chain(source, target):
 
 def law(source, target):
     """Plot vout against the input current and the error against the best-fit line."""
-    folder = Path(source)
-    table = np.vstack([measure.read_table(folder / "law_up.txt", 4), measure.read_table(folder / "law_down.txt", 4)[1:]])
-    table = table[np.argsort(table[:, 1])]
+    table = measure.read_law_sweep(source)
     current, vout = table[:, 1], table[:, 2]
     inside = current > 9.9e-9
     slope, intercept = measure.fit_log_line(current[inside], vout[inside])

@@ -106,6 +106,16 @@ def read_table(path, columns):
     )
 
 
+def read_law_sweep(folder):
+    """Join the law testbench's sweeps up and down from 1 uA into one table sorted by current.
+
+    Both files hold x, current, vout and vcm; the first point, shared by both sweeps, is kept once.
+    """
+    folder = Path(folder)
+    table = np.vstack([read_table(folder / "law_up.txt", 4), read_table(folder / "law_down.txt", 4)[1:]])
+    return table[np.argsort(table[:, 1])]
+
+
 def fit_log_line(current_a, volts):
     """Fit volts against log10(current) by least squares.
 
@@ -301,6 +311,12 @@ def settling_time(t, v, final, tol, start=0.0):
     edge = final + math.copysign(tol, error[index])
     fraction = (value[index] - edge) / (value[index] - value[index + 1])
     return float(time[index] + fraction * (time[index + 1] - time[index]) - start)
+
+
+def settled_values(t, v, slot_end, window):
+    """settled_value over the `window` seconds before each time in `slot_end`, as an array."""
+    window = _scalar("window", window)
+    return np.array([settled_value(t, v, end - window, end) for end in np.atleast_1d(slot_end)])
 
 
 def settled_value(t, v, t_from, t_to):

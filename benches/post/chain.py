@@ -16,7 +16,7 @@ SLOT_END_S = np.array([700e-6, 850e-6, 910e-6, 950e-6, 970e-6, 990e-6, 1010e-6])
 # average over the last 4 us of each slot
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 table = measure.read_table(run / "chain.txt", 2)
-settled = np.array([measure.settled_value(table[:, 0], table[:, 1], end - 4e-6, end) for end in SLOT_END_S])
+settled = measure.settled_values(table[:, 0], table[:, 1], SLOT_END_S, 4e-6)
 for level, value in zip(LEVELS_A, settled):
     print(f"chain: {level * 1e9:8.1f} nA: vout {value:.4f} V", flush=True)
 

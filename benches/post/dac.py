@@ -15,7 +15,7 @@ step_end = 120e-6 + 10e-6 * np.arange(32)
 for index, name, unit, scale in ((0, "low", "na", 1e9), (1, "high", "ua", 1e6)):
     table = measure.read_table(run / f"dac_{index}.txt", 2)
     off = measure.settled_value(table[:, 0], table[:, 1], 15e-6, 20e-6)
-    transfer = np.array([measure.settled_value(table[:, 0], table[:, 1], end - 2e-6, end) for end in step_end])
+    transfer = measure.settled_values(table[:, 0], table[:, 1], step_end, 2e-6)
     print(f"dac: {name} range: {1e12 * off:.3f} pA into sum with test mode off", flush=True)
 
     # take the DNL with the end-point LSB

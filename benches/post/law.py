@@ -11,8 +11,7 @@ from twilog import measure  # noqa: E402
 
 # join the sweeps up and down from 1 uA, which share their first point
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
-table = np.vstack([measure.read_table(run / "law_up.txt", 4), measure.read_table(run / "law_down.txt", 4)[1:]])
-table = table[np.argsort(table[:, 1])]
+table = measure.read_law_sweep(run)
 current, vout, vcm = table[:, 1], table[:, 2], table[:, 3]
 inside = (current > 9.9e-9) & (current < 1.01e-5)
 if inside.sum() != 13 or not np.any(current < 1.1e-9):

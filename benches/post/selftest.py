@@ -22,8 +22,7 @@ current = CODES * LSB_A
 # conformance of each trim block's readings against the nominal currents
 worst = 0.0
 for trim, start in TRIMS.items():
-    readings = np.array([measure.settled_value(table[:, 0], table[:, 1], start + end - 5e-6, start + end)
-                         for end in SLOT_END_S])
+    readings = measure.settled_values(table[:, 0], table[:, 1], start + SLOT_END_S, 5e-6)
     conformance = measure.conformance_pct(current, readings)
     slope, _ = measure.fit_log_line(current, readings)
     print(f"selftest: trim {trim:+d}: conformance {conformance:.3f} %, slope {-1e3 * slope:.2f} mV/decade, "

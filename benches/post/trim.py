@@ -15,7 +15,7 @@ SLOT_END_S = 80e-6 + 20e-6 * np.arange(8)
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 table = measure.read_table(run / "trim.txt", 2)
-offset = np.array([measure.settled_value(table[:, 0], table[:, 1], end - 5e-6, end) for end in SLOT_END_S])
+offset = measure.settled_values(table[:, 0], table[:, 1], SLOT_END_S, 5e-6)
 
 # steps between neighbouring codes, negative where the trim runs backwards
 steps = np.diff(offset)

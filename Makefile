@@ -2,7 +2,7 @@
 
 SETTLE := build/signoff/twilog-nodeset.sim.settle/spec/settle
 
-.PHONY: all setup ctrl nodeset test signoff chain law blocks clean
+.PHONY: all setup ctrl layout extracted nodeset test signoff chain law blocks crossings mismatch clean
 
 all: ctrl
 
@@ -11,6 +11,18 @@ ctrl: build/ctrl/ctrl.spice
 
 build/ctrl/ctrl.spice: rtl/ctrl.sv rtl/ctrl.ys tools/ctrl_spice.py tools/build_ctrl.sh
 	sh tools/build_ctrl.sh
+
+# draw the log core from the kit's PCells
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/logcore.py
+
+# extract the drawn core for simulation
+# The extraction writes each npn13G2 with its Nx alone, so selft=0 is added as in the schematic, because the
+# kit's self-heating stalls runs at zero current. The shorted npn dummies are dropped, as LVS drops them,
+# because with every terminal on vss they stop the operating point at the fast corner.
+extracted: layout
+	signoff extract tools/extract.toml logcore
+	python3 tools/extracted_core.py build/extracted/logcore.spice build/layout/logcore_extracted.spice
 
 # power the circuit up at each corner and seed the operating-point guesses
 nodeset: ctrl
@@ -26,16 +38,17 @@ test: setup
 	python3 -m pytest -q
 
 # the whole sign-off of the schematic
-signoff: ctrl
+signoff: ctrl extracted
 	signoff run signoff/twilog.toml
+	signoff run signoff/logcore.toml
 
 # the main job: the whole chain at typical, with its plot
-chain: setup ctrl
+chain: setup ctrl extracted
 	signoff sim signoff/twilog.toml chain --corner tt
 	python3 tools/plot.py chain build/signoff/twilog.sim.chain/spec/chain/tt/chain.txt doc/chain_tt.png
 
 # the law at typical, with its plot
-law: setup ctrl
+law: setup ctrl extracted
 	signoff sim signoff/twilog.toml law --corner tt
 	python3 tools/plot.py law build/signoff/twilog.sim.law/spec/law/tt doc/law_tt.png
 
@@ -48,6 +61,14 @@ blocks:
 	signoff sim tools/blocks.toml bias_startup
 	signoff sim tools/blocks.toml testdac_dc
 	signoff sim tools/blocks.toml lvlshift_tran
+
+# the block, loop and law testbenches at the corner crossings, one run at a time, outside CI
+crossings: setup ctrl
+	python3 tools/crossings.py
+
+# the law and the output buffer over 24 mismatch samples at typical, and the trim range they need
+mismatch: setup ctrl
+	python3 tools/mismatch.py
 
 clean:
 	rm -rf build

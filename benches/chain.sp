@@ -16,8 +16,9 @@ iinput 0 iin pwl(0 10n 700u 10n 701u 31.6n 850u 31.6n 851u 100n 910u 100n 911u 3
 + 950u 316n 951u 1u 970u 1u 971u 3.16u 990u 3.16u 991u 10u)
 
 .control
-save v(vout)
+save v(vout) v(vcm)
 tran 0.2u 1010u uic
 wrdata chain.txt v(vout)
+wrdata chain_vcm.txt v(vcm)
 .endc
 .end

@@ -12,15 +12,13 @@ binput 0 iin i='1e-8*pow(10, v(decade))'
 
 .control
 * sweep up and down from 1 uA, where the operating-point guess was taken
-save v(decade) v(vout) v(vcm) v(xdut.xcore.a1out) v(xdut.xcore.ve) @n.xdut.xcore.xa1.xm6.nsg13_hv_nmos[vds] @n.xdut.xcore.xa1.xm6.nsg13_hv_nmos[vdss]
+save v(decade) v(vout) v(vcm) v(xdut.xcore.a1out) v(xdut.xcore.ve)
 dc vdecade 2 3 0.25
 let current = 1e-8*10^v(decade)
-let headroom = @n.xdut.xcore.xa1.xm6.nsg13_hv_nmos[vds] - @n.xdut.xcore.xa1.xm6.nsg13_hv_nmos[vdss]
 wrdata law_up.txt current v(vout) v(vcm)
 let a1out_10u_v = v(xdut.xcore.a1out)[4]
-let a1_headroom_10u_v = headroom[4]
 let vout_10u_v = v(vout)[4]
-print a1out_10u_v a1_headroom_10u_v vout_10u_v
+print a1out_10u_v vout_10u_v
 destroy
 
 dc vdecade 2 -1 -0.25

@@ -24,8 +24,9 @@ vwave_trim w_trim 0 pwl(0 -4 800u -4 800.001u 0 1500u 0 1500.001u 3)
 iinput 0 iin dc 0
 
 .control
-save v(vtest)
+save v(vtest) v(vcm)
 tran 0.2u 2200u uic
 wrdata selftest.txt v(vtest)
+wrdata selftest_vcm.txt v(vcm)
 .endc
 .end

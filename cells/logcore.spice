@@ -1,8 +1,23 @@
 * Twilog log core
+
+* log amplifier A1, the op-amp's devices without wire loads
+* The core is drawn, so its wiring comes from extraction, and LVS would refuse the estimated loads.
+.subckt logamp inp inn out ib vdda vss
+xmb ib ib vdda vdda sg13_hv_pmos w=10u l=1u ng=5
+xm5 tail ib vdda vdda sg13_hv_pmos w=16u l=1u ng=8
+xm7 out ib vdda vdda sg13_hv_pmos w=60u l=1u ng=30
+xm1 x inp tail tail sg13_hv_pmos w=60u l=1u ng=6
+xm2 d inn tail tail sg13_hv_pmos w=60u l=1u ng=6
+xm3 d d vss vss sg13_hv_nmos w=10u l=2u ng=2
+xm4 x d vss vss sg13_hv_nmos w=10u l=2u ng=2
+xm6 out x vss vss sg13_hv_nmos w=120u l=1u ng=12
+xrz x comp vss rppd w=1u l=15u b=0
+xcc comp out cap_cmim w=57.7u l=57.7u
+.ends logamp
+
 .subckt logcore sum sense vcm vlog ref ib iauxp iauxn vdda vss
 
 * transdiodes, each side two Nx=2 devices
-* The layout adds shorted dummies at both ends of the row.
 * Self-heating is off because it stalls the operating point at zero current, and 7 uW at 10 uA heats Q1 by 0.02 K (0.05 mV).
 xq1a sum vcm ve vss npn13G2 Nx=2 selft=0
 xq1b sum vcm ve vss npn13G2 Nx=2 selft=0
@@ -11,7 +26,7 @@ xq2b ref vlog ve vss npn13G2 Nx=2 selft=0
 
 * log amplifier A1
 * Its inverting input is the port sense, joined to sum at the top level, so that a testbench can break the loop at a gate.
-xa1 vcm sense a1out ib vdda vss opamp
+xa1 vcm sense a1out ib vdda vss logamp
 
 * feedback capacitor, 12 pF in four plates with the bottom plate on a1out
 xcf1 sum a1out cap_cmim w=44.7u l=44.7u
@@ -36,12 +51,13 @@ xmr iauxn iauxn xclamp xclamp sg13_hv_pmos w=10u l=2u
 * emitter clamp, a comparator on ve
 * Mc is a tenth of the replica, so it passes 0.1 uA when ve reaches the threshold and outruns the 0.1 uA
 * sink Mi. Below the threshold its own current, and so its load on ve, falls e-fold every 40 mV.
-* Mo then sinks all that A1 can source (45 uA) with ve only millivolts above the threshold.
-* Mo sinks at a1out, not ve, so A1's output stays within Iref*RE of ve while clamped and
-* has only the 0.2 V to the 10 nA operating point to travel on recovery.
 xmc cmp iauxn ve ve sg13_hv_pmos w=1u l=2u
 xmi cmp iauxp vss vss sg13_hv_nmos w=0.5u l=20u
 xcd cmp vss cap_cmim w=10u l=10u
+
+* clamp output, sinks at a1out, not ve
+* Mo sinks all that A1 can source (45 uA) with ve only millivolts above the threshold. A1's output then stays
+* within Iref*RE of ve while clamped and has only the 0.2 V to the 10 nA operating point to travel on recovery.
 xmo a1out cmp vss vss sg13_hv_nmos w=4u l=0.5u
 
 * sum hold, on only while the clamp acts
@@ -51,11 +67,4 @@ xmhn holdb cmp vss vss sg13_hv_nmos w=1u l=1u
 xmhp holdb vss vdda vdda sg13_hv_pmos w=0.3u l=20u
 * Its on-resistance near 100 kOhm leaves A1 a millivolt of error at 10 nA, enough to leave the clamp quickly.
 xmh sum holdb vcm vcm sg13_hv_pmos w=0.5u l=4u
-
-* wire loads
-xcw1 sum vss cparasitic c=30f
-xcw2 ve vss cparasitic c=20f
-xcw3 a1out vss cparasitic c=20f
-xcw4 ref vss cparasitic c=15f
-xcw5 vlog vss cparasitic c=15f
 .ends logcore

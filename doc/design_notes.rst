@@ -104,3 +104,30 @@ Transient steps collapsed during the supply ramp
    A power-up transient stopped at 3.7 us with a time step too small on ref. Tighter charge and current
    tolerances (abstol 1e-13, chgtol 1e-16) run it through. A larger gmin also did, but it adds junction
    conductance at sum, which matters at 1 nA, so it was not used.
+
+Emitter clamp, overload path and the drawn core
+-----------------------------------------------
+
+Clamp threshold followed the trim
+   The clamp compares ve with vcm less Iaux through Rx, and Iaux follows the trim. At the fast corner and trim +3
+   the sense device Mc carries 0.50 of what its sink can take at 10 nA, with ve only 77 mV below the threshold
+   (``clamp``), so the clamp can act inside the range. This is the first of the recorded attempts (the first cut's
+   PMOS comparator with Rx at 205 kOhm). It is still open.
+
+An npn comparator against a replica stopped the fast corner
+   The second attempt sensed ve with an npn pair whose reference side took its threshold from a replica of Q1 at
+   an untrimmed current, as the plan proposes. At tt it left a ratio of 0.013 at 10 nA, but at the fast corner no
+   operating point of the whole circuit converged, and at power-up the sense npn saturated while ve sat above its
+   collector, so the comparator never fired and vout stayed at the rail at 10 nA (``chain``, tt, 664 %). The
+   first cut's clamp was restored.
+
+A slow integrator on the overload path stopped loop_log at fast
+   The overload device across RE gives the log loop 19 deg at 100 uA (``loop_overload``, tt). A sink from ve driven
+   by an integrator on a 1/34 replica of that device kept it near 0.34 uA and gave 71 deg at 20 uA and 53 deg at
+   100 uA at tt. It was taken out again, because with it ngspice found no operating point for ``loop_log`` at the
+   fast corner and trim 000, and for ``loop_overload`` at slow and fast above 10 uA.
+
+Shorted npn dummies stopped the extracted core at fast
+   The drawn transdiode row has an npn dummy at each end with every terminal on vss. LVS drops them, but in the
+   extracted netlist they stopped every operating point at the fast corner. ``make extracted`` drops them from
+   the simulated netlist, and adds selft=0 to the four transdiodes, whose extracted form carries Nx alone.

@@ -108,3 +108,67 @@ showed on the schematic. Runs named ``signoff run`` are the whole sign-off run o
        point is near 1 uA.
      - ``startup`` at slow: 9.2 us to within 5 % of the live 0.83 uA. Run without the operating-point
        guess, the operating point settled on the dead state, and the bench failed as it must.
+
+Review of the first cut on transistors and of the drawn core
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R11
+     - At 10 nA, fast, trim +3, the clamp's sense device nearly outruns its sink.
+     - serious
+     - Not fixed. An npn comparator against a replica was tried and taken out (design notes). The case is a row.
+     - ``clamp``: ratio 0.50 at fast (pending), 0.028 at tt, 0.0015 at slow; 3-sigma 0.073 over 24 samples at tt.
+   * - R12, R21
+     - Above the range the overload device pushes the loop zero above crossover.
+     - moderate
+     - Not fixed. A slow integrator on the overload sink was tried and taken out (design notes).
+     - ``loop_overload``: 18.6 deg at tt, no operating point at slow and fast (pending).
+   * - R13
+     - Operating points that converged only through ngspice's transient fallback.
+     - moderate
+     - Starting guesses are regenerated for the final circuit (``make nodeset``) with the core's extracted names.
+     - The whole sign-off run: every transient fallback note is listed there.
+   * - R14
+     - ``idle`` passed a dead core.
+     - moderate
+     - ``idle`` prints Iref over its averaging window, held to 0.5 to 2 uA by the row ``idle_live``.
+     - ``idle`` at tt: 1.000 uA; with the start-up disabled in a scratch copy it read about 1 pA and failed.
+   * - R15
+     - ``chain`` and ``selftest`` fitted their own line.
+     - moderate
+     - Both print the slope against 4 kT/q ln10 at their own temperature and vout - vcm at 1 uA, held by rows.
+     - ``chain`` at tt: +2.35 %, -1.17 mV; ``selftest`` at tt: +2.29 %, -1.23 mV.
+   * - R16
+     - ``startup`` was not a cold start.
+     - moderate
+     - The live operating point is taken first, then both supplies ramp from a zero-supply operating point.
+     - ``startup`` at slow: 9.23 us, Iref 1e-15 A at time 0.
+   * - R17
+     - ``dac`` drove the DAC from behavioural sources.
+     - minor
+     - ``dac`` runs the whole circuit, codes through the logic and level shifters.
+     - ``dac`` at tt over 24 samples: 0.116 and 0.046 LSB.
+   * - R19
+     - A comment placed the reference loop's break at an amplifier's input.
+     - minor
+     - Corrected: it is broken at Q2's base.
+     - none needed
+   * - R22
+     - LVS refuses estimated wire loads inside the drawn core, and MOS dummies must be shorted.
+     - serious
+     - A1 is the wire-load-free subcircuit ``logamp`` inside the core, and every MOS dummy has its terminals on one
+       net.
+     - ``signoff/logcore.toml`` LVS: match.
+   * - R23
+     - The extraction brings back the npn's self-heating and renames the core's inner nets.
+     - serious
+     - ``make extracted`` adds selft=0 to the transdiodes and drops the shorted npn dummies (they stopped the
+       fast corner). Benches probe nets or copies of devices, and the guesses use the extracted names.
+     - ``law`` on the extracted core at every corner: 0.178 %, 0.236 %, 0.127 % (tt, slow, fast).

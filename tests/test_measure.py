@@ -376,3 +376,109 @@ def test_settled_value_rejects_empty_window():
         measure.settled_value(time, time, 0.51, 0.59)
     with pytest.raises(ValueError):
         measure.settled_value(time, time, 0.8, 0.2)
+
+
+# level at a given current
+
+def test_level_at_reads_exact_law_between_points():
+    current = np.array([320e-9, 960e-9, 3.2e-6, 9.92e-6])
+    assert measure.level_at(current, log_law(current), 1e-6) == pytest.approx(1.4, abs=1e-9)
+
+
+def test_level_at_uses_fitted_slope_not_nominal():
+    # twice the slope moves the corrected reading twice as far from the nearest point
+    current = np.array([100e-9, 320e-9, 960e-9, 3.2e-6])
+    volts = 1.4 + 2.0 * SLOPE * np.log10(current / 1e-6)
+    assert measure.level_at(current, volts, 1e-6) == pytest.approx(1.4, abs=1e-9)
+    assert measure.level_at(current, volts, 1e-6) - volts[2] == pytest.approx(-2.0 * SLOPE * math.log10(0.96), abs=1e-9)
+
+
+def test_level_at_keeps_the_sign_of_an_offset():
+    current = np.array([10e-9, 100e-9, 1e-6, 10e-6])
+    assert measure.level_at(current, log_law(current) + 0.05, 1e-6) == pytest.approx(1.45, abs=1e-9)
+    assert measure.level_at(current, log_law(current) - 0.05, 1e-6) == pytest.approx(1.35, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "current, volts, target",
+    [
+        ([10e-9, 100e-9, 300e-9], [1.9, 1.66, 1.5], 1e-6),
+        ([10e-9, 100e-9, 1e-6], [1.9, np.nan, 1.4], 1e-6),
+        ([10e-9, 100e-9], [1.9, 1.66], 50e-9),
+        ([10e-9, 100e-9, 1e-6], [1.9, 1.66, 1.4], "one micro"),
+    ],
+    ids=["outside", "nan", "too_few", "garbled_target"],
+)
+def test_level_at_rejects_bad_input(current, volts, target):
+    with pytest.raises(ValueError):
+        measure.level_at(current, volts, target)
+
+
+# worst of several signed values
+
+@pytest.mark.parametrize(
+    "values, expected",
+    [([1.9, -3.1], -3.1), ([-3.1, 1.9], -3.1), ([4.0, -0.5, 2.0], 4.0), ([-0.5, 2.0, 4.0], 4.0)],
+    ids=["negative_last", "negative_first", "positive_first", "positive_last"],
+)
+def test_largest_magnitude_in_either_order(values, expected):
+    assert measure.largest_magnitude(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan], ["x"]], ids=["empty", "nan", "garbled"])
+def test_largest_magnitude_rejects_bad_input(values):
+    with pytest.raises(ValueError):
+        measure.largest_magnitude(values)
+
+
+# step overshoot
+
+def second_order_step(time, t_step, start, step, damping, natural=2 * math.pi * 20e3):
+    """Step response of a second-order low pass, with its known overshoot in percent."""
+    elapsed = np.clip(time - t_step, 0.0, None)
+    damped = natural * math.sqrt(1.0 - damping**2)
+    shape = 1.0 - np.exp(-damping * natural * elapsed) * (
+        np.cos(damped * elapsed) + damping / math.sqrt(1.0 - damping**2) * np.sin(damped * elapsed)
+    )
+    overshoot = 100.0 * math.exp(-math.pi * damping / math.sqrt(1.0 - damping**2))
+    return start + step * shape, overshoot
+
+
+TIME = np.linspace(0.0, 200e-6, 20001)
+
+
+@pytest.mark.parametrize("step", [2e-3, -2e-3], ids=["rising", "falling"])
+@pytest.mark.parametrize("damping", [0.3, 0.6])
+def test_overshoot_of_second_order_step(step, damping):
+    value, expected = second_order_step(TIME, 20e-6, 1.2, step, damping)
+    assert measure.step_overshoot_pct(TIME, value, 20e-6, 10e-6) == pytest.approx(expected, abs=0.05)
+
+
+def test_overshoot_of_first_order_step_is_zero():
+    value = 1.2 - 2e-3 * (1.0 - np.exp(-np.clip(TIME - 20e-6, 0.0, None) / 10e-6))
+    assert measure.step_overshoot_pct(TIME, value, 20e-6, 10e-6) == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("step", [2e-3, -2e-3], ids=["rising", "falling"])
+def test_overshoot_counts_only_the_step_direction(step):
+    # a bump of a fifth of the step past the final level, and the same bump short of it
+    bump = 0.2 * step * np.exp(-(((TIME - 40e-6) / 5e-6) ** 2))
+    level = np.where(TIME > 20e-6, 1.2 + step, 1.2)
+    assert measure.step_overshoot_pct(TIME, level + bump, 20e-6, 10e-6) == pytest.approx(20.0, abs=0.01)
+    assert measure.step_overshoot_pct(TIME, level - bump, 20e-6, 10e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "time, value, t_step",
+    [
+        (TIME, np.full(TIME.size, 1.2), 20e-6),
+        (TIME, second_order_step(TIME, 20e-6, 1.2, 2e-3, 0.3)[0], 195e-6),
+        (TIME, second_order_step(TIME, 20e-6, 1.2, 2e-3, 0.3)[0][:-1], 20e-6),
+        (TIME[::-1], second_order_step(TIME, 20e-6, 1.2, 2e-3, 0.3)[0], 20e-6),
+        (TIME, np.where(TIME > 50e-6, np.nan, 1.2), 20e-6),
+    ],
+    ids=["no_step", "step_too_late", "mismatched", "decreasing_time", "nan"],
+)
+def test_overshoot_rejects_bad_record(time, value, t_step):
+    with pytest.raises(ValueError):
+        measure.step_overshoot_pct(time, value, t_step, 10e-6)

@@ -338,3 +338,56 @@ def settled_value(t, v, t_from, t_to):
     time, value = time[window], value[window]
     area = np.sum(np.diff(time) * (value[1:] + value[:-1]) / 2.0)
     return float(area / (time[-1] - time[0]))
+
+
+def level_at(current_a, volts, target_a):
+    """Output at target_a, from the reading nearest to it in log current, moved along the fitted slope.
+
+    target_a must lie within the span of current_a, so the correction never extrapolates.
+    """
+    current, voltage = _pair("current_a", current_a, "volts", volts, 3)
+    target = _scalar("target_a", target_a)
+    if np.any(current <= 0) or target <= 0:
+        raise ValueError("current_a and target_a must be positive")
+    if not current.min() <= target <= current.max():
+        raise ValueError(f"target {target} A lies outside the readings {current.min()} to {current.max()} A")
+    slope, _ = fit_log_line(current, voltage)
+
+    # nearest reading in decades
+    offset = math.log10(target) - np.log10(current)
+    index = int(np.argmin(np.abs(offset)))
+    return float(voltage[index] + slope * offset[index])
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    array = _vector("values", values)
+    return float(array[int(np.argmax(np.abs(array)))])
+
+
+def step_overshoot_pct(t, v, t_step, window):
+    """Overshoot of a step response in percent of the step, 0 when it never passes its final value.
+
+    The level before the step is averaged over `window` seconds up to t_step, the final level over the
+    last `window` seconds of the record. A step smaller than 1e-9 of the levels raises ValueError.
+    """
+    time, value = _pair("t", t, "v", v, 3)
+    _time_order(time)
+    t_step = _scalar("t_step", t_step)
+    window = _scalar("window", window)
+    if window <= 0:
+        raise ValueError(f"window must be positive, got {window}")
+    if not time[0] + window <= t_step <= time[-1] - 2.0 * window:
+        raise ValueError(f"step at {t_step} s leaves no room for the windows in {time[0]} to {time[-1]} s")
+
+    # levels before and after
+    before = settled_value(time, value, t_step - window, t_step)
+    final = settled_value(time, value, time[-1] - window, time[-1])
+    step = final - before
+    if abs(step) <= 1e-9 * max(abs(before), abs(final), 1e-30):
+        raise ValueError("the record shows no step")
+
+    # largest excursion past the final level, in the step's direction
+    after = value[time > t_step]
+    excursion = np.max((after - final) * math.copysign(1.0, step))
+    return float(max(0.0, 100.0 * excursion / abs(step)))

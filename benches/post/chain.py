@@ -26,3 +26,16 @@ slope, _ = measure.fit_log_line(LEVELS_A, settled)
 band = abs(slope) * np.log10(1.03)
 first = table[table[:, 0] <= SLOT_END_S[0]]
 print(f"powerup_10na_us = {1e6 * measure.settling_time(first[:, 0], first[:, 1], settled[0], band, start=first[0, 0]):.2f}")
+
+# slope against the ideal at this corner's temperature
+temp_c = float(os.environ["SIGNOFF_TEMP"])
+print(f"slope_mv_per_decade = {-1e3 * slope:.3f}")
+print(f"slope_error_pct = {measure.slope_error_pct(slope, temp_c):.4f}")
+
+# intercept, vout - vcm over the 1 uA slot
+vcm_table = measure.read_table(run / "chain_vcm.txt", 2)
+one_ua = int(np.argmin(np.abs(LEVELS_A - 1e-6)))
+vcm = measure.settled_value(vcm_table[:, 0], vcm_table[:, 1], SLOT_END_S[one_ua] - 4e-6, SLOT_END_S[one_ua])
+print(f"chain: vcm {vcm:.4f} V over the 1 uA slot", flush=True)
+print(f"vcm_1ua_v = {vcm:.4f}")
+print(f"vout_vcm_1ua_mv = {1e3 * (measure.level_at(LEVELS_A, settled, 1e-6) - vcm):.3f}")

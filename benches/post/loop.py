@@ -10,6 +10,7 @@ from twilog import measure  # noqa: E402
 # one file per trim code (and input level), worst margin wins
 CASES = {
     "loop_log": ["-4", "0", "3"],
+    "loop_overload": ["20u", "50u", "100u"],
     "loop_reference": ["10n_-4", "10n_0", "10n_3", "10u_-4", "10u_0", "10u_3"],
     "loop_buffer": ["-4", "0", "3"],
     "loop_vcm": ["-4", "0", "3"],

@@ -18,7 +18,13 @@ live = float(found.group(1)) * 1e-6
 if not 0.5e-6 < live < 2e-6:
     sys.exit(f"startup: the live operating point carries {live * 1e6:.3f} uA, not a live core near 1 uA")
 
-# time from the start of the ramp to within 5 % of the live value for good
+# refuse a record that starts near the live state rather than from zero
 table = measure.read_table(run / "startup.txt", 2)
-settle = measure.settling_time(table[:, 0], table[:, 1], live, 0.05 * live)
+time, iref = table[:, 0], table[:, 1]
+if iref[0] > 0.05 * live:
+    sys.exit(f"startup: Iref starts at {iref[0] * 1e6:.3f} uA, so the transient was not a cold start")
+print(f"startup: Iref {iref[0] * 1e9:.3f} nA at {time[0] * 1e9:.2f} ns, live {live * 1e6:.3f} uA", flush=True)
+
+# time from the start of the ramp to within 5 % of the live value for good
+settle = measure.settling_time(time, iref, live, 0.05 * live)
 print(f"time_us = {settle * 1e6:.3f}")

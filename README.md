@@ -51,23 +51,18 @@ Both commands install the Python packages in `requirements.txt` first. You also 
 
 ## Results
 
-Every figure below is the worst over the corners it names, from schematic simulation in the whole sign-off run (`signoff run signoff/twilog.toml`, testbench in the last column). No layout is drawn yet. The datasheet (`doc/datasheet.rst`) gives the ranges and conditions.
+The log core (Q1, Q2, A1, Cf, RE, the clamp and the overload path) is drawn in KLayout (`layout/logcore.py`) and passes DRC and LVS in `signoff run signoff/logcore.toml`. Every whole-circuit row simulates that core as extracted, with every other block as its schematic. The figures below are the worst over the corners named, from `signoff sim signoff/twilog.toml BENCH --corner C` runs of the submitted circuit (extracted core), except where a row says schematic. The datasheet (`doc/datasheet.rst`) gives the ranges and conditions.
 
-| Row | Limit | Result | Corners | Testbench |
-|---|---|---|---|---|
-| Log conformance, 10 nA to 10 uA | 3 % max | 0.24 % | tt, slow, fast | `law` |
-| Slope error at 27 C | ±3 % | +2.35 % | tt, slow, fast | `law` |
-| Conformance at 1 nA (stretch) | 5 % max | 0.09 % | 27 C | `law` |
-| Bandwidth at 10 nA, 5 pF source | 2 kHz min | 4.78 kHz | tt, slow, fast | `bandwidth` |
-| Phase margin: log, reference, buffer, vcm loops | 45 deg min | 66.4, 54.9, 84.9, 72.2 deg | tt, slow, fast, trim -4, 000, +3 | `loop_*` |
-| Bias start-up | 50 us max | 9.2 us | slow | `startup` |
-| DAC DNL, 10 nA and 320 nA ranges | 0.5 LSB max | 0.098, 0.032 LSB | tt, 24 mismatch samples | `dac` |
-| Supply current | 0.35 mA max | 0.183 mA | tt | `idle` |
-| Largest npn Vce | 1.0 V max | 0.82 V | tt, slow, fast | `stress` |
-| Whole chain in test mode | 3 % max | 0.81 % | tt | `selftest` |
-| Whole chain, settled levels | 3 % max | 0.19 % | tt, slow, fast | `chain` |
-| Control logic bench: failures, unknown outputs | 0 | 0, 0 | once | `logic` |
-| Model agreement, logic flow | | not built | | listed in `signoff/pending` |
+| Row | Limit | Schematic | Extracted core | Corners | Testbench |
+|---|---|---|---|---|---|
+| Log conformance, 10 nA to 10 uA | 3 % max | 0.236 % | 0.236 % | tt, slow, fast | `law` |
+| Slope error at 27 C | ±3 % | +2.35 % | +2.35 % | tt, slow, fast | `law` |
+| Conformance at 1 nA (stretch) | 5 % max | 0.091 % | 0.091 % | 27 C | `law` |
+| Log loop phase margin at 10 uA | 45 deg min | 66.5 deg (fast) | 65.2 deg | tt, slow, fast, trim -4, 000, +3 | `loop_log` |
+| Clamp sense over sink at 10 nA (project row) | 0.1 max | | 0.50 (fast, trim +3), unmet | tt, slow, fast | `clamp` |
+| Log loop above the range (project row) | 45 deg min | | 18.6 deg at tt, no operating point at slow and fast, unmet | 20, 50, 100 uA | `loop_overload` |
+
+The whole sign-off run prints every other row (bandwidth, the other loops, start-up, DNL, supply current, npn Vce, whole chain, self-test, logic) with its figure. The rows that are not met, and the parts not built yet (the Verilog-A model, the logic's OpenROAD flow and their planted faults), are listed in `signoff/pending`.
 
 ![Whole chain at tt](doc/chain_tt.png)
 
@@ -77,13 +72,14 @@ Every figure below is the worst over the corners it names, from schematic simula
 
 | Path | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a block: `opamp`, `logcore`, `refleg`, `outbuf`, `bias`, `testdac`, `lvlshift` |
+| `cells/` | One SPICE subcircuit a block: `opamp`, `logcore` (with its amplifier `logamp`), `refleg`, `outbuf`, `bias`, `testdac`, `lvlshift` |
+| `layout/` | KLayout script of the drawn log core (`make layout` writes `build/layout/logcore.gds`, `make extracted` its simulation netlist) |
 | `twilog.spice` | Top level, included by the testbenches |
 | `rtl/` | Control logic in SystemVerilog and its Yosys script |
 | `benches/` | ngspice testbenches and their measurement scripts (`benches/post/`) |
 | `twilog/measure.py` | Measurements: line fit, conformance, DNL, -3 dB point, phase margin, settling |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | The sign-off configurations (`twilog.toml` for the whole circuit, `logcore.toml` for the drawn core), the locked limits and the list of open items |
 | `tools/` | gm/ID tables, nodeset generation, logic build and bench, plots |
 | `doc/` | Datasheet, design review, design notes, gm/ID tables and plots |
 
-`make nodeset` regenerates `benches/nodeset.inc` and `benches/nodeset_blocks.inc` from a power-up transient at each corner; rerun it after a change that moves internal nets. `make blocks` runs the block testbenches at every corner, and `make signoff` the whole sign-off.
+`make nodeset` regenerates `benches/nodeset.inc` and `benches/nodeset_blocks.inc` from a power-up transient at each corner; rerun it after a change that moves internal nets. `make blocks` runs the block testbenches at every corner, `make crossings` the block, loop and law testbenches at the corner crossings (`doc/crossings.rst`), `make mismatch` the law over 24 mismatch samples (`doc/mismatch.rst`), and `make signoff` the whole sign-off of both configurations.

@@ -9,10 +9,10 @@ binput 0 sum i='1e-8*pow(10, v(decade))'
 
 .control
 * Set the trim on the harness's ideal thermometer, because the DC point through the logic failed at code -4.
+option itl1=500
 save v(decade) v(vout) v(vcm)
 foreach code -4 0 3
-  alterparam trim_in = $code
-  reset
+  alter vtrim dc = $code
 
 * sweep up and down from 1 uA, where the operating-point guess was taken
   dc vdecade 2 3 0.25

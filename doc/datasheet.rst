@@ -14,8 +14,10 @@ The slope is proportional to absolute temperature (221 mV per decade at 0 C, 281
 so the intercept moves with the resistor spread until it is trimmed. A gain stage that tracks the slope over
 temperature is later work; until then you correct the slope for the die temperature in software.
 
-All figures in this document come from schematic simulations of the whole sign-off run
-(``signoff run signoff/twilog.toml``) unless another testbench is named. No layout has been drawn yet.
+The log core is drawn and, in every whole-circuit row of ``signoff run signoff/twilog.toml``, simulated as
+extracted with every other block as its schematic. The figures in this document come from schematic simulations
+of the first sign-off run unless they name an extracted run. The law on the extracted core gives 0.178 %, 0.236 %
+and 0.127 % conformance at tt, slow and fast (``law``), the same as the schematic to the third digit.
 
 Using the output
 ----------------
@@ -163,7 +165,11 @@ cannot see the intercept. On the prober:
      - 1.13, 1.28, 1.45
 
 The figures come from ``bias_trim`` (``make blocks``). Each step moves ``vout - vcm`` by 11.6 mV to 14.9 mV
-over the corners (``trim``). Over 24 mismatch samples at tt every sample could be trimmed through zero.
+over the corners (``trim``). Over 24 mismatch samples at tt (``make mismatch``, block harness with the core as schematic, ``doc/mismatch.rst``)
+the intercept had a sigma of 13.2 % of Iref, -32.0 % to +43.2 % at three sigma, and every sample could be
+trimmed through zero with codes -4 to +3 (-38.5 % to +44.2 %). The corner crossings at 27 C move Iref by a
+further +9.9 % and -10.2 % (``doc/crossings.rst``). A die three sigma out at the worst of those crossings needs
+about -37 % to +64 % of Iref, so the top of the trim range falls short by about two codes there.
 
 Logic supply
 ------------
@@ -175,6 +181,7 @@ off, the DAC off, trim 000. They release at ``vddd`` between 0.55 V and 0.72 V o
 Not yet shown
 -------------
 
-The core is not drawn, so nothing here comes from an extracted layout. The Verilog-A model, the OpenROAD flow
-of the control logic, and the planted layout, logic and model faults are not built. ``signoff/pending`` lists
+The Verilog-A model, the OpenROAD flow of the control logic, and the planted logic and model faults are not
+built. The emitter clamp comes within 77 mV of acting at 10 nA at the fast corner and trim +3 (``clamp``), and the
+log loop has 19 deg of margin at 100 uA, above the specified range (``loop_overload``). ``signoff/pending`` lists
 each.

@@ -37,7 +37,7 @@ setup:
 test: setup
 	python3 -m pytest -q
 
-# the whole sign-off of the schematic
+# the whole sign-off of both configurations, the log core extracted
 signoff: ctrl extracted
 	signoff run signoff/twilog.toml
 	signoff run signoff/logcore.toml

@@ -16,7 +16,7 @@ xbias u1 u2 u3 u1b u2b u3b d1 d2 d3 d4 d1b d2b d3b d4b
 + ref idac iauxp iauxn ib1 ib2 ib3 vcm vcm vdda vss bias
 
 * signal path, sum is the input pin
-xcore iin iin vcm vlog ref ib1 iauxp iauxn vdda vss logcore
+xcore iin iin vcm vlog ref ib1 iauxp iauxn u1 u2 u3 d1b d2b d3b d4b vdda vss logcore
 xref ref vcm vlog ib2 vdda vss refleg
 xbuf vlog fb fb vcm vout vtest tst tstb ib3 vdda vss outbuf
 

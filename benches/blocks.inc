@@ -23,7 +23,7 @@ bdn4b d4b 0 v='vdd - v(d4)'
 
 * blocks
 xbias u1 u2 u3 u1b u2b u3b d1 d2 d3 d4 d1b d2b d3b d4b ref idac iauxp iauxn ib1 ib2 ib3 vcm vcmsense vdda 0 bias
-xcore sum sense vcm vlog_core ref ib1 iauxp iauxn vdda 0 logcore
+xcore sum sense vcm vlog_core ref ib1 iauxp iauxn u1 u2 u3 d1b d2b d3b d4b vdda 0 logcore
 xref ref vcm vlog ib2 vdda 0 refleg
 xbuf vlog fb fbsense vcm vout vtest 0 vdda ib3 vdda 0 outbuf
 

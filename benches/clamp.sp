@@ -11,7 +11,7 @@ binput 0 sum i='1e-8*pow(10, v(decade))'
 * Mi sits in triode carrying exactly what Mc passes, so the sink copy is held in saturation to read the
 * current that Mc must overcome. Each copy draws its own mismatch, like the device it stands for.
 vsensemeter sensemeter 0 0.05
-xsensecopy sensemeter iauxn xcore.ve xcore.ve sg13_hv_pmos w=1u l=2u
+xsensecopy sensemeter iauxn xcore.ve xcore.ve sg13_hv_pmos w=5u l=1u
 vsinkmeter sinkmeter 0 1
 xsinkcopy sinkmeter iauxp 0 0 sg13_hv_nmos w=0.5u l=20u
 

@@ -15,7 +15,7 @@ xrz x comp vss rppd w=1u l=15u b=0
 xcc comp out cap_cmim w=57.7u l=57.7u
 .ends logamp
 
-.subckt logcore sum sense vcm vlog ref ib iauxp iauxn vdda vss
+.subckt logcore sum sense vcm vlog ref ib iauxp iauxn up1 up2 up3 dn1b dn2b dn3b dn4b vdda vss
 
 * transdiodes, each side two Nx=2 devices
 * Self-heating is off because it stalls the operating point at zero current, and 7 uW at 10 uA heats Q1 by 0.02 K (0.05 mV).
@@ -42,16 +42,33 @@ xre a1out ve vss rppd w=1u l=96u
 xmg iauxp iauxp vss vss sg13_hv_nmos w=1u l=4u
 xmov ve iauxp a1out vss sg13_hv_nmos w=34u l=0.5u
 
-* emitter clamp threshold, vcm less 1 uA through 205 kOhm
-* Iaux follows the trim, so by hand the depth runs from 0.12 V (slow, code -4) to 0.34 V (fast, code +3). 205 kOhm keeps
-* the deepest case 70 mV above Q1's Vbe at 10 nA and 70 C, so the clamp never acts inside the range.
-xrx vcm xclamp vss rppd w=0.5u l=403u
-xmr iauxn iauxn xclamp xclamp sg13_hv_pmos w=10u l=2u
+* emitter clamp threshold, vcm less Iaux through Rx
+* Rx copies the bias core's trimmed PTAT resistor at 3.9 times its value, with the same switches, so the
+* depth Iaux*Rx is a fixed multiple of the core's Vt ln 8 at every trim code, about 0.21 V at 27 C and
+* 0.24 V at 70 C, and stays 0.17 V short of Q1's Vbe at 10 nA at the fast corner. A closed switch ties
+* its tap to xclamp.
+xrxb vcm rx3 vss rppd w=0.5u l=288.0u b=0
+xrxu3 rx3 rx2 vss rppd w=0.5u l=37.28u b=0
+xrxu2 rx2 rx1 vss rppd w=0.5u l=42.22u b=0
+xrxu1 rx1 rx0 vss rppd w=0.5u l=47.94u b=0
+xrxd1 rx0 rxd1 vss rppd w=0.5u l=54.26u b=0
+xrxd2 rxd1 rxd2 vss rppd w=0.5u l=61.34u b=0
+xrxd3 rxd2 rxd3 vss rppd w=0.5u l=69.44u b=0
+xrxd4 rxd3 xclamp vss rppd w=0.5u l=78.51u b=0
+xsxu3 rx3 up3 xclamp vss sg13_hv_nmos w=10u l=0.45u
+xsxu2 rx2 up2 xclamp vss sg13_hv_nmos w=10u l=0.45u
+xsxu1 rx1 up1 xclamp vss sg13_hv_nmos w=10u l=0.45u
+xsxd0 rx0 dn1b xclamp vss sg13_hv_nmos w=10u l=0.45u
+xsxd1 rxd1 dn2b xclamp vss sg13_hv_nmos w=10u l=0.45u
+xsxd2 rxd2 dn3b xclamp vss sg13_hv_nmos w=10u l=0.45u
+xsxd3 rxd3 dn4b xclamp vss sg13_hv_nmos w=10u l=0.45u
+* replica, in weak inversion at Iaux
+xmr iauxn iauxn xclamp xclamp sg13_hv_pmos w=50u l=1u ng=5
 
 * emitter clamp, a comparator on ve
 * Mc is a tenth of the replica, so it passes 0.1 uA when ve reaches the threshold and outruns the 0.1 uA
-* sink Mi. Below the threshold its own current, and so its load on ve, falls e-fold every 40 mV.
-xmc cmp iauxn ve ve sg13_hv_pmos w=1u l=2u
+* sink Mi. Both stay in weak inversion, so below the threshold Mc's current falls e-fold every n kT/q.
+xmc cmp iauxn ve ve sg13_hv_pmos w=5u l=1u
 xmi cmp iauxp vss vss sg13_hv_nmos w=0.5u l=20u
 xcd cmp vss cap_cmim w=10u l=10u
 

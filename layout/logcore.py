@@ -8,12 +8,12 @@ import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 OUT = "build/layout/logcore.gds"
-PORTS = "sum sense vcm vlog ref ib iauxp iauxn vdda vss".split()
+PORTS = "sum sense vcm vlog ref ib iauxp iauxn up1 up2 up3 dn1b dn2b dn3b dn4b vdda vss".split()
 
 # size the devices
 # Nets follow the schematic's order (drain, gate, source for MOS), with a MIM's top plate first.
-# xm1, xm2 and xm7 are drawn as two halves each, xmov as more fingers and xrx as four segments in series,
-# which LVS merges back. The kit's PCell draws every segment at the full l, so xrx asks for a quarter of 403 um.
+# xm1, xm2 and xm7 are drawn as two halves each, xmov as more fingers and the Rx segments as two to eight
+# parts in series, which LVS merges back. The kit's PCell draws every part at the full l, so each asks for its share.
 # xm7 is split so that no part of it lies over 20 um from a well tie (LU.a).
 NPN2 = {"Nx": 2}
 DEVICES = {
@@ -35,8 +35,8 @@ DEVICES = {
     "xm7b": ("pmosHV", {"w": "30u", "l": "1u", "ng": 15}, "a1out ib vdda"),
     "xmhp": ("pmosHV", {"w": "0.3u", "l": "20u", "ng": 1}, "holdb vss vdda"),
     "xmh": ("pmosHV", {"w": "0.5u", "l": "4u", "ng": 1}, "sum holdb vcm"),
-    "xmr": ("pmosHV", {"w": "10u", "l": "2u", "ng": 1}, "iauxn iauxn xclamp"),
-    "xmc": ("pmosHV", {"w": "1u", "l": "2u", "ng": 1}, "cmp iauxn ve"),
+    "xmr": ("pmosHV", {"w": "50u", "l": "1u", "ng": 5}, "iauxn iauxn xclamp"),
+    "xmc": ("pmosHV", {"w": "5u", "l": "1u", "ng": 1}, "cmp iauxn ve"),
     "xm3": ("nmosHV", {"w": "10u", "l": "2u", "ng": 2}, "d d vss"),
     "xm4": ("nmosHV", {"w": "10u", "l": "2u", "ng": 2}, "x d vss"),
     "xm6": ("nmosHV", {"w": "120u", "l": "1u", "ng": 12}, "a1out x vss"),
@@ -45,9 +45,17 @@ DEVICES = {
     "xmi": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "cmp iauxp vss"),
     "xmo": ("nmosHV", {"w": "4u", "l": "0.5u", "ng": 1}, "a1out cmp vss"),
     "xmhn": ("nmosHV", {"w": "1u", "l": "1u", "ng": 1}, "holdb cmp vss"),
+    **{name: ("nmosHV", {"w": "10u", "l": "0.45u", "ng": 1}, f"{tap} {gate} xclamp") for name, tap, gate in (
+        ("xsxu3", "rx3", "up3"), ("xsxu2", "rx2", "up2"), ("xsxu1", "rx1", "up1"), ("xsxd0", "rx0", "dn1b"),
+        ("xsxd1", "rxd1", "dn2b"), ("xsxd2", "rxd2", "dn3b"), ("xsxd3", "rxd3", "dn4b"))},
     "xre": ("rppd", {"w": "1u", "l": "96u", "b": 0}, "a1out ve"),
     "xrz": ("rppd", {"w": "1u", "l": "15u", "b": 0}, "x comp"),
-    "xrx": ("rppd", {"w": "0.5u", "l": "100.75u", "b": 0, "NumberOfSegments": 4, "SegmentConnection": "Serial"}, "vcm xclamp"),
+    "xrxb": ("rppd", {"w": "0.5u", "l": "36u", "b": 0, "NumberOfSegments": 8, "SegmentConnection": "Serial"}, "vcm rx3"),
+    **{name: ("rppd", {"w": "0.5u", "l": length, "b": 0, "NumberOfSegments": 2, "SegmentConnection": "Serial"}, nets)
+       for name, length, nets in (
+        ("xrxu3", "18.64u", "rx3 rx2"), ("xrxu2", "21.11u", "rx2 rx1"), ("xrxu1", "23.97u", "rx1 rx0"),
+        ("xrxd1", "27.13u", "rx0 rxd1"), ("xrxd2", "30.67u", "rxd1 rxd2"), ("xrxd3", "34.72u", "rxd2 rxd3"),
+        ("xrxd4", "39.255u", "rxd3 xclamp"))},
     **{f"xcf{n}": ("cmim", {"w": "44.7u", "l": "44.7u"}, "sum a1out") for n in range(1, 5)},
     "xcc": ("cmim", {"w": "57.7u", "l": "57.7u"}, "comp a1out"),
     "xcd": ("cmim", {"w": "10u", "l": "10u"}, "cmp vss"),
@@ -61,7 +69,9 @@ ROWS = [
     "ntap:xclamp 1 xmr 1 ntap:xclamp | ntap:ve 1 xmc 1 ntap:ve",
     "ntap:tail 1 dm1 xm1a xm2a xm2b xm1b dm2 1 ntap:tail | ntap:vdda 1 xmb xm5 1 ntap:vdda 1 xm7a 1 ntap:vdda 1 xm7b 1 ntap:vdda "
     "1 xmhp 1 ntap:vdda | ntap:vcm 1 xmh 1 ntap:vcm",
-    "ptap 2 xre 4 xrz 4 xrx 2 ptap",
+    "ptap 2 xre 4 xrz 4 xrxb 2 ptap",
+    "ptap 2 xrxu3 2 xrxu2 2 xrxu1 2 xrxd1 2 xrxd2 2 xrxd3 2 xrxd4 2 ptap",
+    "ptap 1 xsxu3 xsxu2 xsxu1 xsxd0 xsxd1 xsxd2 xsxd3 1 ptap",
     "xcf1 xcf2 xcf3 xcf4",
     "xcc xcd",
 ]

@@ -42,45 +42,52 @@ xre a1out ve vss rppd w=1u l=96u
 xmg iauxp iauxp vss vss sg13_hv_nmos w=1u l=4u
 xmov ve iauxp a1out vss sg13_hv_nmos w=34u l=0.5u
 
-* emitter clamp threshold, vcm less Iaux through Rx
-* Rx copies the bias core's trimmed PTAT resistor at 3.9 times its value, with the same switches, so the
-* depth Iaux*Rx is a fixed multiple of the core's Vt ln 8 at every trim code, about 0.21 V at 27 C and
-* 0.24 V at 70 C, and stays 0.17 V short of Q1's Vbe at 10 nA at the fast corner. A closed switch ties
-* its tap to xclamp.
-xrxb vcm rx3 vss rppd w=0.5u l=288.0u b=0
-xrxu3 rx3 rx2 vss rppd w=0.5u l=37.28u b=0
-xrxu2 rx2 rx1 vss rppd w=0.5u l=42.22u b=0
-xrxu1 rx1 rx0 vss rppd w=0.5u l=47.94u b=0
-xrxd1 rx0 rxd1 vss rppd w=0.5u l=54.26u b=0
-xrxd2 rxd1 rxd2 vss rppd w=0.5u l=61.34u b=0
-xrxd3 rxd2 rxd3 vss rppd w=0.5u l=69.44u b=0
-xrxd4 rxd3 xclamp vss rppd w=0.5u l=78.51u b=0
-xsxu3 rx3 up3 xclamp vss sg13_hv_nmos w=10u l=0.45u
-xsxu2 rx2 up2 xclamp vss sg13_hv_nmos w=10u l=0.45u
-xsxu1 rx1 up1 xclamp vss sg13_hv_nmos w=10u l=0.45u
-xsxd0 rx0 dn1b xclamp vss sg13_hv_nmos w=10u l=0.45u
-xsxd1 rxd1 dn2b xclamp vss sg13_hv_nmos w=10u l=0.45u
-xsxd2 rxd2 dn3b xclamp vss sg13_hv_nmos w=10u l=0.45u
-xsxd3 rxd3 dn4b xclamp vss sg13_hv_nmos w=10u l=0.45u
-* replica, in weak inversion at Iaux
+* emitter clamp threshold, a replica of Q1 at Iaux
+* The replica's Vbe tracks Q1's over process and temperature. Its Vbe at Iaux is 0.15 V to 0.18 V
+* above Q1's at 10 nA, so the sense side is shifted down by a PTAT drop to meet it (below).
+xqr vcm vcm xclamp vss npn13G2 Nx=1 selft=0
 xmr iauxn iauxn xclamp xclamp sg13_hv_pmos w=50u l=1u ng=5
 
-* emitter clamp, a comparator on ve
-* Mc is a tenth of the replica, so it passes 0.1 uA when ve reaches the threshold and outruns the 0.1 uA
+* sense level shift, ve less 2*Iaux through Rs
+* Rs copies the bias core's trimmed PTAT resistor with the same switches, so the drop is a fixed multiple
+* of the core's Vt ln 8 at every trim code, 0.32 V at 27 C and 0.37 V at 70 C. The clamp then trips about
+* 0.15 V to 0.19 V of Q1's Vbe below 10 nA at every corner and trim code. A closed switch ties its tap to vs.
+xrsb ve rs3 vss rppd w=0.5u l=212.4u b=0
+xrsu3 rs3 rs2 vss rppd w=0.5u l=27.49u b=0
+xrsu2 rs2 rs1 vss rppd w=0.5u l=31.13u b=0
+xrsu1 rs1 rs0 vss rppd w=0.5u l=35.35u b=0
+xrsd1 rs0 rsd1 vss rppd w=0.5u l=40.00u b=0
+xrsd2 rsd1 rsd2 vss rppd w=0.5u l=45.22u b=0
+xrsd3 rsd2 rsd3 vss rppd w=0.5u l=51.20u b=0
+xrsd4 rsd3 vs vss rppd w=0.5u l=57.89u b=0
+xssu3 rs3 up3 vs vss sg13_hv_nmos w=10u l=0.45u
+xssu2 rs2 up2 vs vss sg13_hv_nmos w=10u l=0.45u
+xssu1 rs1 up1 vs vss sg13_hv_nmos w=10u l=0.45u
+xssd0 rs0 dn1b vs vss sg13_hv_nmos w=10u l=0.45u
+xssd1 rsd1 dn2b vs vss sg13_hv_nmos w=10u l=0.45u
+xssd2 rsd2 dn3b vs vss sg13_hv_nmos w=10u l=0.45u
+xssd3 rsd3 dn4b vs vss sg13_hv_nmos w=10u l=0.45u
+* Ms takes 2*Iaux from ve, which A1 supplies through RE, so the loop sees no new conductance.
+xms vs iauxp vss vss sg13_hv_nmos w=2u l=4u
+
+* emitter clamp, a comparator on the shifted ve
+* Mc is a tenth of the replica, so it passes 0.1 uA when vs reaches xclamp and outruns the 0.1 uA
 * sink Mi. Both stay in weak inversion, so below the threshold Mc's current falls e-fold every n kT/q.
-xmc cmp iauxn ve ve sg13_hv_pmos w=5u l=1u
+xmc cmp iauxn vs vs sg13_hv_pmos w=5u l=1u
 xmi cmp iauxp vss vss sg13_hv_nmos w=0.5u l=20u
 xcd cmp vss cap_cmim w=10u l=10u
 
 * clamp output, sinks at a1out, not ve
-* Mo sinks all that A1 can source (45 uA) with ve only millivolts above the threshold. A1's output then stays
-* within Iref*RE of ve while clamped and has only the 0.2 V to the 10 nA operating point to travel on recovery.
-xmo a1out cmp vss vss sg13_hv_nmos w=4u l=0.5u
+* cmp can rise no higher than vs, about 0.7 V while clamped, so Mo is wide enough to sink all that A1 can
+* source (45 uA) from there. A1's output then stays within Iref*RE of ve while clamped and has only about
+* 0.15 V to the 10 nA operating point to travel on recovery.
+xmo a1out cmp vss vss sg13_hv_nmos w=60u l=0.5u
 
 * sum hold, on only while the clamp acts
 * It charges sum to vcm at power-up, which 10 nA alone would take milliseconds to do, and feeds a
 * reversed input from vcm. Off, it sits with sum and vcm equal, so it adds only junction leakage.
-xmhn holdb cmp vss vss sg13_hv_nmos w=1u l=1u
+* Mhn is wide, so that cmp at 0.6 V, its ceiling while clamped at the fast corner, turns it on.
+xmhn holdb cmp vss vss sg13_hv_nmos w=20u l=0.5u
 xmhp holdb vss vdda vdda sg13_hv_pmos w=0.3u l=20u
 * Its on-resistance near 100 kOhm leaves A1 a millivolt of error at 10 nA, enough to leave the clamp quickly.
 xmh sum holdb vcm vcm sg13_hv_pmos w=0.5u l=4u

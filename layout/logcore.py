@@ -12,8 +12,8 @@ PORTS = "sum sense vcm vlog ref ib iauxp iauxn up1 up2 up3 dn1b dn2b dn3b dn4b v
 
 # size the devices
 # Nets follow the schematic's order (drain, gate, source for MOS), with a MIM's top plate first.
-# xm1, xm2 and xm7 are drawn as two halves each, xmov as more fingers and the Rx segments as two to eight
-# parts in series, which LVS merges back. The kit's PCell draws every part at the full l, so each asks for its share.
+# xm1, xm2 and xm7 are drawn as two halves each, xmov as more fingers and each Rs segment as two or four parts
+# in series, which LVS merges back. The kit's PCell draws every part at the full l, so each asks for its share.
 # xm7 is split so that no part of it lies over 20 um from a well tie (LU.a).
 NPN2 = {"Nx": 2}
 DEVICES = {
@@ -23,6 +23,7 @@ DEVICES = {
     "xq2b": ("npn13G2", NPN2, "ref vlog ve"),
     "xq1b": ("npn13G2", NPN2, "sum vcm ve"),
     "dq2": ("npn13G2", NPN2, "vss vss vss"),
+    "xqr": ("npn13G2", {"Nx": 1}, "vcm vcm xclamp"),
     "dm1": ("pmosHV", {"w": "10u", "l": "1u", "ng": 1}, "tail tail tail"),
     "xm1a": ("pmosHV", {"w": "30u", "l": "1u", "ng": 3}, "x vcm tail"),
     "xm2a": ("pmosHV", {"w": "30u", "l": "1u", "ng": 3}, "d sense tail"),
@@ -36,26 +37,27 @@ DEVICES = {
     "xmhp": ("pmosHV", {"w": "0.3u", "l": "20u", "ng": 1}, "holdb vss vdda"),
     "xmh": ("pmosHV", {"w": "0.5u", "l": "4u", "ng": 1}, "sum holdb vcm"),
     "xmr": ("pmosHV", {"w": "50u", "l": "1u", "ng": 5}, "iauxn iauxn xclamp"),
-    "xmc": ("pmosHV", {"w": "5u", "l": "1u", "ng": 1}, "cmp iauxn ve"),
+    "xmc": ("pmosHV", {"w": "5u", "l": "1u", "ng": 1}, "cmp iauxn vs"),
     "xm3": ("nmosHV", {"w": "10u", "l": "2u", "ng": 2}, "d d vss"),
     "xm4": ("nmosHV", {"w": "10u", "l": "2u", "ng": 2}, "x d vss"),
     "xm6": ("nmosHV", {"w": "120u", "l": "1u", "ng": 12}, "a1out x vss"),
     "xmg": ("nmosHV", {"w": "1u", "l": "4u", "ng": 1}, "iauxp iauxp vss"),
     "xmov": ("nmosHV", {"w": "34u", "l": "0.5u", "ng": 4}, "ve iauxp a1out"),
+    "xms": ("nmosHV", {"w": "2u", "l": "4u", "ng": 1}, "vs iauxp vss"),
     "xmi": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "cmp iauxp vss"),
-    "xmo": ("nmosHV", {"w": "4u", "l": "0.5u", "ng": 1}, "a1out cmp vss"),
-    "xmhn": ("nmosHV", {"w": "1u", "l": "1u", "ng": 1}, "holdb cmp vss"),
-    **{name: ("nmosHV", {"w": "10u", "l": "0.45u", "ng": 1}, f"{tap} {gate} xclamp") for name, tap, gate in (
-        ("xsxu3", "rx3", "up3"), ("xsxu2", "rx2", "up2"), ("xsxu1", "rx1", "up1"), ("xsxd0", "rx0", "dn1b"),
-        ("xsxd1", "rxd1", "dn2b"), ("xsxd2", "rxd2", "dn3b"), ("xsxd3", "rxd3", "dn4b"))},
+    "xmo": ("nmosHV", {"w": "60u", "l": "0.5u", "ng": 6}, "a1out cmp vss"),
+    "xmhn": ("nmosHV", {"w": "20u", "l": "0.5u", "ng": 2}, "holdb cmp vss"),
+    **{name: ("nmosHV", {"w": "10u", "l": "0.45u", "ng": 1}, f"{tap} {gate} vs") for name, tap, gate in (
+        ("xssu3", "rs3", "up3"), ("xssu2", "rs2", "up2"), ("xssu1", "rs1", "up1"), ("xssd0", "rs0", "dn1b"),
+        ("xssd1", "rsd1", "dn2b"), ("xssd2", "rsd2", "dn3b"), ("xssd3", "rsd3", "dn4b"))},
     "xre": ("rppd", {"w": "1u", "l": "96u", "b": 0}, "a1out ve"),
     "xrz": ("rppd", {"w": "1u", "l": "15u", "b": 0}, "x comp"),
-    "xrxb": ("rppd", {"w": "0.5u", "l": "36u", "b": 0, "NumberOfSegments": 8, "SegmentConnection": "Serial"}, "vcm rx3"),
+    "xrsb": ("rppd", {"w": "0.5u", "l": "53.1u", "b": 0, "NumberOfSegments": 4, "SegmentConnection": "Serial"}, "ve rs3"),
     **{name: ("rppd", {"w": "0.5u", "l": length, "b": 0, "NumberOfSegments": 2, "SegmentConnection": "Serial"}, nets)
        for name, length, nets in (
-        ("xrxu3", "18.64u", "rx3 rx2"), ("xrxu2", "21.11u", "rx2 rx1"), ("xrxu1", "23.97u", "rx1 rx0"),
-        ("xrxd1", "27.13u", "rx0 rxd1"), ("xrxd2", "30.67u", "rxd1 rxd2"), ("xrxd3", "34.72u", "rxd2 rxd3"),
-        ("xrxd4", "39.255u", "rxd3 xclamp"))},
+        ("xrsu3", "13.745u", "rs3 rs2"), ("xrsu2", "15.565u", "rs2 rs1"), ("xrsu1", "17.675u", "rs1 rs0"),
+        ("xrsd1", "20.00u", "rs0 rsd1"), ("xrsd2", "22.61u", "rsd1 rsd2"), ("xrsd3", "25.60u", "rsd2 rsd3"),
+        ("xrsd4", "28.945u", "rsd3 vs"))},
     **{f"xcf{n}": ("cmim", {"w": "44.7u", "l": "44.7u"}, "sum a1out") for n in range(1, 5)},
     "xcc": ("cmim", {"w": "57.7u", "l": "57.7u"}, "comp a1out"),
     "xcd": ("cmim", {"w": "10u", "l": "10u"}, "cmp vss"),
@@ -64,14 +66,14 @@ DEVICES = {
 # list the rows, bottom up
 # A number is a gap in um, ptap a substrate tie, ntap:NET a well tie and | a break before the next well.
 ROWS = [
-    "ptap 1 dq1 xq1a xq2a xq2b xq1b dq2 1 ptap",
-    "ptap 1 xm3 xm4 1 ptap 1 xm6 1 ptap 1 xmov xmo 1 ptap 1 xmg 1 ptap 1 xmi xmhn 1 ptap | "
-    "ntap:xclamp 1 xmr 1 ntap:xclamp | ntap:ve 1 xmc 1 ntap:ve",
+    "ptap 1 dq1 xq1a xq2a xq2b xq1b dq2 1 xqr 1 ptap",
+    "ptap 1 xm3 xm4 1 ptap 1 xm6 1 ptap 1 xmov xmo 1 ptap 1 xmg 1 ptap 1 xms xmi xmhn 1 ptap | "
+    "ntap:xclamp 1 xmr 1 ntap:xclamp | ntap:vs 1 xmc 1 ntap:vs",
     "ntap:tail 1 dm1 xm1a xm2a xm2b xm1b dm2 1 ntap:tail | ntap:vdda 1 xmb xm5 1 ntap:vdda 1 xm7a 1 ntap:vdda 1 xm7b 1 ntap:vdda "
     "1 xmhp 1 ntap:vdda | ntap:vcm 1 xmh 1 ntap:vcm",
-    "ptap 2 xre 4 xrz 4 xrxb 2 ptap",
-    "ptap 2 xrxu3 2 xrxu2 2 xrxu1 2 xrxd1 2 xrxd2 2 xrxd3 2 xrxd4 2 ptap",
-    "ptap 1 xsxu3 xsxu2 xsxu1 xsxd0 xsxd1 xsxd2 xsxd3 1 ptap",
+    "ptap 2 xre 4 xrz 4 xrsb 2 ptap",
+    "ptap 2 xrsu3 2 xrsu2 2 xrsu1 2 xrsd1 2 xrsd2 2 xrsd3 2 xrsd4 2 ptap",
+    "ptap 1 xssu3 xssu2 xssu1 xssd0 xssd1 xssd2 xssd3 1 ptap",
     "xcf1 xcf2 xcf3 xcf4",
     "xcc xcd",
 ]

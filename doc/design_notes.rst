@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix now in the design.
-All figures are from schematic simulations.
+Each entry is a failure met while the design was built, with its cause and the fix now in the design.
+Figures before the section on the drawn core are from schematic simulations. In that section each figure
+says whether it comes from the schematic or the extracted core.
 
 Bias core
 ---------
@@ -109,10 +110,10 @@ Emitter clamp, overload path and the drawn core
 -----------------------------------------------
 
 Clamp threshold followed the trim
-   The clamp compares ve with vcm less Iaux through Rx, and Iaux follows the trim. At the fast corner and trim +3
-   the sense device Mc carries 0.50 of what its sink can take at 10 nA, with ve only 77 mV below the threshold
-   (``clamp``), so the clamp can act inside the range. This is the first of the recorded attempts (the first cut's
-   PMOS comparator with Rx at 205 kOhm). It is still open.
+   The first cut's clamp compared ve with vcm less Iaux through Rx, and Iaux follows the trim. At the fast corner
+   and trim +3 the sense device Mc carried 0.50 of what its sink can take at 10 nA, with ve only 77 mV below the
+   threshold (``clamp``), so the clamp could act inside the range. Mc also sat in moderate inversion, so its
+   current fell e-fold only every 68 to 79 mV. This was the first attempt (PMOS comparator, Rx at 205 kOhm).
 
 An npn comparator against a replica stopped the fast corner
    The second attempt sensed ve with an npn pair whose reference side took its threshold from a replica of Q1 at
@@ -121,11 +122,54 @@ An npn comparator against a replica stopped the fast corner
    collector, so the comparator never fired and vout stayed at the rail at 10 nA (``chain``, tt, 664 %). The
    first cut's clamp was restored.
 
+A current-sensing clamp engaged too late
+   The third attempt at the clamp sensed Q1's current with a quarter-size copy Qs (base on vcm, emitter on ve),
+   whose collector current, mirrored 160 times, met a 20 nA sink. The ratio at 10 nA came out 0.057 at fast,
+   but at the trip Qs carries only 0.125 nA, and the PMOS diode of the mirror lets its current die away only as
+   C kT/q over time once Qs turns off. After the -1 uA input at slow the clamp took over 100 us to act, while
+   ve and a1out ran to the rail. A PMOS follower as the clamp output could not pull a1out below 1.1 V, so at
+   power-up ve stayed above vcm and A2 drove Q2 into saturation. With an inverter and the NMOS output instead,
+   the clamp never engaged at power-up (cmp stayed at 0 V), and the output reached 10 nA only after 671 us
+   (``chain``, tt, schematic). The copy was taken out.
+
+A threshold proportional to absolute temperature was too deep when cold
+   Taking Rx as a trimmed copy of the bias core's PTAT resistor made the depth Iaux*Rx independent of the trim,
+   and the ratio met its row at every corner (0.033 at fast). But the depth grows with temperature while Q1's
+   Vbe falls, so at slow the margin to the 10 nA point was 0.375 V, and after the -1 uA input the output took
+   over 499 us to recover (``stress``, slow, schematic), because a1out must travel that far at 10 nA over Cf.
+
+Clamp threshold from a replica of Q1
+   The clamp now compares ve, shifted down by 2*Iaux through Rs (a trimmed copy of the PTAT resistor), with
+   xclamp, the emitter of a replica npn13G2 at Iaux. The replica follows Q1's Vbe over process and temperature,
+   and the PTAT shift makes up the replica's higher current density, so the margin at 10 nA stays between
+   0.14 V and 0.19 V at every corner and trim code, and the comparator's devices sit in weak inversion.
+   cmp can rise no higher than vs, about 0.7 V when clamped. With the first cut's Mo (4 um) and Mhn (1 um)
+   the clamp therefore held ve 0.13 V above its trip, the sum hold stayed off, and the output waited at the
+   rail. Mo is now 60 um wide and Mhn 20 um wide. On the extracted core the ratio at 10 nA is 0.033 at fast,
+   0.028 at tt and 0.022 at slow (``clamp``), and the output recovers from -1 uA in 351 us at tt and 357 us
+   at fast (``stress``).
+
 A slow integrator on the overload path stopped loop_log at fast
    The overload device across RE gives the log loop 19 deg at 100 uA (``loop_overload``, tt). A sink from ve driven
    by an integrator on a 1/34 replica of that device kept it near 0.34 uA and gave 71 deg at 20 uA and 53 deg at
    100 uA at tt. It was taken out again, because with it ngspice found no operating point for ``loop_log`` at the
    fast corner and trim 000, and for ``loop_overload`` at slow and fast above 10 uA.
+
+vlog overshot a fast step by 10 %
+   In the ``ringing`` step at 10 uA, ve overshot by 1.4 % but vlog by 10.35 % at fast (9.55 % at tt, 9.37 % at
+   slow, extracted core). The excess came from the reference loop, not the log loop. A2 and the capacitor at ref
+   are two integrators, and while vlog lags a fast step of ve, the capacitor's charge must be paid back by an
+   overshoot of roughly the ratio of the RC zero to the loop's crossover (265 kHz against 1.4 MHz at 10 uA, fast).
+   The zero resistor is now 30 kOhm instead of 15 kOhm. vlog overshoots by 3.95 % at fast, and the reference
+   loop's phase margin rose from 55.0 deg to 77.1 deg. The cost is 57 um2 of rppd, a gain margin of 20.4 dB
+   instead of 23.8 dB at the loop's highest crossover (5.4 MHz, 10 uA, trim +3, fast), and 1.98 us instead of
+   1.72 us for vlog to settle to 1 % after the step.
+
+Q1's collector-emitter voltage is its own Vbe
+   Q1 runs with its base on vcm and its collector on sum, which A1 holds at vcm, so its Vce is its Vbe. The
+   largest figure, 0.835 V at slow (``stress``, schematic), comes at the 100 uA overload, against the 1 V row
+   and the 1.4 V BVceo. Lowering it would take a collector below vcm, which would need a second reference and
+   leave Q1 nearer saturation at 10 uA and 70 C, so it is kept.
 
 Shorted npn dummies stopped the extracted core at fast
    The drawn transdiode row has an npn dummy at each end with every terminal on vss. LVS drops them, but in the

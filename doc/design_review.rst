@@ -120,11 +120,15 @@ Review of the first cut on transistors and of the drawn core
      - Severity
      - Fix or reason for none
      - Test or run that covers it
-   * - R11
-     - At 10 nA, fast, trim +3, the clamp's sense device nearly outruns its sink.
+   * - R11, R20
+     - At 10 nA, fast, trim +3, the clamp's sense device nearly outruns its sink, because the threshold follows the
+       trim and a PMOS sense device is too soft at 70 C.
      - serious
-     - Not fixed. An npn comparator against a replica was tried and taken out (design notes). The case is a row.
-     - ``clamp``: ratio 0.50 at fast (pending), 0.028 at tt, 0.0015 at slow; 3-sigma 0.073 over 24 samples at tt.
+     - The threshold is the emitter of a replica npn13G2 at Iaux, and ve is shifted down to meet it by 2*Iaux
+       through a trimmed copy of the PTAT resistor, so the margin tracks Q1's Vbe and not the trim. Mc and Mr are
+       in weak inversion. Four attempts are in the design notes.
+     - ``clamp`` on the extracted core: ratio 0.033 at fast, 0.028 at tt, 0.022 at slow, margin 142 mV to 167 mV;
+       the row ``clamp_ratio_spread`` over 24 samples at tt. ``stress``: recovery from -1 uA in 351 us at tt.
    * - R12, R21
      - Above the range the overload device pushes the loop zero above crossover.
      - moderate

@@ -2,7 +2,10 @@ Twilog start-up testbench
 .include benches/dut.inc
 .include benches/pins.inc
 .include benches/trim_pins.inc
+.param guesses=1
+.if (guesses)
 .include benches/nodeset.inc
+.endif
 
 * supplies ramp from zero in 10 us, a sensor current is present throughout
 * The dc values serve the live operating point only.
@@ -19,13 +22,13 @@ let iref_live_ua = 1e6*abs(@n.xdut.xbias.xpcr.nsg13_hv_pmos[ids])
 print iref_live_ua
 destroy
 
-* ramp from the operating point at zero supply
-* The supplies' dc values are set to zero because the transient's starting point takes them, not the
-* pwl values. uic is not used because ngspice then starts every node at its .nodeset value, a live
-* state with the supply collapsed.
-alter vsupply dc = 0
-alter vlogic dc = 0
-tran 0.05u 100u
+* ramp cold from zero
+* The guesses are dropped first, because with uic ngspice starts every node at its .nodeset value. The
+* ramp then starts with every node at zero, where an operating point at zero supply fails to converge.
+alterparam guesses=0
+reset
+save @n.xdut.xbias.xpcr.nsg13_hv_pmos[ids]
+tran 0.05u 100u uic
 let iref = abs(@n.xdut.xbias.xpcr.nsg13_hv_pmos[ids])
 let iref_final_ua = 1e6*iref[length(iref) - 1]
 print iref_final_ua

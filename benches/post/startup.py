@@ -26,5 +26,7 @@ if iref[0] > 0.05 * live:
 print(f"startup: Iref {iref[0] * 1e9:.3f} nA at {time[0] * 1e9:.2f} ns, live {live * 1e6:.3f} uA", flush=True)
 
 # time from the start of the ramp to within 5 % of the live value for good
-settle = measure.settling_time(time, iref, live, 0.05 * live)
+# A uic run records its first point a fraction of a step after zero, so the time is counted from that point
+# and the offset added back.
+settle = time[0] + measure.settling_time(time, iref, live, 0.05 * live, start=time[0])
 print(f"time_us = {settle * 1e6:.3f}")

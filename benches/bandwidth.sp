@@ -6,7 +6,8 @@ Twilog bandwidth testbench
 .include benches/nodeset.inc
 
 * 10 nA with a small-signal current on top, through the 5 pF source
-iinput 0 iin dc 10n ac 1
+.param level=10n
+iinput 0 iin dc {level} ac 1
 
 
 .control

@@ -1,6 +1,9 @@
 * Twilog blocks wired as at the top level, with a probe source at each loop's break point
 .param trim_in=0
 
+* input level in amperes, which picks the operating-point guess; a testbench sets its own
+.param level=1u
+
 * supply
 vsupply vdda 0 {vdd}
 

@@ -17,10 +17,11 @@ xsinkcopy sinkmeter iauxp 0 0 sg13_hv_nmos w=0.5u l=20u
 
 
 .control
-* Step the trim on the harness's thermometer and sweep down from 1 uA, where the guess was taken, to 10 nA.
-save v(decade) v(xcore.ve) v(xcore.xclamp) i(vsensemeter) i(vsinkmeter)
+* Step the trim on the harness's thermometer and sweep down from 1 uA, where each code's guess was taken, to 10 nA.
 foreach code 0 -4 3
-  alter vtrim dc = $code
+  alterparam trim_in = $code
+  reset
+  save v(decade) v(xcore.ve) v(xcore.xclamp) i(vsensemeter) i(vsinkmeter)
   dc vdecade 2 0 -0.25
   let sense = abs(i(vsensemeter))
   let sink = abs(i(vsinkmeter))

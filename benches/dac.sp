@@ -10,6 +10,7 @@ Twilog test DAC testbench
 vwave_test w_test 0 pwl(0 0 20u 0 20.001u 1)
 vwave_range w_range 0 {dac_range}
 vwave_trim w_trim 0 0
+.param trim_in=0
 vwave_code w_code 0 pwl(0 0 120u 0 120.001u 1 130u 1 130.001u 2 140u 2 140.001u 3 150u 3 150.001u 4 160u 4
 + 160.001u 5 170u 5 170.001u 6 180u 6 180.001u 7 190u 7 190.001u 8 200u 8 200.001u 9 210u 9 210.001u 10
 + 220u 10 220.001u 11 230u 11 230.001u 12 240u 12 240.001u 13 250u 13 250.001u 14 260u 14 260.001u 15 270u 15
@@ -20,7 +21,8 @@ vwave_code w_code 0 pwl(0 0 120u 0 120.001u 1 130u 1 130.001u 2 140u 2 140.001u 
 .include benches/pin_drive.inc
 
 * 10 nA keeps the log loop in its range at code 0
-iinput 0 iin dc 10n
+.param level=10n
+iinput 0 iin dc {level}
 
 .control
 * each range from test mode off through its 32 codes

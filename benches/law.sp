@@ -6,6 +6,8 @@ Twilog log law testbench
 .include benches/nodeset.inc
 
 * input current 10^v(decade) x 10 nA, from 1 nA to 10 uA
+* Both sweeps start at 1 uA, so the guess is taken there.
+.param level=1u
 vdecade decade 0 0
 binput 0 iin i='1e-8*pow(10, v(decade))'
 

@@ -4,7 +4,8 @@ Twilog output buffer loop testbench
 .param ac_buffer=1
 
 * 1 uA puts vout near vcm
-iinput 0 sum dc 1u
+.param level=1u
+iinput 0 sum dc {level}
 
 
 .control

@@ -4,7 +4,8 @@ Twilog log loop testbench
 .param ac_log=1
 
 * 10 uA, the loop's worst point, through the 5 pF source
-iinput 0 sum dc 10u
+.param level=10u
+iinput 0 sum dc {level}
 
 
 .control

@@ -4,16 +4,18 @@ Twilog reference loop testbench
 .param ac_reference=1
 
 * input at 10 uA, then at 10 nA
-iinput 0 sum dc 10u
+.param level=10u
+iinput 0 sum dc {level}
 
 
 .control
-* step the trim and the input by alter, so each operating point starts from the one before
-save v(vlog) v(vlog_core)
+* step the input and the trim by parameter, so that each operating point starts from its own guess
 foreach level 10u 10n
-  alter iinput dc = $level
   foreach code 0 -4 3
-    alter vtrim dc = $code
+    alterparam level = $level
+    alterparam trim_in = $code
+    reset
+    save v(vlog) v(vlog_core)
     ac dec 40 1k 100meg
     let loop_gain = -v(vlog)/v(vlog_core)
     let gain_re = real(loop_gain)

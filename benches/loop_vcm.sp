@@ -4,7 +4,8 @@ Twilog vcm buffer loop testbench
 .param ac_vcm=1
 
 * 10 uA draws the most base current from vcm
-iinput 0 sum dc 10u
+.param level=10u
+iinput 0 sum dc {level}
 
 
 .control

@@ -11,7 +11,8 @@ Twilog start-up testbench
 * The dc values serve the live operating point only.
 vsupply vdda 0 dc {vdd} pwl(0 0 10u {vdd})
 vlogic vddd 0 dc {vddd} pwl(0 0 10u {vddd})
-iinput 0 iin dc 1u
+.param level=1u
+iinput 0 iin dc {level}
 
 .control
 * find the live operating point first, the reference for the ramp

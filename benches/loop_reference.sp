@@ -9,13 +9,15 @@ iinput 0 sum dc {level}
 
 
 .control
-* step the input and the trim by parameter, so that each operating point starts from its own guess
-foreach level 10u 10n
-  foreach code 0 -4 3
-    alterparam level = $level
-    alterparam trim_in = $code
-    reset
-    save v(vlog) v(vlog_core)
+* at each trim code, start at 10 uA from its own guess, then step the input to 10 nA by alter
+* Without a reset the 10 nA operating point starts from the one at 10 uA.
+foreach code 0 -4 3
+  alterparam level = 10u
+  alterparam trim_in = $code
+  reset
+  save v(vlog) v(vlog_core)
+  foreach level 10u 10n
+    alter iinput dc = $level
     ac dec 40 1k 100meg
     let loop_gain = -v(vlog)/v(vlog_core)
     let gain_re = real(loop_gain)

@@ -82,6 +82,21 @@ The whole circuit's operating point did not converge
    (``benches/settle.sp``) and writes the settled net voltages as nodesets for the whole circuit and for the
    block harness (``tools/nodeset.py``). Rerun it after a change that moves internal nets.
 
+Operating points at other trim codes and levels started from the wrong guess
+   The trim was set by ``alter vtrim``, so codes -4 and +3 started from the trim 000 guess, and whether they
+   converged changed with each regeneration. At fast the law at code +3 found no operating point, and at ff
+   with wcs passives the loop testbenches at 10 uA failed from the 1 uA guess. The settle run now steps the
+   trim to 000, -4 and +3 at 1 uA and at 10 uA, ``tools/nodeset.py`` writes one guess for each corner, code and
+   level, and a testbench picks it through ``alterparam trim_in`` and ``level`` with a reset. A guess taken at
+   10 nA stopped the operating point at fast even when it was the converged solution, so none is taken, and
+   ``loop_reference`` and ``bandwidth`` reach 10 nA by stepping the input from a converged point.
+
+The start-up ramp began from a transient operating point
+   ``startup`` ramped from an operating point at zero supply, where many nets float, and every stepping method
+   failed, so ngspice fell back to its transient operating point. The guesses are now dropped after the live
+   operating point (``alterparam guesses=0`` and a reset), and the ramp runs with uic from every node at zero.
+   With the guesses present, uic would have started every node at its guess.
+
 Trim codes and DAC codes as separate operating points failed
    An operating point per code, started from the trim 000 guess, fell back to a transient operating point and
    took minutes a point. A DC sweep of the DAC code failed where several bits flip at once. The trim and DAC

@@ -82,4 +82,4 @@ The whole sign-off run prints every other row (bandwidth, the other loops, start
 | `tools/` | gm/ID tables, nodeset generation, logic build and bench, plots |
 | `doc/` | Datasheet, design review, design notes, gm/ID tables and plots |
 
-`make nodeset` regenerates `benches/nodeset.inc` and `benches/nodeset_blocks.inc` from a power-up transient at each corner; rerun it after a change that moves internal nets. `make blocks` runs the block testbenches at every corner, `make crossings` the block, loop and law testbenches at the corner crossings (`doc/crossings.rst`), `make mismatch` the law over 24 mismatch samples (`doc/mismatch.rst`), and `make signoff` the whole sign-off of both configurations.
+`make nodeset` regenerates `benches/nodeset.inc` and `benches/nodeset_blocks.inc` from one transient at each corner that powers the circuit up and steps the trim code (000, -4, +3) at 1 uA and 10 uA. A testbench picks its guess through `trim_in` and `level`. Rerun it after a change that moves internal nets. `make blocks` runs the block testbenches at every corner, `make crossings` the block, loop and law testbenches at the corner crossings (`doc/crossings.rst`), `make mismatch` the law over 24 mismatch samples (`doc/mismatch.rst`), and `make signoff` the whole sign-off of both configurations.

@@ -1,6 +1,8 @@
 # Twilog build and runs
 
-SETTLE := build/signoff/twilog-nodeset.sim.settle/spec/settle
+NODESET_RUN := build/signoff/twilog-nodeset.sim
+SETTLE := $(NODESET_RUN)/spec/settle
+OVERLOAD := $(NODESET_RUN)/spec/settle_overload
 
 .PHONY: all setup ctrl layout extracted nodeset test signoff chain law blocks crossings mismatch clean
 
@@ -26,8 +28,9 @@ extracted: layout
 
 # power the circuit up at each corner and seed the operating-point guesses
 nodeset: ctrl
-	signoff sim tools/nodeset.toml settle
-	python3 tools/nodeset.py $(SETTLE)/slow/settle.raw $(SETTLE)/tt/settle.raw $(SETTLE)/fast/settle.raw benches
+	signoff sim tools/nodeset.toml settle settle_overload --out $(NODESET_RUN)
+	python3 tools/nodeset.py $(SETTLE)/slow/settle.raw $(SETTLE)/tt/settle.raw $(SETTLE)/fast/settle.raw benches \
+		$(OVERLOAD)/slow/settle_overload.raw $(OVERLOAD)/tt/settle_overload.raw $(OVERLOAD)/fast/settle_overload.raw
 
 # Python packages
 setup:

@@ -1,18 +1,17 @@
 Twilog log loop testbench above the range
 .include benches/blocks.inc
-.include benches/nodeset_blocks.inc
+.include benches/nodeset_overload.inc
 .param ac_log=1
 
-* input from 10 uA up to 100 uA through the 5 pF source
-iinput 0 sum dc 10u
+* input from 20 uA up to 100 uA through the 5 pF source
+iinput 0 sum dc 20u
 
 
 .control
-* Step the input up by alter, so each operating point starts near the one before.
-* The overload integrator needs more Newton iterations than the default 100 to settle its gate.
-option itl1=500
+* Every level starts from the 50 uA guess, because ngspice does not carry one operating point into the next.
+* 10 uA is left to loop_log, whose guess lies nearer.
 save v(sum) v(sense)
-foreach level 10u 20u 50u 100u
+foreach level 20u 50u 100u
   alter iinput dc = $level
   ac dec 40 1k 100meg
   let loop_gain = -v(sum)/v(sense)

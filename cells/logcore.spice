@@ -41,6 +41,15 @@ xre a1out ve vss rppd w=1u l=96u
 * Mov is 270 times Mg in W/L. By hand it carries about 0.2 uA at the lowest normal a1out and 100 uA near the rail.
 xmg iauxp iauxp vss vss sg13_hv_nmos w=1u l=4u
 xmov ve iauxp a1out vss sg13_hv_nmos w=34u l=0.5u
+xmrep replica iauxp a1out vss sg13_hv_nmos w=1u l=0.5u
+xmpd replica replica vdda vdda sg13_hv_pmos w=1u l=4u
+xmpm sinkgate replica vdda vdda sg13_hv_pmos w=1u l=4u
+xmkd sinkgate sinkgate vss vss sg13_hv_nmos w=0.5u l=30u
+xmln sinkgate iauxp vss vss sg13_hv_nmos w=0.5u l=40u
+xmlp replica ib vdda vdda sg13_hv_pmos w=0.5u l=25u
+xcs1 sinkgate vss cap_cmim w=57.7u l=57.7u
+xcs2 sinkgate vss cap_cmim w=57.7u l=57.7u
+xmsink ve sinkgate vss vss sg13_hv_nmos w=31u l=1u
 
 * emitter clamp threshold, vcm less 1 uA through 205 kOhm
 * Iaux follows the trim, so by hand the depth runs from 0.12 V (slow, code -4) to 0.34 V (fast, code +3). 205 kOhm keeps

@@ -42,6 +42,13 @@ DEVICES = {
     "xm6": ("nmosHV", {"w": "120u", "l": "1u", "ng": 12}, "a1out x vss"),
     "xmg": ("nmosHV", {"w": "1u", "l": "4u", "ng": 1}, "iauxp iauxp vss"),
     "xmov": ("nmosHV", {"w": "34u", "l": "0.5u", "ng": 4}, "ve iauxp a1out"),
+    "xmrep": ("nmosHV", {"w": "1u", "l": "0.5u", "ng": 1}, "replica iauxp a1out"),
+    "xmkd": ("nmosHV", {"w": "0.5u", "l": "30u", "ng": 1}, "sinkgate sinkgate vss"),
+    "xmsink": ("nmosHV", {"w": "31u", "l": "1u", "ng": 4}, "ve sinkgate vss"),
+    "xmpd": ("pmosHV", {"w": "1u", "l": "4u", "ng": 1}, "replica replica vdda"),
+    "xmpm": ("pmosHV", {"w": "1u", "l": "4u", "ng": 1}, "sinkgate replica vdda"),
+    "xmln": ("nmosHV", {"w": "0.5u", "l": "40u", "ng": 1}, "sinkgate iauxp vss"),
+    "xmlp": ("pmosHV", {"w": "0.5u", "l": "25u", "ng": 1}, "replica ib vdda"),
     "xmi": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "cmp iauxp vss"),
     "xmo": ("nmosHV", {"w": "4u", "l": "0.5u", "ng": 1}, "a1out cmp vss"),
     "xmhn": ("nmosHV", {"w": "1u", "l": "1u", "ng": 1}, "holdb cmp vss"),
@@ -51,6 +58,7 @@ DEVICES = {
     **{f"xcf{n}": ("cmim", {"w": "44.7u", "l": "44.7u"}, "sum a1out") for n in range(1, 5)},
     "xcc": ("cmim", {"w": "57.7u", "l": "57.7u"}, "comp a1out"),
     "xcd": ("cmim", {"w": "10u", "l": "10u"}, "cmp vss"),
+    **{f"xcs{n}": ("cmim", {"w": "57.7u", "l": "57.7u"}, "sinkgate vss") for n in range(1, 3)},
 }
 
 # list the rows, bottom up
@@ -64,6 +72,8 @@ ROWS = [
     "ptap 2 xre 4 xrz 4 xrx 2 ptap",
     "xcf1 xcf2 xcf3 xcf4",
     "xcc xcd",
+    "ptap 1 xmrep 1 ptap 1 xmkd xmln 1 ptap 1 xmsink 1 ptap | ntap:vdda 1 xmpd xmpm 1 ntap:vdda 1 xmlp 1 ntap:vdda",
+    "xcs1 xcs2",
 ]
 GAP = 1.0
 MARGIN = 1.5

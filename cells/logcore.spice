@@ -39,17 +39,38 @@ xre a1out ve vss rppd w=1u l=96u
 
 * overload path, off while a1out stays above about 0.25 V
 * Mov is 270 times Mg in W/L. By hand it carries about 0.2 uA at the lowest normal a1out and 100 uA near the rail.
+* It is the fast path, so it takes every step first, and the sink below then takes the excess from it.
 xmg iauxp iauxp vss vss sg13_hv_nmos w=1u l=4u
 xmov ve iauxp a1out vss sg13_hv_nmos w=34u l=0.5u
+
+* overload sink, a filtered copy of Mov's current from ve to ground
+* Mov's own gm (930 uS at 100 uA) puts the loop zero above crossover. The sink is a current source at ve, so at
+* crossover the loop sees RE and a Mov held below 1 uA. Cs keeps the sink loop's crossover a few times below the
+* log loop's, and a smaller Cs (2.5 pF) gave the log loop no margin at 100 uA.
+* The replica is Mov/34 on the same gate and source, and carries about a sixth of Mov's current at its larger Vds.
 xmrep replica iauxp a1out vss sg13_hv_nmos w=1u l=0.5u
+* 1:1 PMOS mirror at L 4u, in weak inversion at tens of nA
 xmpd replica replica vdda vdda sg13_hv_pmos w=1u l=4u
 xmpm sinkgate replica vdda vdda sg13_hv_pmos w=1u l=4u
+* Ms is 1860 times the diode in W/L, so it carries about 300 times Mov at 100 uA.
+* At gm/ID near 8 its Vdsat is about 0.2 V, well under ve at 0.6 V.
 xmkd sinkgate sinkgate vss vss sg13_hv_nmos w=0.5u l=30u
-xmln sinkgate iauxp vss vss sg13_hv_nmos w=0.5u l=40u
-xmlp replica ib vdda vdda sg13_hv_pmos w=0.5u l=25u
+xmsink ve sinkgate vss vss sg13_hv_nmos w=31u l=1u
+* Cs, 10 pF in two plates under the kit's largest MIM area
 xcs1 sinkgate vss cap_cmim w=57.7u l=57.7u
 xcs2 sinkgate vss cap_cmim w=57.7u l=57.7u
-xmsink ve sinkgate vss vss sg13_hv_nmos w=31u l=1u
+
+* leaks, so that the copy has a DC path while it is off
+* They hold replica at vdda and sinkgate at ground until the replica carries about 60 nA (Mov near 0.4 uA). Without
+* them both nets float at femtoamperes below 10 uA, and the operating point at 10 uA failed from the 1 uA guess.
+xmlp replica ib vdda vdda sg13_hv_pmos w=0.5u l=25u
+xmln sinkgate iauxp vss vss sg13_hv_nmos w=0.5u l=40u
+
+* sink release, limited to 2 uA
+* When the input falls faster than Cs can discharge, the sink takes more than the input and a1out rises above ve.
+* Mrel then drains Cs. Unlimited, it turned the sink fully off, and Q1's Vce reached 0.98 V while A1 slewed back.
+xmrel sinkgate a1out release vss sg13_hv_nmos w=10u l=1u
+xmlim release iauxp vss vss sg13_hv_nmos w=1u l=2u
 
 * emitter clamp threshold, vcm less 1 uA through 205 kOhm
 * Iaux follows the trim, so by hand the depth runs from 0.12 V (slow, code -4) to 0.34 V (fast, code +3). 205 kOhm keeps

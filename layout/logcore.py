@@ -49,6 +49,8 @@ DEVICES = {
     "xmpm": ("pmosHV", {"w": "1u", "l": "4u", "ng": 1}, "sinkgate replica vdda"),
     "xmln": ("nmosHV", {"w": "0.5u", "l": "40u", "ng": 1}, "sinkgate iauxp vss"),
     "xmlp": ("pmosHV", {"w": "0.5u", "l": "25u", "ng": 1}, "replica ib vdda"),
+    "xmrel": ("nmosHV", {"w": "10u", "l": "1u", "ng": 1}, "sinkgate a1out release"),
+    "xmlim": ("nmosHV", {"w": "1u", "l": "2u", "ng": 1}, "release iauxp vss"),
     "xmi": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "cmp iauxp vss"),
     "xmo": ("nmosHV", {"w": "4u", "l": "0.5u", "ng": 1}, "a1out cmp vss"),
     "xmhn": ("nmosHV", {"w": "1u", "l": "1u", "ng": 1}, "holdb cmp vss"),
@@ -72,7 +74,7 @@ ROWS = [
     "ptap 2 xre 4 xrz 4 xrx 2 ptap",
     "xcf1 xcf2 xcf3 xcf4",
     "xcc xcd",
-    "ptap 1 xmrep 1 ptap 1 xmkd xmln 1 ptap 1 xmsink 1 ptap | ntap:vdda 1 xmpd xmpm 1 ntap:vdda 1 xmlp 1 ntap:vdda",
+    "ptap 1 xmrep 1 ptap 1 xmkd xmln xmrel xmlim 1 ptap 1 xmsink 1 ptap | ntap:vdda 1 xmpd xmpm 1 ntap:vdda 1 xmlp 1 ntap:vdda",
     "xcs1 xcs2",
 ]
 GAP = 1.0

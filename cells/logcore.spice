@@ -66,11 +66,17 @@ xcs2 sinkgate vss cap_cmim w=57.7u l=57.7u
 xmlp replica ib vdda vdda sg13_hv_pmos w=0.5u l=25u
 xmln sinkgate iauxp vss vss sg13_hv_nmos w=0.5u l=40u
 
-* sink release, limited to 2 uA
-* When the input falls faster than Cs can discharge, the sink takes more than the input and a1out rises above ve.
-* Mrel then drains Cs. Unlimited, it turned the sink fully off, and Q1's Vce reached 0.98 V while A1 slewed back.
+* sink release, limited to 6 uA
+* When the input falls faster than Cs can discharge, the sink takes more than the input. Mrel drains Cs once A1
+* lifts a1out, but at slow the excess saturates Q1 and drags vcm down with sum, so a1out never rises. Mtrip then
+* drains Cs while sum sits a PMOS threshold below vcm. Both leave sum and a1out unloaded in normal operation.
+* Unlimited, the release turned the sink fully off, and Q1's Vce reached 0.98 V at tt while A1 slewed back.
 xmrel sinkgate a1out release vss sg13_hv_nmos w=10u l=1u
-xmlim release iauxp vss vss sg13_hv_nmos w=1u l=2u
+xmtrip sinkgate trip release vss sg13_hv_nmos w=10u l=1u
+xmlim release iauxp vss vss sg13_hv_nmos w=3u l=2u
+* saturation sense, in its own well on vcm so that the body does not raise its threshold
+xmsat trip sum vcm vcm sg13_hv_pmos w=10u l=1u
+xmtl trip iauxp vss vss sg13_hv_nmos w=0.5u l=20u
 
 * emitter clamp threshold, vcm less 1 uA through 205 kOhm
 * Iaux follows the trim, so by hand the depth runs from 0.12 V (slow, code -4) to 0.34 V (fast, code +3). 205 kOhm keeps

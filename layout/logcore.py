@@ -50,7 +50,10 @@ DEVICES = {
     "xmln": ("nmosHV", {"w": "0.5u", "l": "40u", "ng": 1}, "sinkgate iauxp vss"),
     "xmlp": ("pmosHV", {"w": "0.5u", "l": "25u", "ng": 1}, "replica ib vdda"),
     "xmrel": ("nmosHV", {"w": "10u", "l": "1u", "ng": 1}, "sinkgate a1out release"),
-    "xmlim": ("nmosHV", {"w": "1u", "l": "2u", "ng": 1}, "release iauxp vss"),
+    "xmlim": ("nmosHV", {"w": "3u", "l": "2u", "ng": 1}, "release iauxp vss"),
+    "xmtrip": ("nmosHV", {"w": "10u", "l": "1u", "ng": 1}, "sinkgate trip release"),
+    "xmtl": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "trip iauxp vss"),
+    "xmsat": ("pmosHV", {"w": "10u", "l": "1u", "ng": 1}, "trip sum vcm"),
     "xmi": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "cmp iauxp vss"),
     "xmo": ("nmosHV", {"w": "4u", "l": "0.5u", "ng": 1}, "a1out cmp vss"),
     "xmhn": ("nmosHV", {"w": "1u", "l": "1u", "ng": 1}, "holdb cmp vss"),
@@ -74,7 +77,8 @@ ROWS = [
     "ptap 2 xre 4 xrz 4 xrx 2 ptap",
     "xcf1 xcf2 xcf3 xcf4",
     "xcc xcd",
-    "ptap 1 xmrep 1 ptap 1 xmkd xmln xmrel xmlim 1 ptap 1 xmsink 1 ptap | ntap:vdda 1 xmpd xmpm 1 ntap:vdda 1 xmlp 1 ntap:vdda",
+    "ptap 1 xmrep 1 ptap 1 xmkd xmln xmrel xmlim xmtrip xmtl 1 ptap 1 xmsink 1 ptap | ntap:vdda 1 xmpd xmpm 1 ntap:vdda 1 xmlp 1 ntap:vdda | "
+    "ntap:vcm 1 xmsat 1 ntap:vcm",
     "xcs1 xcs2",
 ]
 GAP = 1.0

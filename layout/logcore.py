@@ -77,7 +77,7 @@ ROWS = [
     "ptap 2 xre 4 xrz 4 xrx 2 ptap",
     "xcf1 xcf2 xcf3 xcf4",
     "xcc xcd",
-    "ptap 1 xmrep 1 ptap 1 xmkd xmln xmrel xmlim xmtrip xmtl 1 ptap 1 xmsink 1 ptap | ntap:vdda 1 xmpd xmpm 1 ntap:vdda 1 xmlp 1 ntap:vdda | "
+    "ptap 1 xmrep 1 ptap 1 xmkd 1 ptap 1 xmln 1 ptap 1 xmrel xmlim 1 ptap 1 xmtrip 1 ptap 1 xmtl 1 ptap 1 xmsink 1 ptap | ntap:vdda 1 xmpd xmpm 1 ntap:vdda 1 xmlp 1 ntap:vdda | "
     "ntap:vcm 1 xmsat 1 ntap:vcm",
     "xcs1 xcs2",
 ]

@@ -8,8 +8,8 @@ iinput 0 sum dc 20u
 
 
 .control
-* Every level starts from the 50 uA guess, because ngspice does not carry one operating point into the next.
-* 10 uA is left to loop_log, whose guess lies nearer.
+* Every level starts from the 50 uA guess. 10 uA is left to loop_log, because from this guess it needed the
+* transient fallback.
 save v(sum) v(sense)
 foreach level 20u 50u 100u
   alter iinput dc = $level

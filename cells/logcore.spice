@@ -52,7 +52,7 @@ xmrep replica iauxp a1out vss sg13_hv_nmos w=1u l=0.5u
 * 1:1 PMOS mirror at L 4u, in weak inversion at tens of nA
 xmpd replica replica vdda vdda sg13_hv_pmos w=1u l=4u
 xmpm sinkgate replica vdda vdda sg13_hv_pmos w=1u l=4u
-* Ms is 1860 times the diode in W/L, so it carries about 300 times Mov at 100 uA.
+* Ms is 1860 times the diode in W/L, and at 100 uA it carries about 130 times Mov (85 uA against 0.6 uA).
 * At gm/ID near 8 its Vdsat is about 0.2 V, well under ve at 0.6 V.
 xmkd sinkgate sinkgate vss vss sg13_hv_nmos w=0.5u l=30u
 xmsink ve sinkgate vss vss sg13_hv_nmos w=31u l=1u
@@ -61,7 +61,7 @@ xcs1 sinkgate vss cap_cmim w=57.7u l=57.7u
 xcs2 sinkgate vss cap_cmim w=57.7u l=57.7u
 
 * leaks, so that the copy has a DC path while it is off
-* They hold replica at vdda and sinkgate at ground until the replica carries about 60 nA (Mov near 0.4 uA). Without
+* They hold replica at vdda and sinkgate at ground until the replica carries about 50 nA (Mov near 0.3 uA). Without
 * them both nets float at femtoamperes below 10 uA, and the operating point at 10 uA failed from the 1 uA guess.
 xmlp replica ib vdda vdda sg13_hv_pmos w=0.5u l=25u
 xmln sinkgate iauxp vss vss sg13_hv_nmos w=0.5u l=40u

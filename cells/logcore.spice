@@ -39,8 +39,44 @@ xre a1out ve vss rppd w=1u l=96u
 
 * overload path, off while a1out stays above about 0.25 V
 * Mov is 270 times Mg in W/L. By hand it carries about 0.2 uA at the lowest normal a1out and 100 uA near the rail.
+* It is the fast path, so it takes every step first, and the sink below then takes the excess from it.
 xmg iauxp iauxp vss vss sg13_hv_nmos w=1u l=4u
 xmov ve iauxp a1out vss sg13_hv_nmos w=34u l=0.5u
+
+* overload sink, a filtered copy of Mov's current from ve to ground
+* Mov's own gm (930 uS at 100 uA) puts the loop zero above crossover. The sink is a current source at ve, so at
+* crossover the loop sees RE and a Mov held below 1 uA. Cs keeps the sink loop's crossover a few times below the
+* log loop's, and a smaller Cs (2.5 pF) gave the log loop no margin at 100 uA.
+* The replica is Mov/34 on the same gate and source, and carries about a sixth of Mov's current at its larger Vds.
+xmrep replica iauxp a1out vss sg13_hv_nmos w=1u l=0.5u
+* 1:1 PMOS mirror at L 4u, in weak inversion at tens of nA
+xmpd replica replica vdda vdda sg13_hv_pmos w=1u l=4u
+xmpm sinkgate replica vdda vdda sg13_hv_pmos w=1u l=4u
+* Msink is 1860 times the diode in W/L, and at 100 uA it carries about 130 times Mov (85 uA against 0.6 uA).
+* At gm/ID near 8 its Vdsat is about 0.2 V, well under ve at 0.6 V.
+xmkd sinkgate sinkgate vss vss sg13_hv_nmos w=0.5u l=30u
+xmsink ve sinkgate vss vss sg13_hv_nmos w=31u l=1u
+* Cs, 10 pF in two plates under the kit's largest MIM area
+xcs1 sinkgate vss cap_cmim w=57.7u l=57.7u
+xcs2 sinkgate vss cap_cmim w=57.7u l=57.7u
+
+* leaks, so that the copy has a DC path while it is off
+* They hold replica at vdda and sinkgate at ground until the replica carries about 50 nA (Mov near 0.3 uA). Without
+* them both nets float at femtoamperes below 10 uA, and the operating point at 10 uA failed from the 1 uA guess.
+xmlp replica ib vdda vdda sg13_hv_pmos w=0.5u l=25u
+xmln sinkgate iauxp vss vss sg13_hv_nmos w=0.5u l=40u
+
+* sink release, limited to 6 uA
+* When the input falls faster than Cs can discharge, the sink takes more than the input. Mrel drains Cs once A1
+* lifts a1out, but at slow the excess saturates Q1 and drags vcm down with sum, so a1out never rises. Mtrip then
+* drains Cs while sum sits a PMOS threshold below vcm. Both leave sum and a1out unloaded in normal operation.
+* Unlimited, the release turned the sink fully off, and Q1's Vce reached 0.98 V at tt while A1 slewed back.
+xmrel sinkgate a1out release vss sg13_hv_nmos w=10u l=1u
+xmtrip sinkgate trip release vss sg13_hv_nmos w=10u l=1u
+xmlim release iauxp vss vss sg13_hv_nmos w=3u l=2u
+* saturation sense, in its own well on vcm so that the body does not raise its threshold
+xmsat trip sum vcm vcm sg13_hv_pmos w=10u l=1u
+xmtl trip iauxp vss vss sg13_hv_nmos w=0.5u l=20u
 
 * emitter clamp threshold, a replica of Q1 at Iaux
 * The replica's Vbe tracks Q1's over process and temperature. Its Vbe at Iaux is 0.15 V to 0.18 V

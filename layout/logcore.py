@@ -44,6 +44,18 @@ DEVICES = {
     "xmg": ("nmosHV", {"w": "1u", "l": "4u", "ng": 1}, "iauxp iauxp vss"),
     "xmov": ("nmosHV", {"w": "34u", "l": "0.5u", "ng": 4}, "ve iauxp a1out"),
     "xms": ("nmosHV", {"w": "2u", "l": "4u", "ng": 1}, "vs iauxp vss"),
+    "xmrep": ("nmosHV", {"w": "1u", "l": "0.5u", "ng": 1}, "replica iauxp a1out"),
+    "xmkd": ("nmosHV", {"w": "0.5u", "l": "30u", "ng": 1}, "sinkgate sinkgate vss"),
+    "xmsink": ("nmosHV", {"w": "31u", "l": "1u", "ng": 4}, "ve sinkgate vss"),
+    "xmpd": ("pmosHV", {"w": "1u", "l": "4u", "ng": 1}, "replica replica vdda"),
+    "xmpm": ("pmosHV", {"w": "1u", "l": "4u", "ng": 1}, "sinkgate replica vdda"),
+    "xmln": ("nmosHV", {"w": "0.5u", "l": "40u", "ng": 1}, "sinkgate iauxp vss"),
+    "xmlp": ("pmosHV", {"w": "0.5u", "l": "25u", "ng": 1}, "replica ib vdda"),
+    "xmrel": ("nmosHV", {"w": "10u", "l": "1u", "ng": 1}, "sinkgate a1out release"),
+    "xmlim": ("nmosHV", {"w": "3u", "l": "2u", "ng": 1}, "release iauxp vss"),
+    "xmtrip": ("nmosHV", {"w": "10u", "l": "1u", "ng": 1}, "sinkgate trip release"),
+    "xmtl": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "trip iauxp vss"),
+    "xmsat": ("pmosHV", {"w": "10u", "l": "1u", "ng": 1}, "trip sum vcm"),
     "xmi": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "cmp iauxp vss"),
     "xmo": ("nmosHV", {"w": "60u", "l": "0.5u", "ng": 6}, "a1out cmp vss"),
     "xmhn": ("nmosHV", {"w": "20u", "l": "0.5u", "ng": 2}, "holdb cmp vss"),
@@ -61,6 +73,7 @@ DEVICES = {
     **{f"xcf{n}": ("cmim", {"w": "44.7u", "l": "44.7u"}, "sum a1out") for n in range(1, 5)},
     "xcc": ("cmim", {"w": "57.7u", "l": "57.7u"}, "comp a1out"),
     "xcd": ("cmim", {"w": "10u", "l": "10u"}, "cmp vss"),
+    **{f"xcs{n}": ("cmim", {"w": "57.7u", "l": "57.7u"}, "sinkgate vss") for n in range(1, 3)},
 }
 
 # list the rows, bottom up
@@ -76,6 +89,9 @@ ROWS = [
     "ptap 1 xssu3 xssu2 xssu1 xssd0 xssd1 xssd2 xssd3 1 ptap",
     "xcf1 xcf2 xcf3 xcf4",
     "xcc xcd",
+    "ptap 1 xmrep 1 ptap 1 xmkd 1 ptap 1 xmln 1 ptap 1 xmrel xmlim 1 ptap 1 xmtrip 1 ptap 1 xmtl 1 ptap 1 xmsink 1 ptap | ntap:vdda 1 xmpd xmpm 1 ntap:vdda 1 xmlp 1 ntap:vdda | "
+    "ntap:vcm 1 xmsat 1 ntap:vcm",
+    "xcs1 xcs2",
 ]
 GAP = 1.0
 MARGIN = 1.5

@@ -132,13 +132,18 @@ Review of the first cut on transistors and of the drawn core
    * - R12, R21
      - Above the range the overload device pushes the loop zero above crossover.
      - moderate
-     - Not fixed. A slow integrator on the overload sink was tried and taken out (design notes).
-     - ``loop_overload``: 18.6 deg at tt, no operating point at slow and fast (pending).
+     - A filtered copy of the overload device's current drives a sink from ve, so at crossover the loop sees RE and
+       a Mov below 1 uA. The sink's own step response is the testbench ``sink_step``. The first attempt (a slow
+       integrator) is in the design notes.
+     - ``loop_overload`` on the extracted core at 20, 50 and 100 uA: 63.0 deg at fast, 64.5 deg at slow, 65.9 deg at
+       tt. ``stress``: Q1's Vce 0.984 V at slow.
    * - R13
      - Operating points that converged only through ngspice's transient fallback.
      - moderate
-     - Starting guesses are regenerated for the final circuit (``make nodeset``) with the core's extracted names.
-     - The whole sign-off run: every transient fallback note is listed there.
+     - ``make nodeset`` writes a guess for each corner, trim code and input level (1 uA and 10 uA) and one at 50 uA
+       for the overload testbench. Testbenches pick theirs by parameter, reach 10 nA by stepping the input, and
+       ``startup`` ramps cold with uic after the live operating point.
+     - The whole sign-off run: no note of a transient operating point.
    * - R14
      - ``idle`` passed a dead core.
      - moderate

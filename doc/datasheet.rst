@@ -28,13 +28,18 @@ other. The ``vcm`` pin drives up to 10 pF. ``vout`` drives the 10 pF ADC input.
 
 After power-up, the bias core starts within 10 us of a 10 us supply ramp. The output then needs the log loop to
 settle, which is slowest at low current: with 10 nA at the input the output was within 3 % (input-referred) of
-its final value 494 us after the start of the ramp at tt and 631 us at the slow corner (``chain``). Allow
-700 us before the first conversion.
+its final value 360 us after the start of the ramp at tt, 377 us at the slow corner and 361 us at the fast
+corner (``chain``, extracted core). Allow 500 us before the first conversion.
 
 With no input or a reversed input (sensor open or leaking the wrong way), an emitter clamp holds the log core
-in range and a hold device keeps the input pin at ``vcm``. The output then sits above its 10 nA level. Recovery
-to within 3 % at 10 nA took 148 us to 154 us after zero input, and 326 us to 470 us after -1 uA at tt and fast.
-At the slow corner recovery after -1 uA took longer than the 499 us that ``stress`` allows, which is open.
+in range and a hold device keeps the input pin at ``vcm``. The clamp trips once ve has risen 0.14 V to 0.19 V
+above its 10 nA level, where Q1 carries a few tens of picoamperes, so it stays off over the specified range at
+every corner and trim code (``clamp``). The output then sits above its 10 nA level. Recovery to within 3 % at
+10 nA took 149 us to 154 us after zero input, and 351 us to 364 us after -1 uA, over the three corners
+(``stress``, extracted core).
+
+Above the range, up to 100 uA, the log loop keeps at least 63 deg of phase margin (``loop_overload``), and the
+output is back within 3 % of its 10 nA value 116 us to 120 us after the input returns there (``stress``).
 
 Electrical characteristics
 --------------------------
@@ -165,11 +170,13 @@ cannot see the intercept. On the prober:
      - 1.13, 1.28, 1.45
 
 The figures come from ``bias_trim`` (``make blocks``). Each step moves ``vout - vcm`` by 11.6 mV to 14.9 mV
-over the corners (``trim``). Over 24 mismatch samples at tt (``make mismatch``, block harness with the core as schematic, ``doc/mismatch.rst``)
-the intercept had a sigma of 13.2 % of Iref, -32.0 % to +43.2 % at three sigma, and every sample could be
-trimmed through zero with codes -4 to +3 (-38.5 % to +44.2 %). The corner crossings at 27 C move Iref by a
-further +9.9 % and -10.2 % (``doc/crossings.rst``). A die three sigma out at the worst of those crossings needs
-about -37 % to +64 % of Iref, so the top of the trim range falls short by about two codes there.
+over the corners (``trim``). Over 24 mismatch samples at tt (``make mismatch``, block harness with the core as
+schematic, ``doc/mismatch.rst``) the intercept had a sigma of 14.5 % of Iref, -36.7 % to +43.0 % at three sigma.
+Every one of the 24 samples could be trimmed through zero with codes -4 to +3 (-38.6 % to +44.3 %), but a die
+three sigma low needs code +4. The corner crossings at 27 C move Iref by a further +11.1 % and -9.2 %
+(``doc/crossings.rst``). A die three sigma out at the worst of those crossings needs about -43 % to +59 % of
+Iref, so the trim covers the high side with code -4 but needs codes up to +5, two more than it has, on the low
+side.
 
 Logic supply
 ------------
@@ -182,6 +189,5 @@ Not yet shown
 -------------
 
 The Verilog-A model, the OpenROAD flow of the control logic, and the planted logic and model faults are not
-built. The emitter clamp comes within 77 mV of acting at 10 nA at the fast corner and trim +3 (``clamp``), and the
-log loop has 19 deg of margin at 100 uA, above the specified range (``loop_overload``). ``signoff/pending`` lists
-each.
+built. The overload sink's own loop is shown only by its step response (``sink_step``), with no limit.
+``signoff/pending`` lists each.

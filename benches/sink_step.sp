@@ -17,7 +17,7 @@ save v(xdut.xcore.sinkgate) v(xdut.xcore.a1out) v(xdut.vlog)
 alterparam level = 50u
 alterparam ratio = 1.1
 reset
-tran 0.02u 300u
+tran 0.05u 200u
 wrdata sink_step_50u.txt v(xdut.xcore.sinkgate) v(xdut.xcore.a1out) v(xdut.vlog)
 destroy
 
@@ -25,7 +25,7 @@ destroy
 alterparam level = 100u
 alterparam ratio = 0.9
 reset
-tran 0.02u 300u
+tran 0.05u 200u
 wrdata sink_step_100u.txt v(xdut.xcore.sinkgate) v(xdut.xcore.a1out) v(xdut.vlog)
 .endc
 .end

@@ -46,7 +46,7 @@ xmov ve iauxp a1out vss sg13_hv_nmos w=34u l=0.5u
 * overload sink, a filtered copy of Mov's current from ve to ground
 * Mov's own gm (930 uS at 100 uA) puts the loop zero above crossover. The sink is a current source at ve, so at
 * crossover the loop sees RE and a Mov held below 1 uA. Cs keeps the sink loop's crossover a few times below the
-* log loop's, and a smaller Cs (2.5 pF) gave the log loop no margin at 100 uA.
+* log loop's. 2.5 pF gave the log loop no margin at 100 uA, and 10 pF let the sink's gate overshoot 31 % at fast.
 * The replica is Mov/34 on the same gate and source, and carries about a sixth of Mov's current at its larger Vds.
 xmrep replica iauxp a1out vss sg13_hv_nmos w=1u l=0.5u
 * 1:1 PMOS mirror at L 4u, in weak inversion at tens of nA
@@ -56,9 +56,10 @@ xmpm sinkgate replica vdda vdda sg13_hv_pmos w=1u l=4u
 * At gm/ID near 8 its Vdsat is about 0.2 V, well under ve at 0.6 V.
 xmkd sinkgate sinkgate vss vss sg13_hv_nmos w=0.5u l=30u
 xmsink ve sinkgate vss vss sg13_hv_nmos w=31u l=1u
-* Cs, 10 pF in two plates under the kit's largest MIM area
+* Cs, 15 pF in three plates under the kit's largest MIM area
 xcs1 sinkgate vss cap_cmim w=57.7u l=57.7u
 xcs2 sinkgate vss cap_cmim w=57.7u l=57.7u
+xcs3 sinkgate vss cap_cmim w=57.7u l=57.7u
 
 * leaks, so that the copy has a DC path while it is off
 * They hold replica at vdda and sinkgate at ground until the replica carries about 50 nA (Mov near 0.3 uA). Without
@@ -66,14 +67,14 @@ xcs2 sinkgate vss cap_cmim w=57.7u l=57.7u
 xmlp replica ib vdda vdda sg13_hv_pmos w=0.5u l=25u
 xmln sinkgate iauxp vss vss sg13_hv_nmos w=0.5u l=40u
 
-* sink release, limited to 6 uA
+* sink release, limited to 9 uA
 * When the input falls faster than Cs can discharge, the sink takes more than the input. Mrel drains Cs once A1
 * lifts a1out, but at slow the excess saturates Q1 and drags vcm down with sum, so a1out never rises. Mtrip then
 * drains Cs while sum sits a PMOS threshold below vcm. Both leave sum and a1out unloaded in normal operation.
 * Unlimited, the release turned the sink fully off, and Q1's Vce reached 0.98 V at tt while A1 slewed back.
 xmrel sinkgate a1out release vss sg13_hv_nmos w=10u l=1u
 xmtrip sinkgate trip release vss sg13_hv_nmos w=10u l=1u
-xmlim release iauxp vss vss sg13_hv_nmos w=3u l=2u
+xmlim release iauxp vss vss sg13_hv_nmos w=4.5u l=2u
 * saturation sense, in its own well on vcm so that the body does not raise its threshold
 xmsat trip sum vcm vcm sg13_hv_pmos w=10u l=1u
 xmtl trip iauxp vss vss sg13_hv_nmos w=0.5u l=20u

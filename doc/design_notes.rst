@@ -171,21 +171,24 @@ A slow integrator on the overload path stopped loop_log at fast
    for ``loop_log`` at the fast corner and trim 000, and for ``loop_overload`` at slow and fast above 10 uA.
 
 A filtered overload sink keeps the loop zero low
-   Mov stays on its static bias as the fast path. A 1/34 copy of its current, mirrored onto a 10 pF capacitor,
+   Mov stays on its static bias as the fast path. A 1/34 copy of its current, mirrored onto a capacitor Cs,
    drives a sink from ve to ground, which takes the steady overload from Mov, so at crossover ve sees RE and
-   a Mov running below 1 uA. With 2.5 pF the log loop had -14.9 deg at 100 uA and with 5 pF 63 deg (tt,
-   schematic), so 10 pF was kept. Without leaks on the copy's nets, replica and sinkgate floated at
-   femtoamperes below 10 uA, and ``loop_log`` at tt needed the transient fallback at every trim code. Two leaks
-   (about 9 nA and 42 nA) now hold them until Mov carries about 0.3 uA. On the extracted core the log loop has
-   63.0 deg at 100 uA at fast, 64.5 deg at slow and 65.9 deg at tt (``loop_overload``).
+   a Mov running below 1 uA. With Cs at 2.5 pF the log loop had -14.9 deg at 100 uA and with 5 pF 63 deg (tt,
+   schematic). With 10 pF the sink's gate overshot 31 % after a 10 % step down at 100 uA at fast
+   (``sink_step``, schematic), about what a loop at 30 deg of margin gives. Cs is now 15 pF, and the release
+   limit rose from 6 uA to 9 uA to drain it as fast as before. Without leaks on the copy's nets, replica and
+   sinkgate floated at femtoamperes below 10 uA, and ``loop_log`` at tt needed the transient fallback at every
+   trim code. Two leaks (about 9 nA and 42 nA) now hold them until Mov carries about 0.3 uA. On the extracted
+   core the log loop has 62.9 deg at 100 uA at fast, 64.8 deg at slow and 65.6 deg at tt (``loop_overload``).
 
 The overload sink held its current after the input fell
    After a step from 100 uA to 20 uA the sink still carried the old current, Q1 saturated, and its Vce reached
    1.09 V at tt. A release from a1out, limited to 2 uA, gave 0.825 V at tt but 1.27 V at slow, because there vcm
    fell with sum and a1out never rose, so the release never fired. Raising the limit to 6 uA gave 1.29 V. A
    second release, fired by a PMOS that senses sum a threshold below vcm (Q1 saturating), now drains the
-   capacitor too. Q1's largest Vce is 0.984 V at slow, 0.807 V at tt and 0.742 V at fast (``stress``,
-   extracted core), against the 1 V row, so this is the thinnest margin of the design.
+   capacitor too. With Cs at 15 pF and the 6 uA limit, Q1's Vce reached 1.067 V at slow, so the limit is now
+   9 uA. Q1's largest Vce is 0.983 V at slow and 0.817 V at tt (``stress``, extracted core), against the 1 V
+   row, so this is the thinnest margin of the design.
 
 vlog overshot a fast step by 10 %
    In the ``ringing`` step at 10 uA, ve overshot by 1.4 % but vlog by 10.35 % at fast (9.55 % at tt, 9.37 % at

@@ -135,8 +135,8 @@ Review of the first cut on transistors and of the drawn core
      - A filtered copy of the overload device's current drives a sink from ve, so at crossover the loop sees RE and
        a Mov below 1 uA. The sink's own step response is the testbench ``sink_step``. The first attempt (a slow
        integrator) is in the design notes.
-     - ``loop_overload`` on the extracted core at 20, 50 and 100 uA: 63.0 deg at fast, 64.5 deg at slow, 65.9 deg at
-       tt. ``stress``: Q1's Vce 0.984 V at slow.
+     - ``loop_overload`` on the extracted core at 20, 50 and 100 uA: 62.9 deg at fast, 64.8 deg at slow, 65.6 deg at
+       tt. ``sink_step``, held by the row ``sink_overshoot``. ``stress``: Q1's Vce 0.983 V at slow.
    * - R13
      - Operating points that converged only through ngspice's transient fallback.
      - moderate

@@ -52,7 +52,7 @@ DEVICES = {
     "xmln": ("nmosHV", {"w": "0.5u", "l": "40u", "ng": 1}, "sinkgate iauxp vss"),
     "xmlp": ("pmosHV", {"w": "0.5u", "l": "25u", "ng": 1}, "replica ib vdda"),
     "xmrel": ("nmosHV", {"w": "10u", "l": "1u", "ng": 1}, "sinkgate a1out release"),
-    "xmlim": ("nmosHV", {"w": "3u", "l": "2u", "ng": 1}, "release iauxp vss"),
+    "xmlim": ("nmosHV", {"w": "4.5u", "l": "2u", "ng": 1}, "release iauxp vss"),
     "xmtrip": ("nmosHV", {"w": "10u", "l": "1u", "ng": 1}, "sinkgate trip release"),
     "xmtl": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "trip iauxp vss"),
     "xmsat": ("pmosHV", {"w": "10u", "l": "1u", "ng": 1}, "trip sum vcm"),
@@ -73,7 +73,7 @@ DEVICES = {
     **{f"xcf{n}": ("cmim", {"w": "44.7u", "l": "44.7u"}, "sum a1out") for n in range(1, 5)},
     "xcc": ("cmim", {"w": "57.7u", "l": "57.7u"}, "comp a1out"),
     "xcd": ("cmim", {"w": "10u", "l": "10u"}, "cmp vss"),
-    **{f"xcs{n}": ("cmim", {"w": "57.7u", "l": "57.7u"}, "sinkgate vss") for n in range(1, 3)},
+    **{f"xcs{n}": ("cmim", {"w": "57.7u", "l": "57.7u"}, "sinkgate vss") for n in range(1, 4)},
 }
 
 # list the rows, bottom up
@@ -91,7 +91,7 @@ ROWS = [
     "xcc xcd",
     "ptap 1 xmrep 1 ptap 1 xmkd 1 ptap 1 xmln 1 ptap 1 xmrel xmlim 1 ptap 1 xmtrip 1 ptap 1 xmtl 1 ptap 1 xmsink 1 ptap | ntap:vdda 1 xmpd xmpm 1 ntap:vdda 1 xmlp 1 ntap:vdda | "
     "ntap:vcm 1 xmsat 1 ntap:vcm",
-    "xcs1 xcs2",
+    "xcs1 xcs2 xcs3",
 ]
 GAP = 1.0
 MARGIN = 1.5

@@ -28,9 +28,12 @@ iinput 0 iin dc {level}
 * each range from test mode off through its 32 codes
 * The T-switch's output device is the DAC's only path into sum, so its channel current is the DAC's
 * output alone. Its drain junction adds under 1 pA. The save follows reset, which drops it.
+* A relative tolerance of 1e-3 holds each code's current to 10 pA, a thousandth of the 10 nA LSB, with half
+* the time points of the sign-off's 1e-4, so that the 24 samples fit the CI time.
 foreach range 0 1
   alterparam dac_range = $range
   reset
+  option reltol=1e-3
   save @n.xdut.xdac.xt2.nsg13_hv_pmos[ids]
   tran 0.5u 430u
   let current = @n.xdut.xdac.xt2.nsg13_hv_pmos[ids]

@@ -15,9 +15,10 @@ so the intercept moves with the resistor spread until it is trimmed. A gain stag
 temperature is later work; until then you correct the slope for the die temperature in software.
 
 The log core is drawn and, in every whole-circuit row of ``signoff run signoff/twilog.toml``, simulated as
-extracted with every other block as its schematic. The figures in this document come from schematic simulations
-of the first sign-off run unless they name an extracted run. The law on the extracted core gives 0.178 %, 0.236 %
-and 0.127 % conformance at tt, slow and fast (``law``), the same as the schematic to the third digit.
+extracted with every other block as its schematic. The results in the table below come from that run, so from the
+extracted core. Figures elsewhere name their run, and the block testbenches (``make blocks``), the crossings and the
+mismatch runs simulate the core as schematic. The law on the extracted core gives 0.178 %, 0.236 % and 0.127 %
+conformance at tt, slow and fast (``law``), the same as the schematic to the third digit.
 
 Using the output
 ----------------
@@ -73,27 +74,27 @@ Corners: tt (typical models, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, worst-case pass
    * - -3 dB bandwidth
      - 10 nA, 5 pF source
      - 2 kHz min
-     - 4.78 kHz to 4.98 kHz
+     - 4.77 kHz to 4.96 kHz
      - ``bandwidth``
    * - Log loop phase margin
      - 10 uA, 5 pF source, trim -4, 000 and +3
      - 45 deg min
-     - 66.4 deg
+     - 64.6 deg
      - ``loop_log``
    * - Reference loop phase margin
      - 10 nA and 10 uA, three trim codes
      - 45 deg min
-     - 54.9 deg
+     - 78.4 deg
      - ``loop_reference``
    * - Output buffer phase margin
      - 10 pF load, three trim codes
      - 45 deg min
-     - 84.9 deg
+     - 85.3 deg
      - ``loop_buffer``
    * - vcm buffer phase margin
      - 10 pF on the pin, three trim codes
      - 45 deg min
-     - 72.2 deg
+     - 72.6 deg
      - ``loop_vcm``
    * - Bias start-up
      - slow corner, 10 us ramp
@@ -103,12 +104,12 @@ Corners: tt (typical models, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, worst-case pass
    * - DAC DNL, 10 nA range
      - 24 mismatch samples, tt
      - 0.5 LSB max
-     - 0.098 LSB
+     - 0.103 LSB
      - ``dac``
    * - DAC DNL, 320 nA range
      - 24 mismatch samples, tt
      - 0.5 LSB max
-     - 0.032 LSB
+     - 0.029 LSB
      - ``dac``
    * - Supply current
      - tt, test mode off
@@ -118,7 +119,7 @@ Corners: tt (typical models, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, worst-case pass
    * - Largest npn Vce
      - ramp, overload to 100 uA, zero and -1 uA, supply order, mode changes
      - 1.0 V max
-     - 0.82 V (slow)
+     - 0.98 V (slow)
      - ``stress``
    * - Whole chain in test mode
      - tt, both DAC ranges, trim -4, 000, +3
@@ -128,7 +129,7 @@ Corners: tt (typical models, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, worst-case pass
    * - Whole chain, settled levels
      - 10 nA to 10 uA through 5 pF, every corner
      - 3 % max
-     - 0.11 % to 0.19 %
+     - 0.11 % to 0.20 %
      - ``chain``
    * - Trim step at vout - vcm
      - 1 uA forced, every corner

@@ -121,6 +121,12 @@ Transient steps collapsed during the supply ramp
    tolerances (abstol 1e-13, chgtol 1e-16) run it through. A larger gmin also did, but it adds junction
    conductance at sum, which matters at 1 nA, so it was not used.
 
+The DAC testbench outgrew the CI time
+   With the extracted core and the logic, one sample of ``dac`` took about 440 s on a loaded machine, and its
+   24 samples made the whole sign-off run take 36 minutes. The testbench now sets a relative tolerance of 1e-3
+   for its own transients, which holds each code's current to 10 pA (a thousandth of the LSB) and halves the
+   number of time points. The nominal DNL at tt was unchanged (0.0001 LSB and 0.0006 LSB).
+
 Emitter clamp, overload path and the drawn core
 -----------------------------------------------
 

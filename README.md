@@ -51,18 +51,24 @@ Both commands install the Python packages in `requirements.txt` first. You also 
 
 ## Results
 
-The log core (Q1, Q2, A1, Cf, RE, the clamp and the overload path) is drawn in KLayout (`layout/logcore.py`) and passes DRC and LVS in `signoff run signoff/logcore.toml`. Every whole-circuit row simulates that core as extracted, with every other block as its schematic. The figures below are the worst over the corners named, from `signoff sim signoff/twilog.toml BENCH --corner C` runs of the submitted circuit (extracted core), except where a row says schematic. The datasheet (`doc/datasheet.rst`) gives the ranges and conditions.
+The log core (Q1, Q2, A1, Cf, RE, the clamp and the overload path) is drawn in KLayout (`layout/logcore.py`) and passes DRC and LVS in `signoff run signoff/logcore.toml`. Every whole-circuit row simulates that core as extracted, with every other block as its schematic. The figures below are the worst over the corners named. The datasheet (`doc/datasheet.rst`) gives the ranges and conditions.
 
 | Row | Limit | Schematic | Extracted core | Corners | Testbench |
 |---|---|---|---|---|---|
-| Log conformance, 10 nA to 10 uA | 3 % max | 0.236 % | 0.236 % | tt, slow, fast | `law` |
+| Log conformance, 10 nA to 10 uA | 3 % max | 0.236 % (slow) | 0.236 % (slow) | tt, slow, fast | `law` |
 | Slope error at 27 C | ±3 % | +2.35 % | +2.35 % | tt, slow, fast | `law` |
-| Conformance at 1 nA (stretch) | 5 % max | 0.091 % | 0.091 % | 27 C | `law` |
-| Log loop phase margin at 10 uA | 45 deg min | 66.5 deg (fast) | 65.2 deg | tt, slow, fast, trim -4, 000, +3 | `loop_log` |
-| Clamp sense over sink at 10 nA (project row) | 0.1 max | | 0.50 (fast, trim +3), unmet | tt, slow, fast | `clamp` |
-| Log loop above the range (project row) | 45 deg min | | 18.6 deg at tt, no operating point at slow and fast, unmet | 20, 50, 100 uA | `loop_overload` |
+| Conformance at 1 nA (stretch) | 5 % max | 0.090 % | 0.091 % | 27 C | `law` |
+| -3 dB bandwidth at 10 nA, 5 pF source | 2 kHz min | 4.78 kHz (fast) | 4.77 kHz (fast) | tt, slow, fast | `bandwidth` |
+| Log loop phase margin at 10 uA | 45 deg min | 65.8 deg (fast) | 64.6 deg (fast) | tt, slow, fast, trim -4, 000, +3 | `loop_log` |
+| Reference loop phase margin | 45 deg min | | 78.4 deg (fast) | tt, slow, fast | `loop_reference` |
+| Largest npn Vce | 1 V max | | 0.983 V (slow) | tt, slow, fast | `stress` |
+| Clamp sense over sink at 10 nA (project row) | 0.1 max | | 0.033 (fast, trim +3) | tt, slow, fast | `clamp` |
+| Log loop above the range (project row) | 45 deg min | | 63.0 deg (fast, 100 uA) | 20, 50, 100 uA | `loop_overload` |
+| vlog overshoot after a 10 % step (project row) | 10 % max | | 4.04 % (fast) | tt, slow, fast | `ringing` |
 
-The whole sign-off run prints every other row (bandwidth, the other loops, start-up, DNL, supply current, npn Vce, whole chain, self-test, logic) with its figure. The rows that are not met, and the parts not built yet (the Verilog-A model, the logic's OpenROAD flow and their planted faults), are listed in `signoff/pending`.
+The schematic figures come from `signoff sim signoff/twilog.toml BENCH --schematic --corner C`, the extracted ones from the whole sign-off run of `.ci/run`.
+
+The whole sign-off run prints every other row (the other loops, start-up, DNL, supply current, whole chain, self-test, trim, logic) with its figure. The parts not built yet (the Verilog-A model, the logic's OpenROAD flow and their planted faults) are listed in `signoff/pending`.
 
 ![Whole chain at tt](doc/chain_tt.png)
 

@@ -88,7 +88,7 @@ xmr iauxn iauxn xclamp xclamp sg13_hv_pmos w=50u l=1u ng=5
 * sense level shift, ve less 2*Iaux through Rs
 * Rs copies the bias core's trimmed PTAT resistor with the same switches, so the drop is a fixed multiple
 * of the core's Vt ln 8 at every trim code, 0.32 V at 27 C and 0.37 V at 70 C. The clamp then trips about
-* 0.15 V to 0.19 V of Q1's Vbe below 10 nA at every corner and trim code. A closed switch ties its tap to vs.
+* 0.14 V to 0.19 V of Q1's Vbe below 10 nA at every corner and trim code. A closed switch ties its tap to vs.
 xrsb ve rs3 vss rppd w=0.5u l=212.4u b=0
 xrsu3 rs3 rs2 vss rppd w=0.5u l=27.49u b=0
 xrsu2 rs2 rs1 vss rppd w=0.5u l=31.13u b=0

@@ -190,5 +190,4 @@ Not yet shown
 -------------
 
 The Verilog-A model, the OpenROAD flow of the control logic, and the planted logic and model faults are not
-built. The overload sink's own loop is shown only by its step response (``sink_step``), with no limit.
-``signoff/pending`` lists each.
+built. ``signoff/pending`` lists each.

@@ -215,4 +215,4 @@ Q1's collector-emitter voltage is its own Vbe
 Shorted npn dummies stopped the extracted core at fast
    The drawn transdiode row has an npn dummy at each end with every terminal on vss. LVS drops them, but in the
    extracted netlist they stopped every operating point at the fast corner. ``make extracted`` drops them from
-   the simulated netlist, and adds selft=0 to the four transdiodes, whose extracted form carries Nx alone.
+   the simulated netlist, and adds selft=0 to every npn13G2, whose extracted form carries Nx alone.

@@ -126,9 +126,9 @@ Review of the first cut on transistors and of the drawn core
      - serious
      - The threshold is the emitter of a replica npn13G2 at Iaux, and ve is shifted down to meet it by 2*Iaux
        through a trimmed copy of the PTAT resistor, so the margin tracks Q1's Vbe and not the trim. Mc and Mr are
-       in weak inversion. Four attempts are in the design notes.
+       in weak inversion. Four earlier attempts are in the design notes.
      - ``clamp`` on the extracted core: ratio 0.033 at fast, 0.028 at tt, 0.022 at slow, margin 142 mV to 167 mV;
-       the row ``clamp_ratio_spread`` over 24 samples at tt. ``stress``: recovery from -1 uA in 351 us at tt.
+       3-sigma 0.061 over 24 samples at tt (``clamp_ratio_spread``). ``stress``: recovery from -1 uA in 351 us at tt.
    * - R12, R21
      - Above the range the overload device pushes the loop zero above crossover.
      - moderate

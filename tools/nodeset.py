@@ -53,18 +53,23 @@ def settled_states(names, table, raw_path):
         if index < 2 or key[index - 2] != key[index]:
             sys.exit(f"nodeset: the state at {table[index, 0] * 1e6:.0f} us in {raw_path} is held for under 10 us")
 
-        # check that every analog net has settled over the last 10 us
-        # The logic's inner stack nodes are left out, because in a static state they float on leakage.
-        circuit = [k for k, name in enumerate(names) if circuit_net(name) and ".xctrl." not in name]
-        drift = np.abs(table[index, circuit] - table[index - 2, circuit])
-        worst = int(np.argmax(drift))
         code, level = int(trim[index]), float(f"{1e-6 * 10 ** decade[index]:.4g}")
-        print(f"nodeset: {raw_path}: {describe(code, level)} at {table[index, 0] * 1e6:.0f} us, "
-              f"{names[circuit[worst]]} moved {drift[worst] * 1e3:.2f} mV in the last 10 us")
-        if drift[worst] > DRIFT_LIMIT:
-            sys.exit(f"nodeset: {describe(code, level)} has not settled in {raw_path}")
+        check_settled(names, table, index, raw_path, describe(code, level))
         states.append((code, level, table[index]))
     return states
+
+
+def check_settled(names, table, index, raw_path, state):
+    """Stop unless every analog net moved less than DRIFT_LIMIT over the 10 us before row index."""
+    # The logic's inner stack nodes are left out, because in a static state they float on leakage.
+    circuit = [k for k, name in enumerate(names) if circuit_net(name) and ".xctrl." not in name]
+    earlier = int(np.searchsorted(table[:, 0], table[index, 0] - 10e-6 - 1e-12))
+    drift = np.abs(table[index, circuit] - table[earlier, circuit])
+    worst = int(np.argmax(drift))
+    print(f"nodeset: {raw_path}: {state} at {table[index, 0] * 1e6:.0f} us, "
+          f"{names[circuit[worst]]} moved {drift[worst] * 1e3:.2f} mV in the last 10 us")
+    if drift[worst] > DRIFT_LIMIT:
+        sys.exit(f"nodeset: {state} has not settled in {raw_path}")
 
 
 def describe(code, level):
@@ -169,6 +174,7 @@ def write_overload(output, raw_paths):
     keyword = ".if"
     for (corner, settle_vdd, supply), raw_path in zip(CORNERS, raw_paths):
         names, table = read_raw(raw_path)
+        check_settled(names, table, len(table) - 1, raw_path, "trim +0, 50 uA")
         text += f"* {corner}\n{keyword} ({supply})\n" + nodesets(names, table[-1], settle_vdd, harness=True)
         keyword = ".elseif"
     text += ".endif\n"

@@ -4,7 +4,7 @@ NODESET_RUN := build/signoff/twilog-nodeset.sim
 SETTLE := $(NODESET_RUN)/spec/settle
 OVERLOAD := $(NODESET_RUN)/spec/settle_overload
 
-.PHONY: all setup ctrl layout extracted nodeset test signoff chain law blocks crossings mismatch clean
+.PHONY: all setup ctrl layout extracted nodeset test signoff chain law curves blocks crossings mismatch clean
 
 all: ctrl
 
@@ -54,6 +54,14 @@ chain: setup ctrl extracted
 law: setup ctrl extracted
 	signoff sim signoff/twilog.toml law --corner tt
 	python3 tools/plot.py law build/signoff/twilog.sim.law/spec/law/tt doc/law_tt.png
+
+# the datasheet's curves and tables from the last whole sign-off run, and the model's law over temperature
+RUN ?= the last sign-off run in build/signoff
+curves: setup
+	python3 tools/curves.py signoff build/signoff/twilog/spec doc
+	python3 tools/curves.py temperature build/model/temperature.csv doc/law_temperature.png
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/layout_png.py
+	python3 tools/datasheet.py build/signoff/twilog/spec/values.csv build/signoff/logcore/spec/values.csv --run "$(RUN)"
 
 # the block testbenches, at every corner
 blocks:

@@ -20,5 +20,22 @@ alter iinput dc = 10n
 ac dec 40 10 1meg
 let magnitude = abs(v(vout))
 wrdata bandwidth.txt magnitude
+destroy
+
+* step up the range for the datasheet's curve, each point from the one below
+alter iinput dc = 100n
+ac dec 20 10 10meg
+let magnitude = abs(v(vout))
+wrdata bandwidth_100n.txt magnitude
+destroy
+alter iinput dc = 1u
+ac dec 20 10 10meg
+let magnitude = abs(v(vout))
+wrdata bandwidth_1u.txt magnitude
+destroy
+alter iinput dc = 10u
+ac dec 20 10 10meg
+let magnitude = abs(v(vout))
+wrdata bandwidth_10u.txt magnitude
 .endc
 .end

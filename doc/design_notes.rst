@@ -216,3 +216,19 @@ Shorted npn dummies stopped the extracted core at fast
    The drawn transdiode row has an npn dummy at each end with every terminal on vss. LVS drops them, but in the
    extracted netlist they stopped every operating point at the fast corner. ``make extracted`` drops them from
    the simulated netlist, and adds selft=0 to every npn13G2, whose extracted form carries Nx alone.
+
+Control logic layout
+--------------------
+
+The power grid would not fit a small core
+   The logic is 40 cells, about 320 um2, but the platform's power grid sets the block's size. Its TopMetal1
+   straps stopped pdngen (PDN-0185) in cores 40 um and 44 um wide, and its ring takes 16.5 um outside the core.
+   A 60 um core in a 100 um die routes with no violation (``flow``). The flow places filler cells only, because
+   the decap cells break rule M1.b.
+
+The logic's layout carries no metal fill
+   The stock flow's KLayout deck (``make drc`` of the flow, run once outside CI) reports 13 errors, all density
+   rules taken over the whole 100 um die (active, gate poly, Metal1 to Metal5 and their fill rules). The
+   router, the antenna check and the final DRC of the routed database are clean, and ``flow.violations`` counts
+   those. Filling the block with the flow's USE_FILL cleared only the TopMetal rules. The item stays open in
+   ``signoff/pending`` until the block is filled or the density is shown on the chip that places it.

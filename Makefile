@@ -4,7 +4,7 @@ NODESET_RUN := build/signoff/twilog-nodeset.sim
 SETTLE := $(NODESET_RUN)/spec/settle
 OVERLOAD := $(NODESET_RUN)/spec/settle_overload
 
-.PHONY: all setup ctrl layout extracted nodeset test signoff chain law blocks crossings mismatch clean
+.PHONY: all setup ctrl layout extracted nodeset model model_temperature model_sweep test signoff chain law blocks crossings mismatch clean
 
 all: ctrl
 
@@ -31,6 +31,13 @@ nodeset: ctrl
 	signoff sim tools/nodeset.toml settle settle_overload --out $(NODESET_RUN)
 	python3 tools/nodeset.py $(SETTLE)/slow/settle.raw $(SETTLE)/tt/settle.raw $(SETTLE)/fast/settle.raw benches \
 		$(OVERLOAD)/slow/settle_overload.raw $(OVERLOAD)/tt/settle_overload.raw $(OVERLOAD)/fast/settle_overload.raw
+
+# compile the Verilog-A model
+model: build/model/twilog.osdi
+
+build/model/twilog.osdi: model/twilog.va
+	mkdir -p build/model
+	openvaf model/twilog.va -o build/model/twilog.osdi
 
 # Python packages
 setup:

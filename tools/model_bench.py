@@ -1,0 +1,450 @@
+#!/usr/bin/env python3
+"""Twilog model bench"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from twilog import measure, model_fit  # noqa: E402
+
+OSDI = ROOT / "build" / "model" / "twilog.osdi"
+SOURCE = ROOT / "model" / "twilog.va"
+
+# input sweep in decades above 10 nA, 8 points a decade, up and down from 1 uA where the guesses were taken
+STEP = 0.125
+FIT_LOW, FIT_HIGH = 0.0, 3.0
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# bias outputs held at their working voltages in the chain (op-amp bias diodes, Mg, the clamp replica)
+HOLD = {"ib": "vdd-0.86", "iauxp": "0.92", "iauxn": "0.11"}
+
+# nets of the core deck named as in the block harness, whose guesses it takes
+CORE_NETS = {"sum", "sense", "vlog", "vlog_core", "ref", "ib1", "ib2", "iauxp", "iauxn",
+             "u1", "u2", "u3", "d1b", "d2b", "d3b", "d4b"}
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"missing environment: {', '.join(missing)}")
+    return {
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+    }
+
+
+def prepare(folder):
+    # Copy the kit's init file beside the decks, on one thread, with the project on the include path.
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not kit.is_file():
+        raise BenchError(f"kit init file not found: {kit}")
+    text = kit.read_text()
+    text += f"\nset num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
+    (folder / ".spiceinit").write_text(text)
+
+
+def run_deck(folder, name, text):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(log, "w") as handle:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=env
+        )
+    output = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+
+    # treat any error and a transient fallback as a failed run
+    for line in output.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered or "aborted" in lowered:
+            raise BenchError(f"{name}: {line.strip()} (see {log})")
+        if "transient op" in lowered:
+            raise BenchError(f"{name}: the operating point needed the transient fallback (see {log})")
+    return output
+
+
+def values(output, names, deck):
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^{re.escape(name)}\s*=\s*({NUMBER})\s*$", output, flags=re.MULTILINE)
+        if not matches:
+            raise BenchError(f"{deck}: no value for {name}")
+        found[name] = float(matches[-1])
+    return found
+
+
+def core_nodeset(folder):
+    # Keep only the harness's guesses for nets of the core deck, because ngspice rejects a guess
+    # written as an expression on a net that the deck does not have.
+    kept = []
+    for line in (ROOT / "benches" / "nodeset_blocks.inc").read_text().splitlines():
+        if not line.lower().startswith(".nodeset"):
+            kept.append(line)
+            continue
+        entries = [entry for entry in line.split()[1:] if entry.startswith("v(") and _core_net(entry[2:entry.index(")")])]
+        if entries:
+            kept.append(".nodeset " + " ".join(entries))
+    path = folder / "nodeset_core.inc"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def _core_net(name):
+    return name in CORE_NETS or name.startswith(("xcore.", "xref."))
+
+
+def header(title, env):
+    return f"{title}\n.include {env['header']}\n.include {env['netlist']}\n"
+
+
+def code_name(code):
+    return f"m{-code}" if code < 0 else ("0" if code == 0 else f"p{code}")
+
+
+def bias_deck(env):
+    lines = [header("Twilog model bench, bias block and DAC leakage", env)]
+    lines.append(
+        """.param code = 0
+vsupply vdda 0 {vdd}
+
+* thermometer of the signed trim code
+vu1 up1 0 {code >= 1 ? vdd : 0}
+vu2 up2 0 {code >= 2 ? vdd : 0}
+vu3 up3 0 {code >= 3 ? vdd : 0}
+vu1b up1b 0 {code >= 1 ? 0 : vdd}
+vu2b up2b 0 {code >= 2 ? 0 : vdd}
+vu3b up3b 0 {code >= 3 ? 0 : vdd}
+vd1 dn1 0 {code <= -1 ? vdd : 0}
+vd2 dn2 0 {code <= -2 ? vdd : 0}
+vd3 dn3 0 {code <= -3 ? vdd : 0}
+vd4 dn4 0 {code <= -4 ? vdd : 0}
+vd1b dn1b 0 {code <= -1 ? 0 : vdd}
+vd2b dn2b 0 {code <= -2 ? 0 : vdd}
+vd3b dn3b 0 {code <= -3 ? 0 : vdd}
+vd4b dn4b 0 {code <= -4 ? 0 : vdd}
+
+xbias up1 up2 up3 up1b up2b up3b dn1 dn2 dn3 dn4 dn1b dn2b dn3b dn4b
++ iref idac iauxp iauxn ib1 ib2 ib3 vcm vcm vdda 0 bias
+cref vcm 0 10p
+xcw3 vcm 0 cparasitic c=60f
+
+* Iref into Q2's collector, which A2 holds at vcm
+eref refhold 0 vcm 0 1
+viref iref refhold 0
+
+* the other outputs at their working voltages
+"""
+    )
+    lines.append(f"viauxp iauxp 0 {HOLD['iauxp']}\nviauxn iauxn 0 {HOLD['iauxn']}\n")
+    for index in (1, 2, 3):
+        lines.append(f"vib{index} ib{index} 0 {{{HOLD['ib']}}}\n")
+    lines.append(
+        """
+* test DAC off as outside test mode, its output on sum at vcm
+xdac idac sum 0 0 0 0 0 vdda vdda vdda vdda vdda 0 vdda 0 vdda 0 vdda vdda 0 testdac
+esum sumhold 0 vcm 0 1
+vsum sum sumhold 0
+xcw1 sum 0 cparasitic c=40f
+
+.control
+save viref#branch viauxp#branch viauxn#branch vib1#branch vib2#branch vib3#branch vsum#branch vcm
+"""
+    )
+    for code in model_fit.TRIM_CODES:
+        lines.append(f"alterparam code = {code}\nreset\nop\necho code {code} done\n")
+    lines.append("setplot new\n")
+    for number, code in enumerate(model_fit.TRIM_CODES, start=1):
+        name = code_name(code)
+        lines.append(f"let iref_{name} = op{number}.viref#branch\nlet vcm_{name} = op{number}.v(vcm)\n")
+        lines.append(f"print iref_{name} vcm_{name}\n")
+    nominal = model_fit.TRIM_CODES.index(0) + 1
+    lines.append(
+        f"""let ib1 = -op{nominal}.vib1#branch
+let ib2 = -op{nominal}.vib2#branch
+let ib3 = -op{nominal}.vib3#branch
+let iauxp = op{nominal}.viauxp#branch
+let iauxn = -op{nominal}.viauxn#branch
+let ileak = op{nominal}.vsum#branch
+print ib1
+print ib2
+print ib3
+print iauxp
+print iauxn
+print ileak
+.endc
+.end
+"""
+    )
+    return "".join(lines)
+
+
+def sweep_lines(source, files, probes):
+    # sweep up and down from 1 uA, where the operating-point guess was taken
+    up, down = files
+    return (
+        f"dc {source} 2 {FIT_HIGH} {STEP}\n"
+        f"let current = 1e-8*10^v(decade)\nwrdata {up} current {probes}\ndestroy\n"
+        f"dc {source} 2 {FIT_LOW} -{STEP}\n"
+        f"let current = 1e-8*10^v(decade)\nwrdata {down} current {probes}\ndestroy\n"
+    )
+
+
+def core_deck(env, bias, nodeset):
+    lines = [header("Twilog model bench, log core with the reference leg", env)]
+    lines.append(
+        f""".param trim_in=0 level=1u
+vsupply vdda 0 {{vdd}}
+vvcm vcm 0 {bias['vcm_0']:.9g}
+
+* bias currents as the bias block gives them at trim 000
+iiref vdda ref {bias['iref_0']:.9g}
+iib1 ib1 0 {bias['ib1']:.9g}
+iib2 ib2 0 {bias['ib2']:.9g}
+iiauxp vdda iauxp {bias['iauxp']:.9g}
+iiauxn iauxn 0 {bias['iauxn']:.9g}
+
+* thermometer of trim 000
+vu1 u1 0 0
+vu2 u2 0 0
+vu3 u3 0 0
+vd1b d1b 0 {{vdd}}
+vd2b d2b 0 {{vdd}}
+vd3b d3b 0 {{vdd}}
+vd4b d4b 0 {{vdd}}
+
+xcore sum sense vcm vlog_core ref ib1 iauxp iauxn u1 u2 u3 d1b d2b d3b d4b vdda 0 logcore
+xref ref vcm vlog ib2 vdda 0 refleg
+vprobe_log sense sum 0
+vprobe_reference vlog_core vlog 0
+
+* source capacitance and wire loads
+csource sum 0 5p
+xcw1 sum 0 cparasitic c=40f
+xcw2 vlog 0 cparasitic c=20f
+xcw4 ref 0 cparasitic c=20f
+
+* input current 10^v(decade) x 10 nA
+vdecade decade 0 0
+binput 0 sum i='1e-8*pow(10, v(decade))'
+
+* Cf as four plates of the kit's cmim, apart from the core
+vcf cft 0 dc 0 ac 1
+xcft1 cft 0 cap_cmim w=44.7u l=44.7u
+xcft2 cft 0 cap_cmim w=44.7u l=44.7u
+xcft3 cft 0 cap_cmim w=44.7u l=44.7u
+xcft4 cft 0 cap_cmim w=44.7u l=44.7u
+
+.include {nodeset}
+
+.control
+save v(decade) v(vlog) v(vcm) v(xcore.ve) vcf#branch
+"""
+    )
+    lines.append(sweep_lines("vdecade", ("core_up.txt", "core_down.txt"), "v(vlog)-v(vcm) v(vcm)-v(xcore.ve)"))
+    lines.append(
+        """ac lin 1 1meg 1meg
+let cf = abs(imag(vcf#branch))/(2*pi*1e6)
+print cf
+.endc
+.end
+"""
+    )
+    return "".join(lines)
+
+
+def buffer_deck(env, bias, low, high):
+    step = (high - low) / 40
+    return header("Twilog model bench, output buffer into its load", env) + (
+        f"""vsupply vdda 0 {{vdd}}
+vvcm vcm 0 {bias['vcm_0']:.9g}
+
+* vlog driven around vcm
+vdiff dv 0 dc 0 ac 1
+evlog vlog vcm dv 0 1
+xcw2 vlog 0 cparasitic c=20f
+
+* buffer with test mode off, its bias current as the bias block gives it
+xbuf vlog fb fb vcm vout vtest 0 vdda ib3 vdda 0 outbuf
+iib3 ib3 0 {bias['ib3']:.9g}
+
+* ADC input and the tester's load behind the test gate
+cadc vout 0 10p
+ctester vtest 0 20p
+
+.control
+save v(dv) v(vout) v(vcm)
+dc vdiff {low:.6f} {high:.6f} {step:.6f}
+wrdata buffer.txt v(dv) v(vout)-v(vcm)
+destroy
+ac dec 40 1k 100meg
+let mag = abs(v(vout))
+let corner = 0.70710678*mag[0]
+meas ac fbuf_hz when mag=$&corner fall=1
+print fbuf_hz
+.endc
+.end
+"""
+    )
+
+
+def model_line(parameters):
+    fields = " ".join(f"{name}={value:.10g}" if isinstance(value, float) else f"{name}={value}"
+                      for name, value in parameters.items())
+    return f".model twilog_fit twilog {fields}\n"
+
+
+def model_deck(env, parameters, vcm, start, stop):
+    return header("Twilog model bench, Verilog-A model", env) + model_line(parameters) + (
+        f"""vvcm vcm 0 {vcm:.9g}
+
+* input current 10^v(decade) x 10 nA through the sensor's capacitance
+vdecade decade 0 0
+binput 0 iin i='1e-8*pow(10, v(decade))'
+csource iin 0 5p
+nmodel iin vout vcm twilog_fit
+cadc vout 0 10p
+
+.control
+pre_osdi {OSDI}
+save v(decade) v(vout) v(vcm)
+dc vdecade {start} {stop} {STEP}
+let current = 1e-8*10^v(decade)
+wrdata model.txt current v(vout)-v(vcm)
+.endc
+.end
+"""
+    )
+
+
+def chain_deck(env):
+    return header("Twilog model bench, whole chain on transistors", env) + (
+        f""".include {ROOT}/benches/dut.inc
+.include {ROOT}/benches/supplies.inc
+.include {ROOT}/benches/pins.inc
+.include {ROOT}/benches/trim_pins.inc
+.include {ROOT}/benches/nodeset.inc
+
+.param level=1u
+vdecade decade 0 0
+binput 0 iin i='1e-8*pow(10, v(decade))'
+
+.control
+save v(decade) v(vout) v(vcm)
+"""
+        + sweep_lines("vdecade", ("chain_up.txt", "chain_down.txt"), "v(vout)-v(vcm)")
+        + ".endc\n.end\n"
+    )
+
+
+def read_sweep(folder, stem, columns):
+    up = measure.read_table(folder / f"{stem}_up.txt", columns)
+    down = measure.read_table(folder / f"{stem}_down.txt", columns)
+    table = np.vstack([up, down[1:]])
+    table = table[np.argsort(table[:, 1])]
+    expected = int(round((FIT_HIGH - FIT_LOW) / STEP)) + 1
+    if table.shape[0] != expected:
+        raise BenchError(f"{stem}: {table.shape[0]} points, expected {expected}")
+    return table
+
+
+def main():
+    env = environment()
+    folder = env["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    if not OSDI.is_file():
+        raise BenchError(f"{OSDI} is missing (make model)")
+    if OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
+        raise BenchError(f"{OSDI} is older than {SOURCE} (make model)")
+    prepare(folder)
+    vt = model_fit.thermal_voltage(env["temp"])
+    print(f"model bench at {env['corner']}, {env['vdd']} V, {env['temp']} C", flush=True)
+
+    # take Iref, vcm, the bias currents and the DAC's leakage from the bias block
+    names = [f"{kind}_{code_name(code)}" for code in model_fit.TRIM_CODES for kind in ("iref", "vcm")]
+    names += ["ib1", "ib2", "ib3", "iauxp", "iauxn", "ileak"]
+    bias = values(run_deck(folder, "bias", bias_deck(env)), names, "bias")
+    irefs = model_fit.iref_table(model_fit.TRIM_CODES, [bias[f"iref_{code_name(c)}"] for c in model_fit.TRIM_CODES])
+    print(f"bias: Iref {1e6 * bias['iref_0']:.4f} uA at trim 000, vcm {bias['vcm_0']:.4f} V", flush=True)
+
+    # fit the core's log transfer
+    output = run_deck(folder, "core", core_deck(env, bias, core_nodeset(folder)))
+    core = read_sweep(folder, "core", 4)
+    current, vlog_vcm, vbe1 = core[:, 1], core[:, 2], core[:, 3]
+    cf = values(output, ["cf"], "core")["cf"]
+    fit = model_fit.fit_core(current, vlog_vcm, vbe1, bias["iref_0"], vt)
+    print(
+        f"core: {len(current)} points from {current[0]:.3g} A to {current[-1]:.3g} A, nf {fit['nf']:.5f}, "
+        f"re {fit['re']:.2f} Ohm, IS1/IS2 {fit['isratio']:.5f}, largest residual "
+        f"{1e3 * fit['residual'][fit['worst']]:.4f} mV at vlog at {current[fit['worst']]:.3g} A",
+        flush=True,
+    )
+
+    # take G and Vos from the buffer into its load, over the chain's range of vlog
+    low, high = float(vlog_vcm.min()) - 0.02, float(vlog_vcm.max()) + 0.02
+    output = run_deck(folder, "buffer", buffer_deck(env, bias, low, high))
+    table = measure.read_table(folder / "buffer.txt", 3)
+    gain, offset, error, worst = model_fit.fit_gain(table[:, 1], table[:, 2])
+    fbuf = values(output, ["fbuf_hz"], "buffer")["fbuf_hz"]
+    print(
+        f"buffer: G {gain:.5f}, Vos {1e3 * offset:.4f} mV, largest departure from the line "
+        f"{1e3 * error[worst]:.4f} mV, pole {fbuf / 1e3:.1f} kHz",
+        flush=True,
+    )
+
+    # run the model with what was taken, then the chain on transistors
+    parameters = {"tfit": env["temp"], "trim": 0}
+    for code in model_fit.TRIM_CODES:
+        parameters[f"iref_{code_name(code)}"] = float(irefs[code])
+    parameters.update(
+        is1=fit["is1"], isratio=fit["isratio"], nf=fit["nf"], re=fit["re"], ileak=bias["ileak"],
+        cf=cf, gain=gain, vos=offset, fbuf=fbuf,
+    )
+    run_deck(folder, "model", model_deck(env, parameters, bias["vcm_0"], FIT_LOW, FIT_HIGH))
+    model = measure.read_table(folder / "model.txt", 3)
+    run_deck(folder, "chain", chain_deck(env))
+    chain = read_sweep(folder, "chain", 3)
+    if not np.allclose(model[:, 1], chain[:, 1], rtol=1e-6):
+        raise BenchError("model and chain were swept at different currents")
+
+    # compare them
+    difference, where = model_fit.agreement(chain[:, 1], model[:, 2], chain[:, 2])
+    with open(folder / "model_parameters.txt", "w") as handle:
+        handle.write(model_line(parameters))
+        handle.write("current_a model_v chain_v\n")
+        for row_model, row_chain in zip(model, chain):
+            handle.write(f"{row_chain[1]:.6e} {row_model[2]:.7f} {row_chain[2]:.7f}\n")
+    print(f"model against chain: largest difference {1e3 * difference:.4f} mV at {where:.3g} A", flush=True)
+    print(f"nf = {fit['nf']:.5f}")
+    print(f"re_ohm = {fit['re']:.3f}")
+    print(f"isratio = {fit['isratio']:.5f}")
+    print(f"gain = {gain:.5f}")
+    print(f"vos_mv = {1e3 * offset:.4f}")
+    print(f"ileak_pa = {1e12 * bias['ileak']:.4f}")
+    print(f"core_residual_mv = {1e3 * np.max(np.abs(fit['residual'])):.4f}")
+    print(f"agreement_mv = {1e3 * difference:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        sys.exit(f"model bench: {error}")

@@ -39,6 +39,14 @@ build/model/twilog.osdi: model/twilog.va
 	mkdir -p build/model
 	openvaf model/twilog.va -o build/model/twilog.osdi
 
+# the model over temperature and trim, parameters taken at tt, with the chain at 0, 27 and 70 C
+model_temperature: setup ctrl extracted model
+	signoff sim tools/model_records.toml model_temperature --corner tt --out build/model/run_temperature -j 1
+
+# the model from 1 nA to 100 uA at tt, with the chain at the same points
+model_sweep: setup ctrl extracted model
+	signoff sim tools/model_records.toml model_sweep --corner tt --out build/model/run_sweep -j 1
+
 # Python packages
 setup:
 	python3 -m pip install -q -r requirements.txt

@@ -197,13 +197,13 @@ print ileak
     return "".join(lines)
 
 
-def sweep_lines(source, files, probes):
+def sweep_lines(source, files, probes, low=FIT_LOW, high=FIT_HIGH):
     # sweep up and down from 1 uA, where the operating-point guess was taken
     up, down = files
     return (
-        f"dc {source} 2 {FIT_HIGH} {STEP}\n"
+        f"dc {source} 2 {high} {STEP}\n"
         f"let current = 1e-8*10^v(decade)\nwrdata {up} current {probes}\ndestroy\n"
-        f"dc {source} 2 {FIT_LOW} -{STEP}\n"
+        f"dc {source} 2 {low} -{STEP}\n"
         f"let current = 1e-8*10^v(decade)\nwrdata {down} current {probes}\ndestroy\n"
     )
 
@@ -312,7 +312,7 @@ def model_line(parameters):
     return f".model twilog_fit twilog {fields}\n"
 
 
-def model_deck(env, parameters, vcm, start, stop):
+def model_deck(env, parameters, vcm, low=FIT_LOW, high=FIT_HIGH):
     return header("Twilog model bench, Verilog-A model", env) + model_line(parameters) + (
         f"""vvcm vcm 0 {vcm:.9g}
 
@@ -326,7 +326,7 @@ cadc vout 0 10p
 .control
 pre_osdi {OSDI}
 save v(decade) v(vout) v(vcm)
-dc vdecade {start} {stop} {STEP}
+dc vdecade {low} {high} {STEP}
 let current = 1e-8*10^v(decade)
 wrdata model.txt current v(vout)-v(vcm)
 .endc
@@ -335,7 +335,8 @@ wrdata model.txt current v(vout)-v(vcm)
     )
 
 
-def chain_deck(env):
+def chain_deck(env, low=FIT_LOW, high=FIT_HIGH, stem="chain", temp=None):
+    setting = "" if temp is None else f"option temp={temp}\n"
     return header("Twilog model bench, whole chain on transistors", env) + (
         f""".include {ROOT}/benches/dut.inc
 .include {ROOT}/benches/supplies.inc
@@ -350,24 +351,24 @@ binput 0 iin i='1e-8*pow(10, v(decade))'
 .control
 save v(decade) v(vout) v(vcm)
 """
-        + sweep_lines("vdecade", ("chain_up.txt", "chain_down.txt"), "v(vout)-v(vcm)")
+        + setting
+        + sweep_lines("vdecade", (f"{stem}_up.txt", f"{stem}_down.txt"), "v(vout)-v(vcm)", low, high)
         + ".endc\n.end\n"
     )
 
 
-def read_sweep(folder, stem, columns):
+def read_sweep(folder, stem, columns, low=FIT_LOW, high=FIT_HIGH):
     up = measure.read_table(folder / f"{stem}_up.txt", columns)
     down = measure.read_table(folder / f"{stem}_down.txt", columns)
     table = np.vstack([up, down[1:]])
     table = table[np.argsort(table[:, 1])]
-    expected = int(round((FIT_HIGH - FIT_LOW) / STEP)) + 1
+    expected = int(round((high - low) / STEP)) + 1
     if table.shape[0] != expected:
         raise BenchError(f"{stem}: {table.shape[0]} points, expected {expected}")
     return table
 
 
-def main():
-    env = environment()
+def start(env):
     folder = env["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     if not OSDI.is_file():
@@ -375,8 +376,12 @@ def main():
     if OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
         raise BenchError(f"{OSDI} is older than {SOURCE} (make model)")
     prepare(folder)
+    return folder
+
+
+def take_parameters(env, folder):
+    """Model parameters from the bias, core and buffer blocks at the corner, and what they were taken from."""
     vt = model_fit.thermal_voltage(env["temp"])
-    print(f"model bench at {env['corner']}, {env['vdd']} V, {env['temp']} C", flush=True)
 
     # take Iref, vcm, the bias currents and the DAC's leakage from the bias block
     names = [f"{kind}_{code_name(code)}" for code in model_fit.TRIM_CODES for kind in ("iref", "vcm")]
@@ -410,7 +415,6 @@ def main():
         flush=True,
     )
 
-    # run the model with what was taken, then the chain on transistors
     parameters = {"tfit": env["temp"], "trim": 0}
     for code in model_fit.TRIM_CODES:
         parameters[f"iref_{code_name(code)}"] = float(irefs[code])
@@ -418,7 +422,18 @@ def main():
         is1=fit["is1"], isratio=fit["isratio"], nf=fit["nf"], re=fit["re"], ileak=bias["ileak"],
         cf=cf, gain=gain, vos=offset, fbuf=fbuf,
     )
-    run_deck(folder, "model", model_deck(env, parameters, bias["vcm_0"], FIT_LOW, FIT_HIGH))
+    return parameters, {"vcm": bias["vcm_0"], "fit": fit}
+
+
+def main():
+    env = environment()
+    folder = start(env)
+    print(f"model bench at {env['corner']}, {env['vdd']} V, {env['temp']} C", flush=True)
+    parameters, taken = take_parameters(env, folder)
+    fit = taken["fit"]
+
+    # run the model with what was taken, then the chain on transistors
+    run_deck(folder, "model", model_deck(env, parameters, taken["vcm"]))
     model = measure.read_table(folder / "model.txt", 3)
     run_deck(folder, "chain", chain_deck(env))
     chain = read_sweep(folder, "chain", 3)
@@ -436,9 +451,9 @@ def main():
     print(f"nf = {fit['nf']:.5f}")
     print(f"re_ohm = {fit['re']:.3f}")
     print(f"isratio = {fit['isratio']:.5f}")
-    print(f"gain = {gain:.5f}")
-    print(f"vos_mv = {1e3 * offset:.4f}")
-    print(f"ileak_pa = {1e12 * bias['ileak']:.4f}")
+    print(f"gain = {parameters['gain']:.5f}")
+    print(f"vos_mv = {1e3 * parameters['vos']:.4f}")
+    print(f"ileak_pa = {1e12 * parameters['ileak']:.4f}")
     print(f"core_residual_mv = {1e3 * np.max(np.abs(fit['residual'])):.4f}")
     print(f"agreement_mv = {1e3 * difference:.4f}")
 

@@ -1,0 +1,222 @@
+Model and its records
+=====================
+
+The Verilog-A model ``model/twilog.va`` states the chain as its equations. Q1 carries the input current
+plus the leakage into ``sum``, Q2 carries Iref, and each junction follows the npn13G2 law with its NF,
+the reverse Early effect on the base-emitter depletion charge and the emitter resistance. The output is
+
+   vout - vcm = G (Vbe2 - Vbe1) + Vos
+
+with Q2's base-collector voltage (vlog - vcm) in its forward Early term. The input pole is Cf on the
+transdiode node, so it falls at g/Cf with g = gm1/(1 + gm1 RE), and the buffer adds one pole at the
+output. ``iin`` is held at ``vcm`` as a virtual ground. The trim code is the parameter ``trim``
+(-4 to +3), which picks one of the eight Iref values. You compile the model with ``make model``, which
+writes ``build/model/twilog.osdi``, and load it in ngspice with ``pre_osdi``.
+
+Parameters
+----------
+
+The ``model`` testbench takes the parameters at each corner from block simulations at that corner. It
+writes the resulting ``.model`` card to ``model_parameters.txt`` in its run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Taken from
+   * - ``iref_m4`` to ``iref_p3``
+     - Iref at each trim code
+     - ``bias`` alone, with ``ref`` held at its own ``vcm`` and the test DAC off on ``idac``
+   * - ``nf``, ``re``, ``isratio``
+     - NF, emitter resistance, IS1/IS2
+     - least-squares fit to vlog - vcm of ``logcore`` (extracted) with ``refleg``, fed with the bias
+       block's Iref, vcm and bias currents, 25 points from 10 nA to 10 uA
+   * - ``is1``
+     - Q1's saturation current
+     - Q1's Vbe at 1 uA in the same run
+   * - ``gain``, ``vos``
+     - G and the output offset
+     - straight-line fit of ``outbuf`` into 10 pF and the gated 20 pF tester load, vlog swept 20 mV
+       beyond the core's range on both sides
+   * - ``fbuf``
+     - buffer pole
+     - -3 dB point of the same buffer run
+   * - ``ileak``
+     - leakage into ``sum``
+     - the test DAC with test mode off, ``sum`` held at ``vcm``, at the corner's temperature
+   * - ``cf``
+     - feedback capacitor
+     - four cmim plates of Cf's size at the corner
+   * - ``ver``, ``vef``, ``pe``, ``me``, ``fc``
+     - Early voltages and depletion-charge shape
+     - the kit's npn13G2 card, held fixed
+
+VER is held at the kit's value because over 10 nA to 10 uA the reverse Early effect only steepens the
+law by a nearly constant 0.45 %, which a fit cannot tell apart from NF. No corner of the kit moves VER.
+
+Temperature
+-----------
+
+The parameters are taken at one temperature (``tfit``), and the model moves them to the simulation's
+temperature as follows:
+
+* the thermal voltage is kT/q at the simulation's temperature;
+* NF follows the kit's coefficient (``tnf``, 1.5e-4 per K);
+* IS1 and IS2 follow the kit's law with XIS = 2.3 and EA = 1.056 eV, so their ratio stays fixed;
+* Iref is proportional to NF T over the rppd's resistance, with the kit's coefficients of 170 ppm/K
+  and 0.4 ppm/K2;
+* the leakage follows a junction law with an activation energy of 1.12 eV.
+
+G, Vos, re, the buffer pole and Cf are held at their values at ``tfit``.
+
+Model testbench
+---------------
+
+``tools/model_bench.py`` runs the block simulations above, the model, and the whole chain on
+transistors (extracted core, trim 000 through the logic and level shifters) at the same 25 points
+from 10 nA to 10 uA. It prints ``agreement_mv``, the largest difference of vout - vcm between them.
+Each corner takes about 11 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - agreement_mv
+     - Where
+     - Core fit residual at vlog
+     - NF
+     - re (Ohm)
+     - G
+     - Vos (mV)
+   * - tt
+     - 0.0169
+     - 10 uA
+     - 3.0 uV at 10 nA
+     - 1.01805
+     - 9.29
+     - 3.99872
+     - -1.169
+   * - slow
+     - 0.0199
+     - 10 uA
+     - 3.0 uV at 10 nA
+     - 1.01390
+     - 11.29
+     - 3.99880
+     - -0.975
+   * - fast
+     - 0.0175
+     - 10 nA
+     - 4.4 uV at 10 nA
+     - 1.02466
+     - 7.39
+     - 3.99859
+     - -1.512
+
+Without Vos the agreement is 1.0 to 1.5 mV, without re 0.26 to 0.42 mV, and with Iref, NF and G only
+(no Vos, no re, no leakage, no Early effect) 2.5 to 3.2 mV. The leakage is below 1 pA at every corner,
+so leaving it out moves the agreement by under 2 uV. At 10 nA and tt the model's -3 dB bandwidth is
+4.96 kHz, and the ``bandwidth`` testbench gives 4.94 kHz on transistors.
+
+Temperature and trim sweep
+--------------------------
+
+``make model_temperature`` takes the parameters at tt (27 C) and runs the model from 0 C to 70 C in
+5 C steps at every trim code, 10 nA to 10 uA. It also runs the chain on transistors at tt and trim 000
+at 0 C, 27 C and 70 C. The figures go to ``build/model/model_temperature.csv`` with the columns
+``source`` (model or transistors), ``temp_c``, ``trim``, ``slope_mv_per_decade``, ``slope_error_pct``
+(against 4 kT/q ln10 at the same temperature), ``vout_vcm_1ua_mv`` and ``conformance_pct``.
+
+.. list-table:: Trim 000
+   :header-rows: 1
+
+   * - Temperature
+     - Slope, model (mV/decade)
+     - Slope error, model
+     - Slope error, transistors
+     - vout - vcm at 1 uA, model (mV)
+     - vout - vcm at 1 uA, transistors (mV)
+   * - 0 C
+     - 220.87
+     - +1.878 %
+     - +1.878 %
+     - -10.19
+     - -10.07
+   * - 20 C
+     - 237.82
+     - +2.216 %
+     -
+     - -3.60
+     -
+   * - 27 C
+     -
+     -
+     - +2.335 %
+     -
+     - -1.17
+   * - 30 C
+     - 246.34
+     - +2.385 %
+     -
+     - -0.12
+     -
+   * - 50 C
+     - 263.47
+     - +2.724 %
+     -
+     - +7.20
+     -
+   * - 70 C
+     - 280.70
+     - +3.064 %
+     - +3.068 %
+     - +14.95
+     - +14.72
+
+The slope does not depend on the trim code. The intercept at 1 uA spans -57.2 mV to +25.2 mV over the
+codes at 0 C, -53.4 mV to +36.9 mV at 25 C and -44.8 mV to +59.9 mV at 70 C (model). Conformance
+stays between 0.16 % and 0.20 % on the model. The model's intercept differs from the transistors by
+0.13 mV at 0 C and 0.23 mV at 70 C, which is the error of the assumed temperature laws.
+
+Long input sweep
+----------------
+
+``make model_sweep`` takes the parameters at tt and runs the model and the chain on transistors from
+1 nA to 100 uA, 8 points a decade, at 27 C and trim 000. Conformance is referred to the line fitted
+from 10 nA to 10 uA. The figures go to ``build/model/model_sweep.csv`` with the columns
+``current_a``, ``model_vout_vcm_v``, ``model_conformance_pct``, ``chain_vout_vcm_v``,
+``chain_conformance_pct`` and ``difference_mv`` (model less transistors). The transistor run took
+under 10 s, and every point converged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Conformance, model
+     - Conformance, transistors
+     - Model less transistors
+   * - 1 nA
+     - +0.16 %
+     - -0.08 %
+     - -0.27 mV
+   * - 10 nA
+     - +0.07 %
+     - +0.06 %
+     - -0.01 mV
+   * - 1 uA
+     - -0.06 %
+     - -0.07 %
+     - -0.002 mV
+   * - 10 uA
+     - +0.18 %
+     - +0.19 %
+     - +0.017 mV
+   * - 100 uA
+     - +3.37 %
+     - +3.50 %
+     - +0.14 mV
+
+Inside 10 nA to 10 uA the model and the transistors agree within 0.017 mV. Below 10 nA they part
+slowly, to 0.27 mV at 1 nA, and above 10 uA to 0.14 mV at 100 uA. The cause of either was not looked
+into, because both lie outside the range that the parameters were fitted on.

@@ -15,14 +15,14 @@ module twilog(iin, vout, vcm);
 
     // Iref at each trim code, at tfit
     parameter integer trim = 0 from [-4:3];
-    parameter real iref_m4 = 0.61e-6 from (0:inf);
-    parameter real iref_m3 = 0.69e-6 from (0:inf);
-    parameter real iref_m2 = 0.78e-6 from (0:inf);
-    parameter real iref_m1 = 0.88e-6 from (0:inf);
+    parameter real iref_m4 = 0.612e-6 from (0:inf);
+    parameter real iref_m3 = 0.691e-6 from (0:inf);
+    parameter real iref_m2 = 0.782e-6 from (0:inf);
+    parameter real iref_m1 = 0.884e-6 from (0:inf);
     parameter real iref_0 = 1.0e-6 from (0:inf);
-    parameter real iref_p1 = 1.13e-6 from (0:inf);
-    parameter real iref_p2 = 1.28e-6 from (0:inf);
-    parameter real iref_p3 = 1.44e-6 from (0:inf);
+    parameter real iref_p1 = 1.131e-6 from (0:inf);
+    parameter real iref_p2 = 1.279e-6 from (0:inf);
+    parameter real iref_p3 = 1.446e-6 from (0:inf);
 
     // transdiodes, Q1 and Q2 matched
     parameter real is1 = 4.81e-17 from (0:inf);
@@ -33,7 +33,7 @@ module twilog(iin, vout, vcm);
     parameter real pe = 0.92 from (0:inf);
     parameter real me = 0.12 from (0:1);
     parameter real fc = 0.8 from (0:1);
-    parameter real re = 7.0 from [0:inf);
+    parameter real re = 9.3 from [0:inf);
 
     // temperature laws of the kit's npn13G2 and rppd
     parameter real tnf = 1.5e-4;
@@ -53,9 +53,9 @@ module twilog(iin, vout, vcm);
     parameter real a0 = 1e6 from (0:inf);
 
     // output buffer
-    parameter real gain = 4.0;
-    parameter real vos = 0.0;
-    parameter real fbuf = 500e3 from (0:inf);
+    parameter real gain = 3.9987;
+    parameter real vos = -1.17e-3;
+    parameter real fbuf = 600e3 from (0:inf);
 
     real tk, tkfit, ratio, vt, nft, is1t, is2t, ireffit, ireft, rnow, rfit;
     real ileakt, vj1, vj2, i1, i2, vbe1, vbe2;

@@ -4,7 +4,7 @@ NODESET_RUN := build/signoff/twilog-nodeset.sim
 SETTLE := $(NODESET_RUN)/spec/settle
 OVERLOAD := $(NODESET_RUN)/spec/settle_overload
 
-.PHONY: all setup ctrl layout extracted nodeset test signoff chain law curves blocks crossings mismatch clean
+.PHONY: all setup ctrl layout extracted nodeset model model_temperature model_sweep test signoff chain law curves blocks crossings mismatch clean
 
 all: ctrl
 
@@ -31,6 +31,21 @@ nodeset: ctrl
 	signoff sim tools/nodeset.toml settle settle_overload --out $(NODESET_RUN)
 	python3 tools/nodeset.py $(SETTLE)/slow/settle.raw $(SETTLE)/tt/settle.raw $(SETTLE)/fast/settle.raw benches \
 		$(OVERLOAD)/slow/settle_overload.raw $(OVERLOAD)/tt/settle_overload.raw $(OVERLOAD)/fast/settle_overload.raw
+
+# compile the Verilog-A model
+model: build/model/twilog.osdi
+
+build/model/twilog.osdi: model/twilog.va
+	mkdir -p build/model
+	openvaf model/twilog.va -o build/model/twilog.osdi
+
+# the model over temperature and trim, parameters taken at tt, with the chain at 0, 27 and 70 C
+model_temperature: setup ctrl extracted model
+	signoff sim tools/model_records.toml model_temperature --corner tt --out build/model/run_temperature -j 1
+
+# the model from 1 nA to 100 uA at tt, with the chain at the same points
+model_sweep: setup ctrl extracted model
+	signoff sim tools/model_records.toml model_sweep --corner tt --out build/model/run_sweep -j 1
 
 # Python packages
 setup:
@@ -59,7 +74,7 @@ law: setup ctrl extracted
 RUN ?= the last sign-off run in build/signoff
 curves: setup
 	python3 tools/curves.py signoff build/signoff/twilog/spec doc
-	python3 tools/curves.py temperature build/model/temperature.csv doc/law_temperature.png
+	python3 tools/curves.py temperature build/model/model_law.csv doc/law_temperature.png
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/layout_png.py
 	python3 tools/datasheet.py build/signoff/twilog/spec/values.csv build/signoff/logcore/spec/values.csv --run "$(RUN)"
 

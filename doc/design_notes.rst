@@ -232,3 +232,21 @@ The logic's layout carries no metal fill
    router, the antenna check and the final DRC of the routed database are clean, and ``flow.violations`` counts
    those. Filling the block with the flow's USE_FILL cleared only the TopMetal rules. The item stays open in
    ``signoff/pending`` until the block is filled or the density is shown on the chip that places it.
+
+Model
+-----
+
+NF and the reverse Early voltage could not both be fitted
+   Over 10 nA to 10 uA the reverse Early effect steepens the law by a nearly constant 0.45 %, which a fit cannot
+   tell apart from NF, so a fit of both wandered. VER is held at the kit's 5.3 V, which no corner moves, and the
+   fit takes NF, re and IS1/IS2 from the core's transfer.
+
+The model bench stopped on guesses for nets its decks lack
+   ``benches/nodeset_blocks.inc`` writes nets in the upper half as expressions of vdd. On a net that a deck does
+   not have, ngspice stops with a syntax error where a plain number only warns. The bench writes its own copy
+   that keeps only the nets of its core deck.
+
+The model bench's decks could not find the top level
+   ``benches/dut.inc`` includes ``twilog.spice`` by a path relative to the project, which fails from a run
+   folder. The bench adds the project's root to ngspice's sourcepath in the .spiceinit that it writes, and sets
+   PDK to ihp-sg13g2 there, because a PDK variable left at another kit stops the kit's OSDI models loading.

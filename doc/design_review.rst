@@ -164,6 +164,14 @@ Review of the first cut on transistors and of the drawn core
      - minor
      - ``dac`` runs the whole circuit, codes through the logic and level shifters.
      - ``dac`` at tt over 24 samples: 0.116 and 0.046 LSB.
+   * - R18
+     - The slope is held at 27 C only, but it is PTAT and carries the npn's NF and reverse Early effect, so a user
+       converting codes to current at 70 C sees about 281 mV per decade.
+     - minor
+     - The datasheet gives the slope and the intercept from 0 C to 70 C, from the model's temperature sweep. A gain
+       stage that tracks the slope over temperature is later work.
+     - ``make model_temperature`` (parameters taken at tt): slope error +1.878 %, +2.334 % and +3.064 % at 0, 27
+       and 70 C on the model, +1.878 %, +2.335 % and +3.068 % on transistors (extracted core).
    * - R19
      - A comment placed the reference loop's break at an amplifier's input.
      - minor
@@ -181,3 +189,12 @@ Review of the first cut on transistors and of the drawn core
      - ``make extracted`` adds selft=0 to the transdiodes and drops the shorted npn dummies (they stopped the
        fast corner). Benches probe nets or copies of devices, and the guesses use the extracted names.
      - ``law`` on the extracted core at every corner: 0.178 %, 0.236 %, 0.127 % (tt, slow, fast).
+   * - R24
+     - With only Iref, NF and G the model leaves out A3's offset, the reverse Early effect, Q1's re and the leakage
+       at ``sum``, about 1.7 mV by hand against the 1 mV row.
+     - serious
+     - The ``model`` testbench takes the parameters at each corner from block simulations: Iref at each trim code
+       and vcm from ``bias``, NF, re and IS1/IS2 from the extracted core's log transfer (VER from the kit), G, Vos
+       and the buffer pole from ``outbuf`` into its load, and the DAC's leakage at ``sum``.
+     - ``model`` at tt, slow and fast: 0.017, 0.020 and 0.018 mV, under the 0.5 mV that review asked for before the row could be
+       claimed. With Iref, NF and G only the same runs gave 2.5 to 3.2 mV.

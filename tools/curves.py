@@ -132,23 +132,27 @@ def step(spec, target):
 
 
 def temperature(source, target):
-    """The model's law at 0, 27 and 70 C, trim 000."""
+    """The model's law at 0, 27 and 70 C, trim 000, with the transistors' points."""
     with open(source, newline="") as handle:
-        rows = [row for row in csv.DictReader(handle) if int(float(row["trim"])) == 0]
-    if not rows:
-        raise SystemExit(f"curves: no trim 000 rows in {source}")
+        rows = list(csv.DictReader(handle))
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    for temp in (0, 27, 70):
-        chosen = sorted((row for row in rows if abs(float(row["temp_c"]) - temp) < 0.01), key=lambda r: float(r["iin_a"]))
-        if not chosen:
-            raise SystemExit(f"curves: no rows at {temp} C in {source}")
-        current = np.array([float(row["iin_a"]) for row in chosen])
-        output = np.array([1e3 * float(row["vout_vcm_v"]) for row in chosen])
-        slope, _ = measure.fit_log_line(current, output)
-        axes.semilogx(current, output, "-", linewidth=1.2, label=f"{temp} C, {-slope:.1f} mV/dec")
+    for color, temp in zip(("C0", "C1", "C3"), (0, 27, 70)):
+        for kind in ("model", "transistors"):
+            chosen = [row for row in rows if row["source"] == kind and abs(float(row["temp_c"]) - temp) < 0.01]
+            if not chosen:
+                raise SystemExit(f"curves: no {kind} rows at {temp} C in {source}")
+            current = np.array([float(row["iin_a"]) for row in chosen])
+            output = np.array([1e3 * float(row["vout_vcm_v"]) for row in chosen])
+            if kind == "model":
+                slope, _ = measure.fit_log_line(current, output)
+                axes.semilogx(current, output, "-", color=color, linewidth=1.2,
+                              label=f"{temp} C, {-slope:.1f} mV/dec")
+            else:
+                axes.semilogx(current[::4], output[::4], "o", color=color, markersize=4, fillstyle="none")
+    axes.plot([], [], "o", color="0.3", fillstyle="none", label="transistors, extracted core")
     axes.set_xlabel("iin (A)")
     axes.set_ylabel("vout - vcm (mV)")
-    axes.set_title("Law over temperature at tt, trim 000 (Verilog-A model)")
+    axes.set_title("Law over temperature at tt, trim 000 (model, lines)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     _save(figure, target)

@@ -1,7 +1,8 @@
 Twilog datasheet
 ================
 
-Twilog converts a sensor current from 10 nA to 10 uA into a voltage for the MCU's ADC. The output falls by
+Twilog is a logarithmic current-input front end for a microcontroller on IHP SG13G2, delivered as hard IP. It
+converts a sensor current from 10 nA to 10 uA into one voltage for the MCU's ADC. The output falls by
 4 kT/q ln10 for each decade of current, 238 mV at 27 C, and equals the reference ``vcm`` at the intercept
 current Iref, 1 uA at trim code 000:
 
@@ -9,147 +10,240 @@ current Iref, 1 uA at trim code 000:
 
    V_{out} - V_{cm} = 4 \, n \frac{kT}{q} \ln \frac{I_{ref}}{I_{in}}
 
-The slope is proportional to absolute temperature (221 mV per decade at 0 C, 281 mV at 70 C) and carries
-+2.3 % from the npn's emission coefficient and reverse Early effect. Iref is PTAT and set by an rppd resistor,
-so the intercept moves with the resistor spread until it is trimmed. A gain stage that tracks the slope over
-temperature is later work; until then you correct the slope for the die temperature in software.
+An npn13G2 transdiode in the feedback of an op-amp (A1) takes the log of the input current, and a matched
+transdiode at Iref, held by a second loop (A2), cancels the saturation current. A gain-of-4 buffer (A3) scales
+the difference to the output. Iref is PTAT and set by an rppd resistor with a 3-bit trim. A 5-bit test DAC fed
+from Iref and a test pin let a wafer prober check the law without precision current sources.
 
-The log core is drawn and, in every whole-circuit row of ``signoff run signoff/twilog.toml``, simulated as
-extracted with every other block as its schematic. The results in the table below come from that run, so from the
-extracted core. Figures elsewhere name their run, and the block testbenches (``make blocks``), the crossings and the
-mismatch runs simulate the core as schematic. The law on the extracted core gives 0.178 %, 0.236 % and 0.127 %
-conformance at tt, slow and fast (``law``), the same as the schematic to the third digit.
+The slope is proportional to absolute temperature and carries about +2.3 % from the npn's emission coefficient
+and reverse Early effect. A gain stage that tracks the slope over temperature is later work. Until then you
+convert codes to current with the slope at the die temperature, which the section on temperature gives.
 
-Using the output
-----------------
-
-Read ``vout - vcm``, never ``vout`` alone. ``vcm`` comes from two stacked diodes and falls about 3.6 mV/K,
-and the whole law rides on it. Use a differential ADC input, or convert ``vcm`` and ``vout`` one after the
-other. The ``vcm`` pin drives up to 10 pF. ``vout`` drives the 10 pF ADC input.
-
-After power-up, the bias core starts within 10 us of a 10 us supply ramp. The output then needs the log loop to
-settle, which is slowest at low current: with 10 nA at the input the output was within 3 % (input-referred) of
-its final value 360 us after the start of the ramp at tt, 377 us at the slow corner and 361 us at the fast
-corner (``chain``, extracted core). Allow 500 us before the first conversion.
-
-With no input or a reversed input (sensor open or leaking the wrong way), an emitter clamp holds the log core
-in range and a hold device keeps the input pin at ``vcm``. The clamp trips once ve has risen 0.14 V to 0.19 V
-above its 10 nA level, where Q1 carries a few tens of picoamperes, so it stays off over the specified range at
-every corner and trim code (``clamp``). The output then sits above its 10 nA level. Recovery to within 3 % at
-10 nA took 149 us to 154 us after zero input, and 351 us to 364 us after -1 uA, over the three corners
-(``stress``, extracted core).
-
-Above the range, up to 100 uA, the log loop keeps at least 63 deg of phase margin (``loop_overload``), and the
-output is back within 3 % of its 10 nA value 116 us to 120 us after the input returns there (``stress``).
-
-Electrical characteristics
---------------------------
-
-Corners: tt (typical models, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, worst-case passives and npn), fast (ff, 3.6 V,
-70 C, best-case passives and npn). The logic supply is 1.2 V, 1.08 V and 1.32 V.
+Pins
+----
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Condition
-     - Limit
-     - Result
-     - Testbench
-   * - Log conformance, input-referred
-     - 10 nA to 10 uA, trim 000, every corner
-     - 3 % max
-     - 0.13 % to 0.24 %
-     - ``law``
-   * - Slope error against 4 kT/q ln10
-     - 27 C, every process and supply corner
-     - ±3 %
-     - +2.33 % to +2.35 %
-     - ``law``
-   * - Conformance at 1 nA (stretch)
-     - 27 C
-     - 5 % max
-     - 0.05 % to 0.09 %
-     - ``law``
-   * - -3 dB bandwidth
-     - 10 nA, 5 pF source
-     - 2 kHz min
-     - 4.77 kHz to 4.96 kHz
-     - ``bandwidth``
-   * - Log loop phase margin
-     - 10 uA, 5 pF source, trim -4, 000 and +3
-     - 45 deg min
-     - 64.6 deg
-     - ``loop_log``
-   * - Reference loop phase margin
-     - 10 nA and 10 uA, three trim codes
-     - 45 deg min
-     - 78.4 deg
-     - ``loop_reference``
-   * - Output buffer phase margin
-     - 10 pF load, three trim codes
-     - 45 deg min
-     - 85.3 deg
-     - ``loop_buffer``
-   * - vcm buffer phase margin
-     - 10 pF on the pin, three trim codes
-     - 45 deg min
-     - 72.6 deg
-     - ``loop_vcm``
-   * - Bias start-up
-     - slow corner, 10 us ramp
-     - 50 us max
-     - 9.2 us
-     - ``startup``
-   * - DAC DNL, 10 nA range
-     - 24 mismatch samples, tt
-     - 0.5 LSB max
-     - 0.103 LSB
-     - ``dac``
-   * - DAC DNL, 320 nA range
-     - 24 mismatch samples, tt
-     - 0.5 LSB max
-     - 0.029 LSB
-     - ``dac``
-   * - Supply current
-     - tt, test mode off
-     - 0.35 mA max
-     - 0.183 mA
-     - ``idle``
-   * - Largest npn Vce
-     - ramp, overload to 100 uA, zero and -1 uA, supply order, mode changes
-     - 1.0 V max
-     - 0.98 V (slow)
-     - ``stress``
-   * - Whole chain in test mode
-     - tt, both DAC ranges, trim -4, 000, +3
-     - 3 % max
-     - 0.81 %
-     - ``selftest``
-   * - Whole chain, settled levels
-     - 10 nA to 10 uA through 5 pF, every corner
-     - 3 % max
-     - 0.11 % to 0.20 %
-     - ``chain``
-   * - Trim step at vout - vcm
-     - 1 uA forced, every corner
-     - 6.3 mV to 19 mV
-     - 11.6 mV to 14.9 mV
-     - ``trim``
+   * - Pin
+     - Direction
+     - Description
+   * - ``vdda``, ``vss``
+     - supply
+     - Analog supply, 3.0 V to 3.6 V, and ground
+   * - ``vddd``
+     - supply
+     - MCU core supply, 1.2 V ±10 %, for the logic and the level shifters' inputs
+   * - ``iin``
+     - input
+     - Sensor current into the pin, 10 nA to 10 uA, up to 5 pF of source capacitance. The pin is a virtual
+       ground at ``vcm``.
+   * - ``vout``
+     - output
+     - Log output to the ADC, 10 pF load
+   * - ``vcm``
+     - output
+     - Common-mode reference, up to 10 pF. Measure ``vout`` against it.
+   * - ``vtest``
+     - output
+     - Test pin, equal to ``vout`` in test mode and open otherwise, 20 pF of prober load
+   * - ``test``
+     - input
+     - Test mode: the DAC drives the input and ``vout`` reaches ``vtest``
+   * - ``range``
+     - input
+     - DAC range, 0 for 10 nA and 1 for 320 nA per LSB
+   * - ``code[4:0]``
+     - input
+     - DAC code, ignored outside test mode
+   * - ``trim[2:0]``
+     - input
+     - Intercept trim, two's complement, 000 nominal
 
-Test mode and trim
-------------------
+The control inputs are 1.2 V logic on ``vddd``.
 
-In test mode (``test`` = 1) the DAC sources ``code`` times its LSB into the input, 10 nA per LSB with
-``range`` = 0 and 320 nA with ``range`` = 1, and ``vout`` appears at ``vtest``. The DAC's reference is a copy
-of Iref, so the readings check the law, the slope and the conformance whatever the resistor spread, but they
-cannot see the intercept. On the prober:
+Using the output
+----------------
 
-1. Enter test mode and read ``vtest - vcm`` at several codes of both ranges, for example 1, 3, 10 and 31.
-   Allow 50 us a code on the 320 nA range and up to 350 us at code 1 of the 10 nA range. Fit the readings
-   against the log of the nominal DAC current and check the slope and the conformance.
-2. Leave test mode, force 1 uA into ``iin`` and step ``trim`` through its eight codes. Keep the code that
-   brings ``vout`` closest to ``vcm``.
+Read ``vout - vcm``, never ``vout`` alone. ``vcm`` comes from two stacked diodes and falls about 3.6 mV/K, and
+the whole law rides on it. Use a differential ADC input, or convert ``vcm`` and ``vout`` one after the other.
+Then the input current is
+
+.. math::
+
+   I_{in} = I_{ref} \cdot 10^{-(V_{out} - V_{cm})/S}
+
+where S is the slope in volts per decade at the die temperature and Iref is 1 uA once the part is trimmed.
+
+Power-up
+--------
+
+The supplies can come up in either order. While ``vddd`` is absent, the level shifters hold the safe state: test
+mode off, the DAC off and trim 000. They release once ``vddd`` passes 0.55 V to 0.72 V (``lvlshift_tran``).
+
+The bias core starts within 10 us of a 10 us ramp of ``vdda`` (``startup``). The output then needs the log loop
+to settle, which is slowest at low current. With 10 nA at the input the output was within 3 %, input-referred, of
+its final value 360 us after the start of the ramp at tt, 377 us at the slow corner and 361 us at the fast corner
+(``chain``, extracted core). Allow 500 us before the first conversion.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (typical models, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, worst-case passives and npn) and fast
+(ff, 3.6 V, 70 C, best-case passives and npn), with ``vddd`` at 1.2 V, 1.08 V and 1.32 V. Every row below comes
+from ``signoff run signoff/twilog.toml``, in which the log core is simulated as extracted from its layout and
+every other block as its schematic. Min and max are the extremes over the corners, or over the 24 fixed-seed
+mismatch samples at tt. Typ is the tt value, or the mean of the samples. A row with a single value was run at one
+corner only.
+
+.. include:: characteristics.rst
+
+The drawn core (``layout/logcore.py``) takes 81.9k um² and passes DRC and LVS in
+``signoff run signoff/logcore.toml``, which also holds the law's conformance on the extracted core at every corner.
+The control logic is placed and routed by the stock OpenROAD flow in a 100 um square (``flow``). Its layout carries
+filler cells but no metal fill, so the fill of the chip that places it must meet the density rules there.
+
+Temperature
+-----------
+
+The slope follows the die temperature, and the intercept moves with Iref, which is PTAT over the rppd's
+temperature coefficient. The table gives both at trim 000 from the Verilog-A model with its parameters taken at tt
+(``make model_temperature``, ``doc/model_records.rst``). The model was checked against the transistors, with the
+core extracted, at 0 C, 27 C and 70 C: the slopes agree within 0.01 mV per decade and the intercepts within
+0.23 mV. The slope is the same at every trim code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Slope (mV/decade)
+     - Against 4 kT/q ln10
+     - vout - vcm at 1 uA (mV)
+   * - 0 C
+     - 220.87
+     - +1.88 %
+     - -10.2
+   * - 10 C
+     - 229.33
+     - +2.05 %
+     - -7.0
+   * - 20 C
+     - 237.82
+     - +2.22 %
+     - -3.6
+   * - 27 C
+     - 243.79
+     - +2.33 %
+     - -1.2
+   * - 30 C
+     - 246.34
+     - +2.38 %
+     - -0.1
+   * - 40 C
+     - 254.89
+     - +2.55 %
+     - +3.5
+   * - 50 C
+     - 263.47
+     - +2.72 %
+     - +7.2
+   * - 60 C
+     - 272.07
+     - +2.89 %
+     - +11.0
+   * - 70 C
+     - 280.70
+     - +3.06 %
+     - +14.9
+
+To convert a reading, take S from this table at the die temperature, and trim at the temperature at which the
+part will mostly work, or correct the intercept in software with the table's drift.
+
+.. figure:: law_temperature.png
+
+   The law at 0 C, 27 C and 70 C at tt and trim 000, from the model (lines) and the transistors with the core
+   extracted (circles), both from ``make model_temperature``.
+
+Curves
+------
+
+Each curve is drawn by ``tools/curves.py`` (``make curves``) from the sign-off run's own output. The law over
+temperature is in the section on temperature.
+
+.. figure:: conformance.png
+
+   Log conformance at each corner, from the ``law`` testbench. The grey band is the specified range, over which
+   the line is fitted.
+
+.. figure:: bandwidth.png
+
+   Bandwidth from the input current to ``vout`` against the input current, from the ``bandwidth`` testbench.
+   The bandwidth is Q1's transconductance over Cf at the bottom of the range and rises in proportion to the
+   current until the output buffer's pole takes over.
+
+.. figure:: step.png
+
+   Response of ``vout`` to a 10 % step of the input at both ends of the range, from the ``ringing``
+   testbench.
+
+.. figure:: trim.png
+
+   ``vout - vcm`` at 1 uA at each trim code, from the ``trim`` testbench.
+
+.. figure:: dac_dnl.png
+
+   DNL of the test DAC on both ranges over 24 mismatch samples, from the ``dac`` testbench.
+
+.. figure:: logcore_layout.png
+
+   Layout of the log core.
+
+Behavioural model
+-----------------
+
+``model/twilog.va`` is a Verilog-A model of the whole chain for your system simulations. You compile it with
+``make model`` (OpenVAF) and load ``build/model/twilog.osdi`` in ngspice with ``pre_osdi``. Its ports are ``iin``,
+``vout`` and ``vcm``: drive ``iin`` with the sensor current, which sees a virtual ground at ``vcm``, and hold
+``vcm`` at the chain's own level (about 1.4 V). The trim code is the parameter ``trim``. The model states
+
+.. math::
+
+   V_{out} - V_{cm} = G \, (V_{be2} - V_{be1}) + V_{os}
+
+with each Vbe from the npn13G2 law (NF, reverse Early effect, emitter resistance), Q2 at Iref(T, trim) and Q1 at
+the input current plus the leakage at ``sum``. It has the input pole g/Cf and the buffer's pole at the output. Its
+defaults are the tt figures. The ``model`` testbench takes every parameter at each corner from block simulations
+and holds the model within 1 mV of the transistors (extracted core) from 10 nA to 10 uA. It agreed within
+0.017 mV to 0.020 mV at tt, slow and fast. Outside the range it parts from the transistors by up to 0.27 mV at 1 nA
+and 0.14 mV at 100 uA (``make model_sweep``). The parameters and the temperature laws are listed in
+``doc/model_records.rst``.
+
+Overload and reversed input
+---------------------------
+
+Above the range, up to 100 uA, the log loop keeps at least 63 deg of phase margin (``loop_overload``), and the
+output is back within 3 % of its 10 nA value 116 us to 120 us after the input returns there (``stress``).
+
+With no input or a reversed input (sensor open or leaking the wrong way), an emitter clamp holds the log core in
+range and a hold device keeps the input pin at ``vcm``. The clamp trips once the emitter has risen 0.14 V to
+0.19 V above its 10 nA level, so it stays off over the specified range at every corner and trim code
+(``clamp``). The output then sits above its 10 nA level. Recovery to within 3 % at 10 nA took 149 us to 154 us
+after zero input, and 351 us to 364 us after -1 uA, over the three corners (``stress``).
+
+Test mode on the prober
+-----------------------
+
+In test mode (``test`` = 1), the DAC sources ``code`` times its LSB into the input, 10 nA per LSB with ``range`` = 0
+and 320 nA with ``range`` = 1, and ``vout`` appears at ``vtest``. The DAC's reference is a copy of Iref, so the
+readings check the law, the slope and the conformance whatever the resistor spread, but they cannot see the
+intercept. On the prober:
+
+1. Enter test mode and read ``vtest - vcm`` at several codes of both ranges, for example 1, 3, 10 and 31. Allow
+   50 us a code on the 320 nA range and up to 350 us at code 1 of the 10 nA range. Fit the readings against the
+   log of the nominal DAC current and check the slope and the conformance. At tt the slope read this way was
+   within 2.3 % of 4 kT/q ln10 and the conformance 0.80 % (``selftest``).
+2. Leave test mode, force 1 uA into ``iin`` and step ``trim`` through its eight codes. Keep the code that brings
+   ``vout`` closest to ``vcm``.
 
 .. list-table::
    :header-rows: 1
@@ -170,24 +264,17 @@ cannot see the intercept. On the prober:
      - +1 to +3
      - 1.13, 1.28, 1.45
 
-The figures come from ``bias_trim`` (``make blocks``). Each step moves ``vout - vcm`` by 11.6 mV to 14.9 mV
-over the corners (``trim``). Over 24 mismatch samples at tt (``make mismatch``, block harness with the core as
-schematic, ``doc/mismatch.rst``) the intercept had a sigma of 14.5 % of Iref, -36.7 % to +43.0 % at three sigma.
-Every one of the 24 samples could be trimmed through zero with codes -4 to +3 (-38.6 % to +44.3 %), but a die
-three sigma low needs code +4. The corner crossings at 27 C move Iref by a further +11.1 % and -9.2 %
-(``doc/crossings.rst``). A die three sigma out at the worst of those crossings needs about -43 % to +59 % of
-Iref, so the trim covers the high side with code -4 but needs codes up to +5, two more than it has, on the low
-side.
+The ratios come from ``bias_trim`` (``make blocks``). Each step moves ``vout - vcm`` by 11.6 mV to 14.9 mV over
+the corners (``trim``).
 
-Logic supply
-------------
+Trim range
+----------
 
-The control inputs are 1.2 V logic. While ``vddd`` is absent the level shifters hold the safe state: test mode
-off, the DAC off, trim 000. They release at ``vddd`` between 0.55 V and 0.72 V over the corners
-(``lvlshift_tran``). The supplies can come up in either order.
-
-Not yet shown
--------------
-
-The Verilog-A model, the OpenROAD flow of the control logic, and the planted logic and model faults are not
-built. ``signoff/pending`` lists each.
+The intercept spreads with the rppd resistor and with the mismatch of the transdiodes and the buffer. Over 24
+mismatch samples at tt (``make mismatch``, block harness with the core as schematic, ``doc/mismatch.rst``) the
+intercept had a sigma of 14.5 % of Iref, -36.7 % to +43.0 % at three sigma. Every one of the 24 samples could be
+trimmed through zero with codes -4 to +3 (-38.6 % to +44.3 %), but a die three sigma low needs code +4. The
+corner crossings at 27 C move Iref by a further +11.1 % and -9.2 % (``doc/crossings.rst``). A die three sigma
+out at the worst of those crossings needs about -43 % to +59 % of Iref, so the trim covers the high side with
+code -4 but needs codes up to +5, two more than it has, on the low side. Such a die is trimmed to code +3 and
+keeps an intercept error that you calibrate in software.

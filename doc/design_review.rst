@@ -196,5 +196,5 @@ Review of the first cut on transistors and of the drawn core
      - The ``model`` testbench takes the parameters at each corner from block simulations: Iref at each trim code
        and vcm from ``bias``, NF, re and IS1/IS2 from the extracted core's log transfer (VER from the kit), G, Vos
        and the buffer pole from ``outbuf`` into its load, and the DAC's leakage at ``sum``.
-     - ``model`` at tt, slow and fast: 0.017, 0.020 and 0.018 mV, under the 0.5 mV that review asked for before the row could be
-       claimed. With Iref, NF and G only the same runs gave 2.5 to 3.2 mV.
+     - ``model`` at tt, slow and fast: 0.017, 0.020 and 0.018 mV, under the 0.5 mV that the review asked for
+       before the row could be claimed. With Iref, NF and G only the same runs gave 2.5 to 3.2 mV.

@@ -14,6 +14,7 @@ END = "<!-- end of results -->"
 EXTRACTED = "extracted core"
 LOGIC = "RTL and gate netlist in Icarus"
 ROUTED = "routed layout in OpenSTA"
+CHECKED = "routed layout in OpenROAD"
 MODEL = "model against extracted core"
 
 # row, parameter, condition, bench, source
@@ -52,7 +53,7 @@ DATASHEET = [
     ("model_agreement", "Model against transistors", "vout - vcm, 10 nA to 10 uA", "model", MODEL),
     ("logic_bench", "Logic bench failures", "every input, reset test", "logic", LOGIC),
     ("logic_unknown", "Unknown outputs after reset", "", "logic", LOGIC),
-    ("flow_violations", "Logic DRC, antenna and routing violations", "stock OpenROAD flow", "flow", ROUTED),
+    ("flow_violations", "Logic DRC, antenna and routing violations", "stock OpenROAD flow", "flow", CHECKED),
     ("flow_slack_slow", "Logic setup slack", "slow corner, 5 % derate", "flow", ROUTED),
     ("flow_slack_fast", "Logic hold slack", "fast corner, 5 % derate", "flow", ROUTED),
 ]

@@ -30,7 +30,7 @@ Run the tests:
 
     make test
 
-Both commands install the Python packages in `requirements.txt` first. You also need ngspice, Yosys, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`, as `.ci/run` sets them up.
+Both commands install the Python packages in `requirements.txt` first. You also need ngspice, Yosys, Icarus Verilog, KLayout, OpenVAF, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the system packages among them and stops with a message when another is missing.
 
 ## Ports
 
@@ -51,24 +51,65 @@ Both commands install the Python packages in `requirements.txt` first. You also 
 
 ## Results
 
-The log core (Q1, Q2, A1, Cf, RE, the clamp and the overload path) is drawn in KLayout (`layout/logcore.py`) and passes DRC and LVS in `signoff run signoff/logcore.toml`. Every whole-circuit row simulates that core as extracted, with every other block as its schematic. The figures below are the worst over the corners named. The datasheet (`doc/datasheet.rst`) gives the ranges and conditions.
+The log core (Q1, Q2, A1, Cf, RE, the clamp and the overload path) is drawn in KLayout (`layout/logcore.py`) and passes DRC and LVS in `signoff run signoff/logcore.toml`. Every whole-circuit row simulates that core as extracted, with every other block as its schematic. The table below holds every row of both sign-off configurations, the specification's and the project's own, as the sign-off run printed it (signoff's own table labels the whole-circuit netlist "schematic" because only the core is drawn). The datasheet (`doc/datasheet.rst`) gives the least, typical and greatest values.
 
-| Row | Limit | Schematic | Extracted core | Corners | Testbench |
+<!-- results: written by tools/datasheet.py, do not edit by hand -->
+
+Figures from test. The worst value over the corners and samples is shown, with where it occurs.
+
+| Row | Limit | Worst | Where | Testbench | Netlist |
 |---|---|---|---|---|---|
-| Log conformance, 10 nA to 10 uA | 3 % max | 0.236 % (slow) | 0.236 % (slow) | tt, slow, fast | `law` |
-| Slope error at 27 C | ±3 % | +2.35 % | +2.35 % | tt, slow, fast | `law` |
-| Conformance at 1 nA (stretch) | 5 % max | 0.090 % | 0.091 % | 27 C | `law` |
-| -3 dB bandwidth at 10 nA, 5 pF source | 2 kHz min | 4.78 kHz (fast) | 4.77 kHz (fast) | tt, slow, fast | `bandwidth` |
-| Log loop phase margin at 10 uA | 45 deg min | 65.8 deg (fast) | 64.6 deg (fast) | tt, slow, fast, trim -4, 000, +3 | `loop_log` |
-| Reference loop phase margin | 45 deg min | | 78.4 deg (fast) | tt, slow, fast | `loop_reference` |
-| Largest npn Vce | 1 V max | | 0.983 V (slow) | tt, slow, fast | `stress` |
-| Clamp sense over sink at 10 nA (project row) | 0.1 max | | 0.033 (fast, trim +3) | tt, slow, fast | `clamp` |
-| Log loop above the range (project row) | 45 deg min | | 63.0 deg (fast, 100 uA) | 20, 50, 100 uA | `loop_overload` |
-| vlog overshoot after a 10 % step (project row) | 10 % max | | 4.04 % (fast) | tt, slow, fast | `ringing` |
+| `conformance` | 3 % max | 0.2362 % | slow | `law` | extracted core |
+| `slope` | -3 to 3 % | 2.353 % | slow temp=27 | `law` | extracted core |
+| `conformance_1na` (stretch) | 5 % max | 0.0907 % | fast temp=27 | `law` | extracted core |
+| `bandwidth` | 2 kHz min | 4.766 kHz | fast | `bandwidth` | extracted core |
+| `pm_log` | 45 deg min | 64.58 deg | fast | `loop_log` | extracted core |
+| `pm_reference` | 45 deg min | 78.44 deg | fast | `loop_reference` | extracted core |
+| `pm_buffer` | 45 deg min | 85.28 deg | fast | `loop_buffer` | extracted core |
+| `pm_vcm` | 45 deg min | 72.62 deg | fast | `loop_vcm` | extracted core |
+| `startup` | 50 us max | 9.229 us | slow | `startup` | extracted core |
+| `dnl_low` | 0.5 LSB max | 0.1026 LSB | tt sample 11 | `dac` | extracted core |
+| `dnl_high` | 0.5 LSB max | 0.0286 LSB | tt sample 11 | `dac` | extracted core |
+| `supply_current` | 0.35 mA max | 0.1834 mA | tt | `idle` | extracted core |
+| `npn_vce` | 1 V max | 0.9833 V | slow | `stress` | extracted core |
+| `function_typical` | 3 % max | 0.8046 % | tt | `selftest` | extracted core |
+| `function_corners` | 3 % max | 0.1975 % | slow | `chain` | extracted core |
+| `model_agreement` | 1 mV max | not measured |  | `model` | model against extracted core |
+| `logic_bench` | 0 max | 0 | tt | `logic` | RTL and gate netlist in Icarus |
+| `logic_unknown` | 0 max | 0 | tt | `logic` | RTL and gate netlist in Icarus |
+| `flow_violations` | 0 max | not measured |  | `flow` | routed layout in OpenSTA |
+| `flow_slack_slow` | 0 ns min | not measured |  | `flow` | routed layout in OpenSTA |
+| `flow_slack_fast` | 0 ns min | not measured |  | `flow` | routed layout in OpenSTA |
+| `trim_step_min` | 6.3 mV min | 11.6 mV | slow | `trim` | extracted core |
+| `trim_step_max` | 19 mV max | 14.92 mV | fast | `trim` | extracted core |
+| `trimmable` (stretch) | 1 min | 1 | tt sample 1 | `trim` | extracted core |
+| `idle_live` | 0.5 to 2 uA | 1 uA | tt | `idle` | extracted core |
+| `chain_slope` | -10 to 10 % | 3.07 % | fast | `chain` | extracted core |
+| `chain_intercept` | -60 to 60 mV | 27.59 mV | fast | `chain` | extracted core |
+| `selftest_slope` | -10 to 10 % | 2.291 % | tt | `selftest` | extracted core |
+| `selftest_intercept` | -60 to 60 mV | -1.234 mV | tt | `selftest` | extracted core |
+| `conformance_trim_m4` | 3 % max | 0.2379 % | slow | `law_trim` | extracted core |
+| `conformance_trim_p3` | 3 % max | 0.2356 % | slow | `law_trim` | extracted core |
+| `clamp_ratio` | 0.1 max | 0.03308 | fast | `clamp` | extracted core |
+| `clamp_ratio_spread` | 0.1 max | 0.0607 | tt, 3sigma of 24 samples | `clamp` | extracted core |
+| `pm_overload` | 45 deg min | 62.95 deg | fast | `loop_overload` | extracted core |
+| `sink_overshoot` | 23 % max | 19.13 % | fast | `sink_step` | extracted core |
+| `ringing_vlog` | 10 % max | 4.041 % | fast | `ringing` | extracted core |
+| `conformance_extracted` | 3 % max | 0.2362 % | slow | `law` | extracted core |
 
-The schematic figures come from `signoff sim signoff/twilog.toml BENCH --schematic --corner C`, the extracted ones from the whole sign-off run of `.ci/run`.
+<!-- end of results -->
 
-The whole sign-off run prints every other row (the other loops, start-up, DNL, supply current, whole chain, self-test, trim, logic) with its figure. The parts not built yet (the Verilog-A model, the logic's OpenROAD flow and their planted faults) are listed in `signoff/pending`.
+The drawn core barely moves the figures that depend on it most:
+
+| Row | Schematic | Extracted core | Testbench |
+|---|---|---|---|
+| Log conformance, 10 nA to 10 uA | 0.236 % (slow) | 0.236 % (slow) | `law` |
+| Slope error at 27 C | +2.35 % | +2.35 % | `law` |
+| Conformance at 1 nA (stretch) | 0.090 % | 0.091 % | `law` |
+| -3 dB bandwidth at 10 nA | 4.78 kHz (fast) | 4.77 kHz (fast) | `bandwidth` |
+| Log loop phase margin at 10 uA | 65.8 deg (fast) | 64.6 deg (fast) | `loop_log` |
+
+The schematic figures come from `signoff sim signoff/twilog.toml BENCH --schematic --corner C` at each corner, the extracted ones from the whole sign-off run.
 
 ![Whole chain at tt](doc/chain_tt.png)
 
@@ -82,10 +123,12 @@ The whole sign-off run prints every other row (the other loops, start-up, DNL, s
 | `layout/` | KLayout script of the drawn log core (`make layout` writes `build/layout/logcore.gds`, `make extracted` its simulation netlist) |
 | `twilog.spice` | Top level, included by the testbenches |
 | `rtl/` | Control logic in SystemVerilog and its Yosys script |
+| `flow/` | The control logic through the stock OpenROAD flow (`bash flow/run.sh`, the `flow` testbench), with its constraints |
+| `model/` | Verilog-A model of the chain (`make model` compiles it with OpenVAF) |
 | `benches/` | ngspice testbenches and their measurement scripts (`benches/post/`) |
-| `twilog/measure.py` | Measurements: line fit, conformance, DNL, -3 dB point, phase margin, settling |
+| `twilog/` | Measurements (`measure.py`: line fit, conformance, DNL, -3 dB point, phase margin, settling) and the model's fit (`model_fit.py`) |
 | `signoff/` | The sign-off configurations (`twilog.toml` for the whole circuit, `logcore.toml` for the drawn core), the locked limits and the list of open items |
-| `tools/` | gm/ID tables, nodeset generation, logic build and bench, plots |
+| `tools/` | gm/ID tables, nodeset generation, logic build and bench, the model testbench and records, plots, datasheet curves and tables |
 | `doc/` | Datasheet, design review, design notes, gm/ID tables and plots |
 
-`make nodeset` regenerates `benches/nodeset.inc` and `benches/nodeset_blocks.inc` from one transient at each corner that powers the circuit up and steps the trim code (000, -4, +3) at 1 uA and 10 uA. A testbench picks its guess through `trim_in` and `level`. Rerun it after a change that moves internal nets. `make blocks` runs the block testbenches at every corner, `make crossings` the block, loop and law testbenches at the corner crossings (`doc/crossings.rst`), `make mismatch` the law over 24 mismatch samples (`doc/mismatch.rst`), and `make signoff` the whole sign-off of both configurations.
+`make nodeset` regenerates `benches/nodeset.inc` and `benches/nodeset_blocks.inc` from one transient at each corner that powers the circuit up and steps the trim code (000, -4, +3) at 1 uA and 10 uA. A testbench picks its guess through `trim_in` and `level`. Rerun it after a change that moves internal nets. `make model_temperature` and `make model_sweep` run the model over temperature and trim and from 1 nA to 100 uA, each beside the transistors at a few points (`doc/model_records.rst`). `make curves` redraws the datasheet's curves and its characteristics table, and the results table above, from the last whole sign-off run. `make blocks` runs the block testbenches at every corner, `make crossings` the block, loop and law testbenches at the corner crossings (`doc/crossings.rst`), `make mismatch` the law over 24 mismatch samples (`doc/mismatch.rst`), and `make signoff` the whole sign-off of both configurations.

@@ -482,3 +482,15 @@ def test_overshoot_counts_only_the_step_direction(step):
 def test_overshoot_rejects_bad_record(time, value, t_step):
     with pytest.raises(ValueError):
         measure.step_overshoot_pct(time, value, t_step, 10e-6)
+
+
+def test_input_error_refers_a_step_to_the_input():
+    current = np.logspace(-8, -5, 13)
+    volts = 1.4 - 0.238 * np.log10(current / 1e-6)
+    moved = volts.copy()
+    moved[0] = 1.4 - 0.238 * np.log10(1.05 * current[0] / 1e-6)
+    error = measure.input_error_pct(current, moved, current, volts)
+    assert error[0] == pytest.approx(5.0, abs=1e-6)
+    assert np.allclose(error[1:], 0.0, atol=1e-9)
+    with pytest.raises(ValueError):
+        measure.input_error_pct(current, moved[:-1], current, volts)

@@ -125,15 +125,3 @@ def test_iref_table_needs_every_code_rising():
         model_fit.iref_table(codes[:-1], values[:-1])
     with pytest.raises(ValueError):
         model_fit.iref_table(codes, values[:3] + [values[4], values[3]] + values[5:])
-
-
-def test_input_error_refers_a_step_to_the_input():
-    current = np.logspace(-8, -5, 13)
-    volts = 1.4 - 0.238 * np.log10(current / 1e-6)
-    moved = volts.copy()
-    moved[0] = 1.4 - 0.238 * np.log10(1.05 * current[0] / 1e-6)
-    error = model_fit.input_error_pct(current, moved, current, volts)
-    assert error[0] == pytest.approx(5.0, abs=1e-6)
-    assert np.allclose(error[1:], 0.0, atol=1e-9)
-    with pytest.raises(ValueError):
-        model_fit.input_error_pct(current, moved[:-1], current, volts)

@@ -19,6 +19,14 @@ SIZE = (6.4, 3.6)
 DPI = 90
 
 
+def _label(axes, xlabel, ylabel, title):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+
+
 def _save(figure, target):
     figure.tight_layout()
     figure.savefig(target)
@@ -40,15 +48,12 @@ def conformance(spec, target):
         table = measure.read_law_sweep(_corner_folder(spec, "law", corner))
         current, output = table[:, 1], table[:, 2] - table[:, 3]
         inside = (current > 9.9e-9) & (current < 10.1e-6)
-        slope, intercept = measure.fit_log_line(current[inside], output[inside])
-        error = 100 * (10 ** ((output - (slope * np.log10(current) + intercept)) / slope) - 1)
+        slope, _ = measure.fit_log_line(current[inside], output[inside])
+        error = measure.input_error_pct(current, output, current[inside], output[inside])
         axes.semilogx(current, error, "o-", markersize=3, label=f"{LABELS[corner]}, {-1e3 * slope:.1f} mV/dec")
     axes.axvspan(10e-9, 10e-6, color="0.92", zorder=0)
-    axes.set_xlabel("iin (A)")
-    axes.set_ylabel("error, input-referred (%)")
-    axes.set_title("Log conformance, line fitted on 10 nA to 10 uA (extracted core)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    _label(axes, "iin (A)", "error, input-referred (%)",
+           "Log conformance, line fitted on 10 nA to 10 uA (extracted core)")
     _save(figure, target)
 
 
@@ -64,11 +69,7 @@ def bandwidth(spec, target):
             edges.append(measure.f3db_hz(table[:, 0], table[:, 1]))
         axes.loglog([current for _, current in points], edges, "o-", markersize=4, label=LABELS[corner])
     axes.axhline(2e3, color="0.4", linestyle="--", linewidth=0.8, label="2 kHz at 10 nA, minimum")
-    axes.set_xlabel("iin (A)")
-    axes.set_ylabel("-3 dB bandwidth (Hz)")
-    axes.set_title("Bandwidth through the 5 pF source into 10 pF (extracted core)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    _label(axes, "iin (A)", "-3 dB bandwidth (Hz)", "Bandwidth through the 5 pF source into 10 pF (extracted core)")
     _save(figure, target)
 
 
@@ -82,11 +83,7 @@ def trim(spec, target):
         offset = measure.settled_values(table[:, 0], table[:, 1], slot_end, 5e-6)
         axes.plot(codes, 1e3 * offset, "o-", markersize=4, label=LABELS[corner])
     axes.axhline(0, color="0.4", linewidth=0.8)
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("vout - vcm at 1 uA (mV)")
-    axes.set_title("Trim steps with 1 uA forced, test mode off (extracted core)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
+    _label(axes, "trim code", "vout - vcm at 1 uA (mV)", "Trim steps with 1 uA forced, test mode off (extracted core)")
     _save(figure, target)
 
 
@@ -150,11 +147,7 @@ def temperature(source, target):
             else:
                 axes.semilogx(current[::4], output[::4], "o", color=color, markersize=4, fillstyle="none")
     axes.plot([], [], "o", color="0.3", fillstyle="none", label="transistors, extracted core")
-    axes.set_xlabel("iin (A)")
-    axes.set_ylabel("vout - vcm (mV)")
-    axes.set_title("Law over temperature at tt, trim 000 (model, lines)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    _label(axes, "iin (A)", "vout - vcm (mV)", "Law over temperature at tt, trim 000 (model, lines)")
     _save(figure, target)
 
 

@@ -117,7 +117,7 @@ def sweep(env, folder):
     model = measure.read_table(folder / "model.txt", 3)
     current, model_volts = model[:, 1], model[:, 2]
     inside = (current > 9.9e-9) & (current < 1.01e-5)
-    model_error = model_fit.input_error_pct(current, model_volts, current[inside], model_volts[inside])
+    model_error = measure.input_error_pct(current, model_volts, current[inside], model_volts[inside])
 
     # transistors at the same points; a failed run is recorded, not hidden
     chain_volts = chain_error = None
@@ -128,7 +128,7 @@ def sweep(env, folder):
         if not np.allclose(chain[:, 1], current, rtol=1e-6):
             raise BenchError("the chain was swept at other currents than the model")
         chain_volts = chain[:, 2]
-        chain_error = model_fit.input_error_pct(current, chain_volts, current[inside], chain_volts[inside])
+        chain_error = measure.input_error_pct(current, chain_volts, current[inside], chain_volts[inside])
     except BenchError as error:
         status = f"failed: {error}"
     print(f"transistors: {status}", flush=True)

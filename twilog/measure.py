@@ -136,21 +136,12 @@ def fit_log_line(current_a, volts):
     return float(slope), float(intercept)
 
 
-def conformance_detail(current_a, volts, fit_current_a=None, fit_volts=None):
-    """Largest input-referred deviation from the log line, as (max_abs_pct, index, signed_pct).
-
-    The line is fitted on fit_current_a and fit_volts when given, otherwise on the evaluated points.
-    """
-    if (fit_current_a is None) != (fit_volts is None):
-        raise ValueError("fit_current_a and fit_volts must be given together")
-    if fit_current_a is None:
-        current, voltage = _pair("current_a", current_a, "volts", volts, 3)
-        slope, intercept = fit_log_line(current, voltage)
-    else:
-        current, voltage = _pair("current_a", current_a, "volts", volts, 1)
-        slope, intercept = fit_log_line(fit_current_a, fit_volts)
+def input_error_pct(current_a, volts, fit_current_a, fit_volts):
+    """Input-referred deviation of every point from the log line fitted on the fit points, in percent."""
+    current, voltage = _pair("current_a", current_a, "volts", volts, 1)
     if np.any(current <= 0):
         raise ValueError("current_a must be positive")
+    slope, intercept = fit_log_line(fit_current_a, fit_volts)
     if slope == 0:
         raise ValueError("fitted slope is zero, so the error cannot be referred to the input")
 
@@ -160,7 +151,20 @@ def conformance_detail(current_a, volts, fit_current_a=None, fit_volts=None):
         error_pct = 100.0 * (10.0 ** (deviation / slope) - 1.0)
     if not np.all(np.isfinite(error_pct)):
         raise ValueError("input-referred error overflows, the data do not follow a log law")
+    return error_pct
 
+
+def conformance_detail(current_a, volts, fit_current_a=None, fit_volts=None):
+    """Largest input-referred deviation from the log line, as (max_abs_pct, index, signed_pct).
+
+    The line is fitted on fit_current_a and fit_volts when given, otherwise on the evaluated points.
+    """
+    if (fit_current_a is None) != (fit_volts is None):
+        raise ValueError("fit_current_a and fit_volts must be given together")
+    if fit_current_a is None:
+        current, voltage = _pair("current_a", current_a, "volts", volts, 3)
+        fit_current_a, fit_volts = current, voltage
+    error_pct = input_error_pct(current_a, volts, fit_current_a, fit_volts)
     index = int(np.argmax(np.abs(error_pct)))
     return float(abs(error_pct[index])), index, float(error_pct[index])
 

@@ -172,19 +172,3 @@ def iref_table(codes, values):
     if np.any(ordered <= 0) or np.any(np.diff(ordered) <= 0):
         raise ValueError("Iref must be positive and rise with the trim code")
     return table
-
-
-def input_error_pct(current, volts, fit_current, fit_volts):
-    """Input-referred deviation of every point from the log line fitted on the fit points, in percent."""
-    current, volts = _pair("current", current, "volts", volts, 1)
-    if np.any(current <= 0):
-        raise ValueError("current must be positive")
-    slope, intercept = measure.fit_log_line(fit_current, fit_volts)
-    if slope == 0:
-        raise ValueError("fitted slope is zero, so the error cannot be referred to the input")
-    deviation = volts - (intercept + slope * np.log10(current))
-    with np.errstate(over="ignore"):
-        error = 100.0 * (10.0 ** (deviation / slope) - 1.0)
-    if not np.all(np.isfinite(error)):
-        raise ValueError("input-referred error overflows, the data do not follow a log law")
-    return error

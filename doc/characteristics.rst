@@ -1,6 +1,6 @@
 .. This table is written by tools/datasheet.py from a sign-off run's spec/values.csv. Do not edit it.
 
-Figures from test.
+Figures from the whole sign-off runs of .ci/run on a clean clone of 9a5ac69 (signoff/twilog.toml and signoff/logcore.toml, both SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ Figures from test.
      - 
      - 0.0607
      - 0.1 max
-     - tt, 3sigma of 24 samples, mean and 3 sigma
+     - tt, mean ± 3 sigma
      - ``clamp``, extracted core
    * - Largest npn Vce
      - ramp, overload, reversed input, mode changes
@@ -255,11 +255,11 @@ Figures from test.
      - ``dac``, extracted core
    * - Model against transistors
      - vout - vcm, 10 nA to 10 uA
-     - 
-     - not measured
-     - 
+     - 0.0169 mV
+     - 0.0169 mV
+     - 0.0199 mV
      - 1 mV max
-     - 
+     - fast, slow, tt
      - ``model``, model against extracted core
    * - Logic bench failures
      - every input, reset test
@@ -280,24 +280,24 @@ Figures from test.
    * - Logic DRC, antenna and routing violations
      - stock OpenROAD flow
      - 
-     - not measured
+     - 0
      - 
      - 0 max
-     - 
-     - ``flow``, routed layout in OpenSTA
+     - tt
+     - ``flow``, routed layout in OpenROAD
    * - Logic setup slack
      - slow corner, 5 % derate
      - 
-     - not measured
+     - 15.16 ns
      - 
      - 0 ns min
-     - 
+     - tt
      - ``flow``, routed layout in OpenSTA
    * - Logic hold slack
      - fast corner, 5 % derate
      - 
-     - not measured
+     - 1.175 ns
      - 
      - 0 ns min
-     - 
+     - tt
      - ``flow``, routed layout in OpenSTA

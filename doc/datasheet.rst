@@ -179,7 +179,7 @@ temperature is in the section on temperature.
 
    Bandwidth from the input current to ``vout`` against the input current, from the ``bandwidth`` testbench.
    The bandwidth is Q1's transconductance over Cf at the bottom of the range and rises in proportion to the
-   current until the output buffer's pole takes over.
+   current until the emitter resistor RE, near 1 uA, and then the output buffer's pole limit it.
 
 .. figure:: step.png
 

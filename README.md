@@ -55,7 +55,7 @@ The log core (Q1, Q2, A1, Cf, RE, the clamp and the overload path) is drawn in K
 
 <!-- results: written by tools/datasheet.py, do not edit by hand -->
 
-Figures from test. The worst value over the corners and samples is shown, with where it occurs.
+Figures from the whole sign-off runs of .ci/run on a clean clone of 9a5ac69 (signoff/twilog.toml and signoff/logcore.toml, both SIGNOFF PASS). The worst value over the corners and samples is shown, with where it occurs.
 
 | Row | Limit | Worst | Where | Testbench | Netlist |
 |---|---|---|---|---|---|
@@ -74,12 +74,12 @@ Figures from test. The worst value over the corners and samples is shown, with w
 | `npn_vce` | 1 V max | 0.9833 V | slow | `stress` | extracted core |
 | `function_typical` | 3 % max | 0.8046 % | tt | `selftest` | extracted core |
 | `function_corners` | 3 % max | 0.1975 % | slow | `chain` | extracted core |
-| `model_agreement` | 1 mV max | not measured |  | `model` | model against extracted core |
+| `model_agreement` | 1 mV max | 0.0199 mV | slow | `model` | model against extracted core |
 | `logic_bench` | 0 max | 0 | tt | `logic` | RTL and gate netlist in Icarus |
 | `logic_unknown` | 0 max | 0 | tt | `logic` | RTL and gate netlist in Icarus |
-| `flow_violations` | 0 max | not measured |  | `flow` | routed layout in OpenSTA |
-| `flow_slack_slow` | 0 ns min | not measured |  | `flow` | routed layout in OpenSTA |
-| `flow_slack_fast` | 0 ns min | not measured |  | `flow` | routed layout in OpenSTA |
+| `flow_violations` | 0 max | 0 | tt | `flow` | routed layout in OpenROAD |
+| `flow_slack_slow` | 0 ns min | 15.16 ns | tt | `flow` | routed layout in OpenSTA |
+| `flow_slack_fast` | 0 ns min | 1.175 ns | tt | `flow` | routed layout in OpenSTA |
 | `trim_step_min` | 6.3 mV min | 11.6 mV | slow | `trim` | extracted core |
 | `trim_step_max` | 19 mV max | 14.92 mV | fast | `trim` | extracted core |
 | `trimmable` (stretch) | 1 min | 1 | tt sample 1 | `trim` | extracted core |
@@ -98,6 +98,8 @@ Figures from test. The worst value over the corners and samples is shown, with w
 | `conformance_extracted` | 3 % max | 0.2362 % | slow | `law` | extracted core |
 
 <!-- end of results -->
+
+Both configurations end `SIGNOFF PASS`. One item of the project's own stays open in `signoff/pending`: the control logic's layout from the stock flow carries no metal fill, and the flow's KLayout deck reports 13 density errors over its 100 um die (`doc/design_notes.rst`).
 
 The drawn core barely moves the figures that depend on it most:
 

@@ -4,21 +4,7 @@ bias block trim steps
 
 vdd vdda 0 {vdd}
 
-* drive the thermometer of the signed trim code
-vu1 up1 0 {code >= 1 ? vdd : 0}
-vu2 up2 0 {code >= 2 ? vdd : 0}
-vu3 up3 0 {code >= 3 ? vdd : 0}
-vu1b up1b 0 {code >= 1 ? 0 : vdd}
-vu2b up2b 0 {code >= 2 ? 0 : vdd}
-vu3b up3b 0 {code >= 3 ? 0 : vdd}
-vd1 dn1 0 {code <= -1 ? vdd : 0}
-vd2 dn2 0 {code <= -2 ? vdd : 0}
-vd3 dn3 0 {code <= -3 ? vdd : 0}
-vd4 dn4 0 {code <= -4 ? vdd : 0}
-vd1b dn1b 0 {code <= -1 ? 0 : vdd}
-vd2b dn2b 0 {code <= -2 ? 0 : vdd}
-vd3b dn3b 0 {code <= -3 ? 0 : vdd}
-vd4b dn4b 0 {code <= -4 ? 0 : vdd}
+.include benches/thermometer.inc
 
 xbias up1 up2 up3 up1b up2b up3b dn1 dn2 dn3 dn4 dn1b dn2b dn3b dn4b
 + iref idac iauxp iauxn ib1 ib2 ib3 vcm vcm vdda 0 bias

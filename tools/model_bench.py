@@ -124,23 +124,11 @@ def bias_deck(env):
     lines.append(
         """.param code = 0
 vsupply vdda 0 {vdd}
-
-* thermometer of the signed trim code
-vu1 up1 0 {code >= 1 ? vdd : 0}
-vu2 up2 0 {code >= 2 ? vdd : 0}
-vu3 up3 0 {code >= 3 ? vdd : 0}
-vu1b up1b 0 {code >= 1 ? 0 : vdd}
-vu2b up2b 0 {code >= 2 ? 0 : vdd}
-vu3b up3b 0 {code >= 3 ? 0 : vdd}
-vd1 dn1 0 {code <= -1 ? vdd : 0}
-vd2 dn2 0 {code <= -2 ? vdd : 0}
-vd3 dn3 0 {code <= -3 ? vdd : 0}
-vd4 dn4 0 {code <= -4 ? vdd : 0}
-vd1b dn1b 0 {code <= -1 ? 0 : vdd}
-vd2b dn2b 0 {code <= -2 ? 0 : vdd}
-vd3b dn3b 0 {code <= -3 ? 0 : vdd}
-vd4b dn4b 0 {code <= -4 ? 0 : vdd}
-
+"""
+    )
+    lines.append(f".include {ROOT}/benches/thermometer.inc\n")
+    lines.append(
+        """
 xbias up1 up2 up3 up1b up2b up3b dn1 dn2 dn3 dn4 dn1b dn2b dn3b dn4b
 + iref idac iauxp iauxn ib1 ib2 ib3 vcm vcm vdda 0 bias
 cref vcm 0 10p
@@ -207,6 +195,15 @@ def sweep_lines(source, files, probes, low=FIT_LOW, high=FIT_HIGH):
     )
 
 
+def feedback_plates():
+    # Cf is read from the schematic, so that the model's pole follows a change of its plates.
+    schematic = (ROOT / "cells" / "logcore.spice").read_text()
+    plates = re.findall(r"^xcf\d+ sum a1out (cap_cmim .*)$", schematic, re.MULTILINE)
+    if not plates:
+        raise BenchError("no Cf plates (xcf* from sum to a1out) in cells/logcore.spice")
+    return "".join(f"xcft{index} cft 0 {plate}\n" for index, plate in enumerate(plates, start=1))
+
+
 def core_deck(env, bias, nodeset):
     lines = [header("Twilog model bench, log core with the reference leg", env)]
     lines.append(
@@ -245,13 +242,9 @@ xcw4 ref 0 cparasitic c=20f
 vdecade decade 0 0
 binput 0 sum i='1e-8*pow(10, v(decade))'
 
-* Cf as four plates of the kit's cmim, apart from the core
+* Cf's plates, copied from the core's schematic, apart from the core
 vcf cft 0 dc 0 ac 1
-xcft1 cft 0 cap_cmim w=44.7u l=44.7u
-xcft2 cft 0 cap_cmim w=44.7u l=44.7u
-xcft3 cft 0 cap_cmim w=44.7u l=44.7u
-xcft4 cft 0 cap_cmim w=44.7u l=44.7u
-
+{feedback_plates()}
 .include {nodeset}
 
 .control

@@ -74,13 +74,10 @@ def bandwidth(spec, target):
 
 
 def trim(spec, target):
-    """The settled vout - vcm at 1 uA at each trim code, at each corner."""
-    codes = np.arange(-4, 4)
-    slot_end = 80e-6 + 20e-6 * np.arange(8)
+    """The settled vout - vcm at 1 uA at each trim code, at each corner, as the trim post script kept it."""
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner in CORNERS:
-        table = measure.read_table(_corner_folder(spec, "trim", corner) / "trim.txt", 2)
-        offset = measure.settled_values(table[:, 0], table[:, 1], slot_end, 5e-6)
+        codes, offset = np.loadtxt(_corner_folder(spec, "trim", corner) / "trim_levels.txt", unpack=True)
         axes.plot(codes, 1e3 * offset, "o-", markersize=4, label=LABELS[corner])
     axes.axhline(0, color="0.4", linewidth=0.8)
     _label(axes, "trim code", "vout - vcm at 1 uA (mV)", "Trim steps with 1 uA forced, test mode off (extracted core)")
@@ -92,12 +89,10 @@ def dac(spec, target):
     samples = sorted(Path(spec, "dac").glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not samples:
         raise SystemExit(f"curves: no dac samples in {spec}")
-    step_end = 120e-6 + 10e-6 * np.arange(32)
     figure, panels = plt.subplots(1, 2, figsize=(SIZE[0], 3.0), dpi=DPI, sharey=True)
     for index, (panel, title) in enumerate(zip(panels, ("10 nA range", "320 nA range"))):
         for sample in samples:
-            table = measure.read_table(sample / f"dac_{index}.txt", 2)
-            transfer = measure.settled_values(table[:, 0], table[:, 1], step_end, 2e-6)
+            transfer = np.loadtxt(sample / f"dac_levels_{index}.txt")
             panel.plot(np.arange(1, 32), measure.dnl_lsb(transfer), linewidth=0.6, color="C0", alpha=0.5)
         panel.axhline(0.5, color="0.4", linestyle="--", linewidth=0.8)
         panel.axhline(-0.5, color="0.4", linestyle="--", linewidth=0.8)

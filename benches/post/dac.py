@@ -17,6 +17,7 @@ for index, name, unit, scale in ((0, "low", "na", 1e9), (1, "high", "ua", 1e6)):
     off = measure.settled_value(table[:, 0], table[:, 1], 15e-6, 20e-6)
     transfer = measure.settled_values(table[:, 0], table[:, 1], step_end, 2e-6)
     print(f"dac: {name} range: {1e12 * off:.3f} pA into sum with test mode off", flush=True)
+    np.savetxt(run / f"dac_levels_{index}.txt", transfer, header="current_a at codes 0 to 31")
 
     # take the DNL with the end-point LSB
     dnl = measure.dnl_lsb(transfer)

@@ -17,6 +17,9 @@ run = Path(os.environ.get("SIGNOFF_DIR", "."))
 table = measure.read_table(run / "trim.txt", 2)
 offset = measure.settled_values(table[:, 0], table[:, 1], SLOT_END_S, 5e-6)
 
+# keep the settled levels for the datasheet's curve
+np.savetxt(run / "trim_levels.txt", np.column_stack([CODES, offset]), header="code vout_vcm_v")
+
 # steps between neighbouring codes, negative where the trim runs backwards
 steps = np.diff(offset)
 for code, value in zip(CODES, offset):

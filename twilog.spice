@@ -18,7 +18,7 @@ xbias u1 u2 u3 u1b u2b u3b d1 d2 d3 d4 d1b d2b d3b d4b
 * signal path, sum is the input pin
 xcore iin iin vcm vlog ref ib1 iauxp iauxn u1 u2 u3 d1b d2b d3b d4b vdda vss logcore
 xref ref vcm vlog ib2 vdda vss refleg
-xbuf vlog fb fb vcm vout vtest tst tstb ib3 vdda vss outbuf
+xbuf vlog fb fb vcm vout vtest tst tstb vss vdda vss vss vss vss vss vdda vdda vdda vdda vdda ib3 vdda vss outbuf
 
 * test current DAC into sum
 xdac idac iin b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b lo lob hi hib tst tstb vdda vss testdac

@@ -4,7 +4,7 @@ vsupply vdda 0 {vdd}
 
 * vlog held at vcm, so vout - vcm is four times the buffer's input offset
 vref vcm 0 1.4
-xbuf vcm fb fb vcm vout vtest 0 vdda ib vdda 0 outbuf
+xbuf vcm fb fb vcm vout vtest 0 vdda 0 vdda 0 0 0 0 0 vdda vdda vdda vdda vdda ib vdda 0 outbuf
 ibias ib 0 5u
 cadc vout 0 10p
 

@@ -1,5 +1,6 @@
 * Twilog output buffer
-.subckt outbuf vlog fb fbsense vcm vout vtest test testb ib vdda vss
+.subckt outbuf vlog fb fbsense vcm vout vtest test testb flat flatb st0 st1 st2 st3 st4 st0b st1b st2b st3b st4b
++ ib vdda vss
 
 * buffer A3, gain 1 + Rf/Rg = 4
 * The inverting input is the port fbsense, joined to the divider tap fb at the top level for the loop testbench.

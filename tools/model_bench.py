@@ -275,7 +275,7 @@ evlog vlog vcm dv 0 1
 xcw2 vlog 0 cparasitic c=20f
 
 * buffer with test mode off, its bias current as the bias block gives it
-xbuf vlog fb fb vcm vout vtest 0 vdda ib3 vdda 0 outbuf
+xbuf vlog fb fb vcm vout vtest 0 vdda 0 vdda 0 0 0 0 0 vdda vdda vdda vdda vdda ib3 vdda 0 outbuf
 iib3 ib3 0 {bias['ib3']:.9g}
 
 * ADC input and the tester's load behind the test gate

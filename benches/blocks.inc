@@ -1,5 +1,5 @@
 * Twilog blocks wired as at the top level, with a probe source at each loop's break point
-.param trim_in=0
+.param trim_in=0 flat_in=0 strim_in=0
 
 * input level in amperes, which picks the operating-point guess; a testbench sets its own
 .param level=1u
@@ -24,11 +24,13 @@ bdn2b d2b 0 v='vdd - v(d2)'
 bdn3b d3b 0 v='vdd - v(d3)'
 bdn4b d4b 0 v='vdd - v(d4)'
 
+.include benches/strim.inc
+
 * blocks
 xbias u1 u2 u3 u1b u2b u3b d1 d2 d3 d4 d1b d2b d3b d4b ref idac iauxp iauxn ib1 ib2 ib3 vcm vcmsense vdda 0 bias
 xcore sum sense vcm vlog_core ref ib1 iauxp iauxn u1 u2 u3 d1b d2b d3b d4b vdda 0 logcore
 xref ref vcm vlog ib2 vdda 0 refleg
-xbuf vlog fb fbsense vcm vout vtest 0 vdda 0 vdda 0 0 0 0 0 vdda vdda vdda vdda vdda ib3 vdda 0 outbuf
+xbuf vlog fb fbsense vcm vout vtest 0 vdda flat flatb st0 st1 st2 st3 st4 st0b st1b st2b st3b st4b ib3 vdda 0 outbuf
 
 * loop break points, each a probe source that its loop testbench drives
 .param ac_log=0 ac_reference=0 ac_buffer=0 ac_vcm=0

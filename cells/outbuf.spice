@@ -2,15 +2,129 @@
 .subckt outbuf vlog fb fbsense vcm vout vtest test testb flat flatb st0 st1 st2 st3 st4 st0b st1b st2b st3b st4b
 + ib vdda vss
 
-* buffer A3, gain 1 + Rf/Rg = 4
-* The inverting input is the port fbsense, joined to the divider tap fb at the top level for the loop testbench.
+* buffer A3, gain 1 + Rf/Rg = 4 in the plain mode
+* The inverting input is the port fbsense, joined to the tap port fb at the top level for the loop testbench.
 xa3 vlog fbsense vout ib vdda vss opamp
 
 * Rf of three units and Rg of one, identical 50 kOhm rppd
 xrf1 vout f1 vss rppd w=1u l=192u
 xrf2 f1 f2 vss rppd w=1u l=192u
-xrf3 f2 fb vss rppd w=1u l=192u
-xrg fb vcm vss rppd w=1u l=192u
+xrf3 f2 fbp vss rppd w=1u l=192u
+xrg fbp vcm vss rppd w=1u l=192u
+
+* tap select
+* Both gates carry only A3's input current, so their on-resistance never enters either gain.
+xmtap_pn fbp flatb fb vss sg13_hv_nmos w=2u l=0.45u
+xmtap_pp fbp flat fb vdda sg13_hv_pmos w=4u l=0.4u
+xmtap_fn fbf flat fb vss sg13_hv_nmos w=2u l=0.45u
+xmtap_fp fbf flatb fb vdda sg13_hv_pmos w=4u l=0.4u
+
+* flat network, gain 1 + Rf'/Rg' = 3.909 at 27 C, code 0
+* Rf' is 16 units Q in series at code 0, each Q an rhigh and an rppd in series, 10.02 kOhm at 27 C with 72 %
+* of it rhigh. Rg' is rsil to vcm. The lengths come from the kit's resistors simulated at 0, 27 and 70 C, not
+* from tc1: Q is 10.69k, 10.02k, 9.35k and Rg' 50.4k, 55.0k, 62.4k, which fits G(T) within 0.02 %.
+* Every device is 5 um wide so that the Rf' rhigh area (2100 um2 at code 0) keeps the gain's mismatch to
+* 0.06 % (one sigma), rhigh's 5 %um dominating.
+
+* top switch, off in the plain mode
+* 60u/120u: 100 Ohm worst (ss, vout at 2 V), 0.06 % of Rf'
+xmtop_n vout flat ftop vss sg13_hv_nmos w=60u l=0.45u ng=6
+xmtop_p vout flatb ftop vdda sg13_hv_pmos w=120u l=0.4u ng=12
+
+* phase lead across Rf'
+* The trim gates and the resistors put about 2 pF on the lower end of Rf', which cost 24 deg at strim -16.
+* 1 pF from ftop to the tap restores the high-frequency feedback; its bottom plate is on the driven ftop.
+xclead fbf ftop cap_cmim w=25.8u l=25.8u
+
+* Rf' base, 12 Q
+xhb1 ftop hb1 vss rhigh w=5u l=26u
+xpb1 hb1 pb1 vss rppd w=5u l=53.75u
+xhb2 pb1 hb2 vss rhigh w=5u l=26u
+xpb2 hb2 pb2 vss rppd w=5u l=53.75u
+xhb3 pb2 hb3 vss rhigh w=5u l=26u
+xpb3 hb3 pb3 vss rppd w=5u l=53.75u
+xhb4 pb3 hb4 vss rhigh w=5u l=26u
+xpb4 hb4 pb4 vss rppd w=5u l=53.75u
+xhb5 pb4 hb5 vss rhigh w=5u l=26u
+xpb5 hb5 pb5 vss rppd w=5u l=53.75u
+xhb6 pb5 hb6 vss rhigh w=5u l=26u
+xpb6 hb6 pb6 vss rppd w=5u l=53.75u
+xhb7 pb6 hb7 vss rhigh w=5u l=26u
+xpb7 hb7 pb7 vss rppd w=5u l=53.75u
+xhb8 pb7 hb8 vss rhigh w=5u l=26u
+xpb8 hb8 pb8 vss rppd w=5u l=53.75u
+xhb9 pb8 hb9 vss rhigh w=5u l=26u
+xpb9 hb9 pb9 vss rppd w=5u l=53.75u
+xhb10 pb9 hb10 vss rhigh w=5u l=26u
+xpb10 hb10 pb10 vss rppd w=5u l=53.75u
+xhb11 pb10 hb11 vss rhigh w=5u l=26u
+xpb11 hb11 pb11 vss rppd w=5u l=53.75u
+xhb12 pb11 hb12 vss rhigh w=5u l=22u
+xpb12 hb12 t4 vss rppd w=5u l=45.48u
+
+* slope trim, Rf' = (48 + u) Q/4 with u = strim + 16, a step of 1/64 of Rf' at code 0
+* Each bit is a segment of whole Q units, so every code keeps Rf''s mix. A bypass gate shorts a segment whose
+* bit of u is clear. The gates sit on the low end of Rf', within 0.6 V of vcm, where both halves conduct.
+* Each gate is 40u/80u, 65 Ohm at tt and 100 Ohm worst. At code 0 four are closed, so the switches and
+* the top switch add 0.2 % to Rf' at tt, which Rg' takes up. Their drift of roughly +0.4 %/K moves the
+* gain by under 0.03 % from 0 C to 70 C, against the 1 % flatness budget.
+
+* bit 4, 4 Qt, in when st4 is low
+xh41 t4 h41 vss rhigh w=5u l=27u
+xp41 h41 p41 vss rppd w=5u l=55.82u
+xh42 p41 h42 vss rhigh w=5u l=27u
+xp42 h42 p42 vss rppd w=5u l=55.82u
+xh43 p42 h43 vss rhigh w=5u l=27u
+xp43 h43 p43 vss rppd w=5u l=55.82u
+xh44 p43 h44 vss rhigh w=5u l=27u
+xp44 h44 t3 vss rppd w=5u l=55.82u
+xms4n t4 st4 t3 vss sg13_hv_nmos w=40u l=0.45u ng=4
+xms4p t4 st4b t3 vdda sg13_hv_pmos w=80u l=0.4u ng=8
+
+* bit 3, 2 Qt, in when st3 is high
+xh31 t3 h31 vss rhigh w=5u l=27u
+xp31 h31 p31 vss rppd w=5u l=55.82u
+xh32 p31 h32 vss rhigh w=5u l=27u
+xp32 h32 t2 vss rppd w=5u l=55.82u
+xms3n t3 st3b t2 vss sg13_hv_nmos w=40u l=0.45u ng=4
+xms3p t3 st3 t2 vdda sg13_hv_pmos w=80u l=0.4u ng=8
+
+* bit 2, 1 Qt
+xh21 t2 h21 vss rhigh w=5u l=27u
+xp21 h21 t1 vss rppd w=5u l=55.82u
+xms2n t2 st2b t1 vss sg13_hv_nmos w=40u l=0.45u ng=4
+xms2p t2 st2 t1 vdda sg13_hv_pmos w=80u l=0.4u ng=8
+
+* bit 1, 2 Qt in parallel
+xh11 t1 h11 vss rhigh w=5u l=27u
+xp11 h11 t0 vss rppd w=5u l=55.82u
+xh12 t1 h12 vss rhigh w=5u l=27u
+xp12 h12 t0 vss rppd w=5u l=55.82u
+xms1n t1 st1b t0 vss sg13_hv_nmos w=40u l=0.45u ng=4
+xms1p t1 st1 t0 vdda sg13_hv_pmos w=80u l=0.4u ng=8
+
+* bit 0, 4 Qt in parallel
+xh01 t0 h01 vss rhigh w=5u l=27u
+xp01 h01 fbf vss rppd w=5u l=55.82u
+xh02 t0 h02 vss rhigh w=5u l=27u
+xp02 h02 fbf vss rppd w=5u l=55.82u
+xh03 t0 h03 vss rhigh w=5u l=27u
+xp03 h03 fbf vss rppd w=5u l=55.82u
+xh04 t0 h04 vss rhigh w=5u l=27u
+xp04 h04 fbf vss rppd w=5u l=55.82u
+xms0n t0 st0b fbf vss sg13_hv_nmos w=40u l=0.45u ng=4
+xms0p t0 st0 fbf vdda sg13_hv_pmos w=80u l=0.4u ng=8
+
+* Rg', eight rsil segments
+* 1 um wide keeps the 7900 squares to 7900 um2, whose 1.4 %um mismatch is 0.02 %.
+xg1 fbf g1 vss rsil w=1u l=1003.8u
+xg2 g1 g2 vss rsil w=1u l=1003.8u
+xg3 g2 g3 vss rsil w=1u l=1003.8u
+xg4 g3 g4 vss rsil w=1u l=1003.8u
+xg5 g4 g5 vss rsil w=1u l=1003.8u
+xg6 g5 g6 vss rsil w=1u l=1003.8u
+xg7 g6 g7 vss rsil w=1u l=1003.8u
+xg8 g7 vcm vss rsil w=1u l=1003.8u
 
 * test pin gate
 xmtn vout test vtest vss sg13_hv_nmos w=4u l=0.45u
@@ -20,4 +134,6 @@ xmtp vout testb vtest vdda sg13_hv_pmos w=8u l=0.4u
 xcw1 vout vss cparasitic c=30f
 xcw2 fb vss cparasitic c=10f
 xcw3 vtest vss cparasitic c=50f
+xcw4 fbf vss cparasitic c=20f
+xcw5 ftop vss cparasitic c=20f
 .ends outbuf

@@ -13,6 +13,7 @@ CASES = {
     "loop_overload": ["20u", "50u", "100u"],
     "loop_reference": ["10n_-4", "10n_0", "10n_3", "10u_-4", "10u_0", "10u_3"],
     "loop_buffer": ["-4", "0", "3"],
+    "loop_buffer_flat": ["-16", "15"],
     "loop_vcm": ["-4", "0", "3"],
 }
 bench = sys.argv[1]

@@ -19,24 +19,25 @@ xmtap_pp fbp flat fb vdda sg13_hv_pmos w=4u l=0.4u
 xmtap_fn fbf flat fb vss sg13_hv_nmos w=2u l=0.45u
 xmtap_fp fbf flatb fb vdda sg13_hv_pmos w=4u l=0.4u
 
-* flat network, gain 1 + Rf'/Rg' = 3.909 at 27 C, code 0
-* Rf' is 16 units Q in series at code 0, each Q an rhigh and an rppd in series, 10.02 kOhm at 27 C with 72 %
-* of it rhigh. Rg' is rsil to vcm. The lengths come from the kit's resistors simulated at 0, 27 and 70 C, not
-* from tc1: Q is 10.69k, 10.02k, 9.35k and Rg' 50.4k, 55.0k, 62.4k, which fits G(T) within 0.02 %.
-* Every device is 5 um wide so that the Rf' rhigh area (2100 um2 at code 0) keeps the gain's mismatch to
-* 0.06 % (one sigma), rhigh's 5 %um dominating.
+* flat network, gain 1 + Rf'/Rg' = 3.909 at 27 C, strim 0
+* Rf' is built of units Q, each an rhigh and an rppd in series with 72 % of it rhigh, and Rg' is rsil to vcm.
+* The lengths were fitted to simulations of the kit's resistors at 0, 27 and 70 C, not to tc1. Q is 10.47k,
+* 10.02k, 9.36k and Rg' 50.6k, 55.2k, 62.6k, so the ratio follows G(T) - 1 within 0.05 % of the gain.
+* Every rhigh and rppd is 5 um wide because rhigh's mismatch (5 %um) dominates: its 2080 um2 in Rf' at
+* strim 0 hold the gain's mismatch near 0.06 % (one sigma, 0.18 % at three).
 
 * top switch, off in the plain mode
-* 60u/120u: 100 Ohm worst (ss, vout at 2 V), 0.06 % of Rf'
+* 60u/120u: 42 Ohm at tt and 92 Ohm worst (ss, vout at 2 V), 0.06 % of Rf'
 xmtop_n vout flat ftop vss sg13_hv_nmos w=60u l=0.45u ng=6
 xmtop_p vout flatb ftop vdda sg13_hv_pmos w=120u l=0.4u ng=12
 
 * phase lead across Rf'
-* The trim gates and the resistors put about 2 pF on the lower end of Rf', which cost 24 deg at strim -16.
-* 1 pF from ftop to the tap restores the high-frequency feedback; its bottom plate is on the driven ftop.
+* The trim gates and the resistors load the lower end of Rf', which cost 24 deg of margin at the fast corner
+* and strim -16. 1 pF from ftop to the tap restores the feedback at high frequency, and its bottom plate is on
+* the driven ftop.
 xclead fbf ftop cap_cmim w=25.8u l=25.8u
 
-* Rf' base, 12 Q
+* Rf' base, 11 Q and a shortened one (22/26 of Q), so that Rf' is 16 Q at strim 0
 xhb1 ftop hb1 vss rhigh w=5u l=26u
 xpb1 hb1 pb1 vss rppd w=5u l=53.75u
 xhb2 pb1 hb2 vss rhigh w=5u l=26u
@@ -62,12 +63,15 @@ xpb11 hb11 pb11 vss rppd w=5u l=53.75u
 xhb12 pb11 hb12 vss rhigh w=5u l=22u
 xpb12 hb12 t4 vss rppd w=5u l=45.48u
 
-* slope trim, Rf' = (48 + u) Q/4 with u = strim + 16, a step of 1/64 of Rf' at code 0
-* Each bit is a segment of whole Q units, so every code keeps Rf''s mix. A bypass gate shorts a segment whose
-* bit of u is clear. The gates sit on the low end of Rf', within 0.6 V of vcm, where both halves conduct.
-* Each gate is 40u/80u, 65 Ohm at tt and 100 Ohm worst. At code 0 four are closed, so the switches and
-* the top switch add 0.2 % to Rf' at tt, which Rg' takes up. Their drift of roughly +0.4 %/K moves the
-* gain by under 0.03 % from 0 C to 70 C, against the 1 % flatness budget.
+* slope trim
+* The trim unit Qt is Q lengthened by 27/26, and bit k adds 2^k Qt/4 when it is in, so a step is 1.6 % of
+* the ratio at strim 0 and strim -16 and +15 reach -25.9 % and +24.1 %. Every bit is made of whole Qt
+* units, so no code moves Rf''s mix. Bits 0 to 3 are in when set, bit 4 when clear (u = strim + 16).
+* A bypass gate shorts a segment that is out. The gates sit on the low end of Rf', within 0.6 V of vcm,
+* where both halves conduct. Each is 40u/80u, 63 Ohm at tt, 100 Ohm at ss and 140 Ohm at ss with its node
+* at 2 V. At strim 0 four are closed, so they and the top switch add 0.2 % to Rf' at tt, which Rg' takes up.
+* They drift about +0.35 %/K, which moves the gain by about 0.03 % from 0 C to 70 C, well inside the 1 %
+* flatness budget.
 
 * bit 4, 4 Qt, in when st4 is low
 xh41 t4 h41 vss rhigh w=5u l=27u
@@ -116,7 +120,7 @@ xms0n t0 st0b fbf vss sg13_hv_nmos w=40u l=0.45u ng=4
 xms0p t0 st0 fbf vdda sg13_hv_pmos w=80u l=0.4u ng=8
 
 * Rg', eight rsil segments
-* 1 um wide keeps the 7900 squares to 7900 um2, whose 1.4 %um mismatch is 0.02 %.
+* 1 um wide keeps the 7900 squares to 8000 um2, whose mismatch (1.4 %um) is 0.02 %.
 xg1 fbf g1 vss rsil w=1u l=1003.8u
 xg2 g1 g2 vss rsil w=1u l=1003.8u
 xg3 g2 g3 vss rsil w=1u l=1003.8u

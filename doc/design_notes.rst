@@ -250,3 +250,23 @@ The model bench's decks could not find the top level
    ``benches/dut.inc`` includes ``twilog.spice`` by a path relative to the project, which fails from a run
    folder. The bench adds the project's root to ngspice's sourcepath in the .spiceinit that it writes, and sets
    PDK to ihp-sg13g2 there, because a PDK variable left at another kit stops the kit's OSDI models loading.
+
+Output buffer, flat mode
+------------------------
+
+The flat loop lost its margin to the network's capacitance
+   With the trim's bypass gates at 40u/80u and the resistors' own capacitance on the lower end of Rf', A3's
+   loop in the flat mode had 56.8 deg at the fast corner and strim -16 (``loop_buffer_flat``, schematic),
+   against 85 deg with ideal resistors of the same values. Smaller gates (10u/20u) gave 68.5 deg but put 1 kOhm
+   of switch resistance into Rf' at strim 0. A 1 pF cmim from the top of Rf' to the flat tap restores the
+   feedback at high frequency, and the margin is now 74.0 deg there.
+
+The step fell short of the trim's reach
+   With the trim units equal to Rf''s unit, a step was 1/64 of Rf' and the closed gates took a little off each
+   step, so strim +15 reached only +23.2 % of the ratio. The trim units are now 27/26 of Rf''s unit, and the
+   base of Rf' is shortened by the same resistance, which keeps the ratio at strim 0 and reaches -25.9 % and
+   +24.1 %.
+
+A loop variable named temp stopped the flat gain testbench
+   ``foreach temp ...`` in .control makes ngspice read the loop variable as the option temp and fail with "bad
+   type given for option temp". The testbench names its loop variable ``celsius``.

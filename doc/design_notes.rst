@@ -256,9 +256,9 @@ Output buffer, flat mode
 
 The flat loop lost its margin to the network's capacitance
    With the trim's bypass gates at 40u/80u and the resistors' own capacitance on the lower end of Rf', A3's
-   loop in the flat mode had 56.8 deg at the fast corner and strim -16 (``loop_buffer_flat``, schematic),
-   against 85 deg with ideal resistors of the same values. Smaller gates (10u/20u) gave 68.5 deg but put 1 kOhm
-   of switch resistance into Rf' at strim 0. A 1 pF cmim from the top of Rf' to the flat tap restores the
+   loop in the flat mode had 56.8 deg at the fast corner and strim -16 (``loop_buffer_flat``, schematic). The
+   buffer alone at that corner had 60.9 deg, and 85 deg with ideal resistors of the same values in place of the
+   network. Smaller gates (10u/20u) gave 68.5 deg but put 1 kOhm of switch resistance into Rf' at strim 0. A 1 pF cmim from the top of Rf' to the flat tap restores the
    feedback at high frequency, and the margin is now 74.0 deg there.
 
 The step fell short of the trim's reach

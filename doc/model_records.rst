@@ -119,6 +119,43 @@ Without Vos the agreement is 1.0 to 1.5 mV, without re 0.26 to 0.42 mV, and with
 so leaving it out moves the agreement by under 2 uV. At 10 nA and tt the model's -3 dB bandwidth is
 4.96 kHz, and the ``bandwidth`` testbench gives 4.94 kHz on transistors.
 
+Fitted and unfitted points
+--------------------------
+
+The core's transfer is fitted on the same 25 points from 10 nA to 10 uA, at the corner's own temperature and
+trim 000, on which ``agreement_mv`` then compares the model with the chain. The row therefore tests mainly
+that the chain splits into the blocks as the model assumes, and not how the model extrapolates. Every other
+point in these records lies outside the fit, and the table gives the model less the transistors there, from
+the ``make model_sweep`` and ``make model_temperature`` runs at tt below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - In the fit
+     - Model less transistors
+   * - 10 nA to 10 uA, 27 C, trim 000 (25 points)
+     - yes
+     - within 0.017 mV
+   * - 1 nA, 27 C
+     - no
+     - -0.27 mV
+   * - 100 uA, 27 C
+     - no
+     - +0.14 mV
+   * - 1 uA, 0 C
+     - no
+     - -0.12 mV
+   * - 1 uA, 70 C
+     - no
+     - +0.23 mV
+   * - slope at 0 C and 70 C
+     - no
+     - 0.000 % and -0.004 % of slope
+
+The trim codes other than 000 are not compared with the transistors in these records. Their Iref values
+come from the bias block at each code, and the ``law_trim`` testbench holds their conformance.
+
 Temperature and trim sweep
 --------------------------
 

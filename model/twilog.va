@@ -57,8 +57,25 @@ module twilog(iin, vout, vcm);
     parameter real vos = -1.17e-3;
     parameter real fbuf = 600e3 from (0:inf);
 
+    // flat mode: Rf'/Rg' at tfit and strim 0, one code's share of it, the output offset there
+    parameter integer flat = 0 from [0:1];
+    parameter integer strim = 0 from [-16:15];
+    parameter real ratio0 = 2.909 from (0:inf);
+    parameter real step = 0.0162;
+    parameter real vosflat = -1.0e-3;
+
+    // Rf' is rhigh and rppd in series, xhigh of it rhigh at tnom, and Rg' is rsil
+    parameter real xhigh = 0.72 from [0:1];
+    parameter real tch1 = -2.3e-3;
+    parameter real tch2 = 2.1e-6;
+    parameter real tcp1 = 170e-6;
+    parameter real tcp2 = 0.4e-6;
+    parameter real tcs1 = 3.1e-3;
+    parameter real tcs2 = 0.3e-6;
+
     real tk, tkfit, ratio, vt, nft, is1t, is2t, ireffit, ireft, rnow, rfit;
     real ileakt, vj1, vj2, i1, i2, vbe1, vbe2;
+    real gainnow, vosnow, gainflat, gainflatfit;
 
     // base-emitter depletion charge over Cje, straight above fc*pe
     analog function real qje;
@@ -70,6 +87,23 @@ module twilog(iin, vout, vcm);
                 qje = pe / (1.0 - me) * (1.0 - pow(1.0 - v / pe, 1.0 - me));
             else
                 qje = pe / (1.0 - me) * (1.0 - pow(1.0 - fc, 1.0 - me)) + pow(1.0 - fc, -me) * (v - knee);
+        end
+    endfunction
+
+    // Rf'/Rg' at a temperature in C, from each kind's law about tnom
+    analog function real flatratio;
+        input tc, tfit, tnom, code, ratio0, step, xhigh, tch1, tch2, tcp1, tcp2, tcs1, tcs2;
+        real tc, tfit, tnom, code, ratio0, step, xhigh, tch1, tch2, tcp1, tcp2, tcs1, tcs2;
+        real d, dfit, rfnow, rffit, rgnow, rgfit;
+        begin
+            d = tc - tnom;
+            dfit = tfit - tnom;
+            rfnow = xhigh * (1.0 + tch1 * d + tch2 * d * d) + (1.0 - xhigh) * (1.0 + tcp1 * d + tcp2 * d * d);
+            rffit = xhigh * (1.0 + tch1 * dfit + tch2 * dfit * dfit)
+                + (1.0 - xhigh) * (1.0 + tcp1 * dfit + tcp2 * dfit * dfit);
+            rgnow = 1.0 + tcs1 * d + tcs2 * d * d;
+            rgfit = 1.0 + tcs1 * dfit + tcs2 * dfit * dfit;
+            flatratio = ratio0 * (1.0 + step * code) * (rfnow / rffit) * (rgfit / rgnow);
         end
     endfunction
 
@@ -122,8 +156,20 @@ module twilog(iin, vout, vcm);
         // vlog - vcm
         V(lg) <+ vbe2 - vbe1;
 
+        // A3's gain, 1 + Rf'/Rg' in the flat mode, with its input offset held
+        if (flat) begin
+            gainflat = 1.0 + flatratio(tk - `P_CELSIUS0, tfit, tnom, strim, ratio0, step, xhigh,
+                tch1, tch2, tcp1, tcp2, tcs1, tcs2);
+            gainflatfit = 1.0 + ratio0;
+            gainnow = gainflat;
+            vosnow = vosflat * gainflat / gainflatfit;
+        end else begin
+            gainnow = gain;
+            vosnow = vos;
+        end
+
         // A3 with its pole, referred to vcm
-        I(ob) <+ V(ob) - gain * V(lg) - vos;
+        I(ob) <+ V(ob) - gainnow * V(lg) - vosnow;
         I(ob) <+ ddt(V(ob)) / (`M_TWO_PI * fbuf);
         V(vout, vcm) <+ V(ob);
     end

@@ -124,25 +124,27 @@ def step(spec, target):
 
 
 def temperature(source, target):
-    """The model's law at 0, 27 and 70 C, trim 000, with the transistors' points."""
+    """The model's law at 0, 27 and 70 C, trim 000, in both modes, with the transistors' points."""
     with open(source, newline="") as handle:
         rows = list(csv.DictReader(handle))
-    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    for color, temp in zip(("C0", "C1", "C3"), (0, 27, 70)):
-        for kind in ("model", "transistors"):
-            chosen = [row for row in rows if row["source"] == kind and abs(float(row["temp_c"]) - temp) < 0.01]
-            if not chosen:
-                raise SystemExit(f"curves: no {kind} rows at {temp} C in {source}")
-            current = np.array([float(row["iin_a"]) for row in chosen])
-            output = np.array([1e3 * float(row["vout_vcm_v"]) for row in chosen])
-            if kind == "model":
-                slope, _ = measure.fit_log_line(current, output)
-                axes.semilogx(current, output, "-", color=color, linewidth=1.2,
-                              label=f"{temp} C, {-slope:.1f} mV/dec")
-            else:
-                axes.semilogx(current[::4], output[::4], "o", color=color, markersize=4, fillstyle="none")
-    axes.plot([], [], "o", color="0.3", fillstyle="none", label="transistors, extracted core")
-    _label(axes, "iin (A)", "vout - vcm (mV)", "Law over temperature at tt, trim 000 (model, lines)")
+    figure, panels = plt.subplots(1, 2, figsize=(SIZE[0] * 1.6, SIZE[1]), dpi=DPI, sharey=True)
+    for axes, suffix, title in zip(panels, ("", "_flat"), ("Plain mode", "Flat mode, strim 0")):
+        for color, temp in zip(("C0", "C1", "C3"), (0, 27, 70)):
+            for kind in ("model", "transistors"):
+                chosen = [row for row in rows
+                          if row["source"] == kind + suffix and abs(float(row["temp_c"]) - temp) < 0.01]
+                if not chosen:
+                    raise SystemExit(f"curves: no {kind + suffix} rows at {temp} C in {source}")
+                current = np.array([float(row["iin_a"]) for row in chosen])
+                output = np.array([1e3 * float(row["vout_vcm_v"]) for row in chosen])
+                if kind == "model":
+                    slope, _ = measure.fit_log_line(current, output)
+                    axes.semilogx(current, output, "-", color=color, linewidth=1.2,
+                                  label=f"{temp} C, {-slope:.1f} mV/dec")
+                else:
+                    axes.semilogx(current[::4], output[::4], "o", color=color, markersize=4, fillstyle="none")
+        axes.plot([], [], "o", color="0.3", fillstyle="none", label="transistors, extracted core")
+        _label(axes, "iin (A)", "vout - vcm (mV)", f"{title}, tt, trim 000 (model, lines)")
     _save(figure, target)
 
 

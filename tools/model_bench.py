@@ -21,6 +21,10 @@ FIT_LOW, FIT_HIGH = 0.0, 3.0
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# flat network: resistor temperatures, and the strim codes at which the flat gain is taken
+RESISTOR_TEMPERATURES = (0, 27, 70)
+FLAT_CODES = (-16, 0, 15)
+
 # bias outputs held at their working voltages in the chain (op-amp bias diodes, Mg, the clamp replica)
 HOLD = {"ib": "vdd-0.86", "iauxp": "0.92", "iauxn": "0.11"}
 
@@ -263,7 +267,15 @@ print cf
     return "".join(lines)
 
 
-def buffer_deck(env, bias, low, high):
+def buffer_controls(flat=False, code=0):
+    # outbuf's mode ports at vdda levels: flat, flatb, st0..st4, st0b..st4b, strim in two's complement
+    if not flat:
+        return "0 vdda 0 0 0 0 0 vdda vdda vdda vdda vdda"
+    bits = [(code % 32) >> bit & 1 for bit in range(5)]
+    return " ".join(["vdda", "0"] + ["vdda" if bit else "0" for bit in bits] + ["0" if bit else "vdda" for bit in bits])
+
+
+def buffer_deck(env, bias, low, high, flat=False, code=0, stem="buffer"):
     step = (high - low) / 40
     return header("Twilog model bench, output buffer into its load", env) + (
         f"""vsupply vdda 0 {{vdd}}
@@ -275,7 +287,7 @@ evlog vlog vcm dv 0 1
 xcw2 vlog 0 cparasitic c=20f
 
 * buffer with test mode off, its bias current as the bias block gives it
-xbuf vlog fb fb vcm vout vtest 0 vdda 0 vdda 0 0 0 0 0 vdda vdda vdda vdda vdda ib3 vdda 0 outbuf
+xbuf vlog fb fb vcm vout vtest 0 vdda {buffer_controls(flat, code)} ib3 vdda 0 outbuf
 iib3 ib3 0 {bias['ib3']:.9g}
 
 * ADC input and the tester's load behind the test gate
@@ -285,7 +297,7 @@ ctester vtest 0 20p
 .control
 save v(dv) v(vout) v(vcm)
 dc vdiff {low:.6f} {high:.6f} {step:.6f}
-wrdata buffer.txt v(dv) v(vout)-v(vcm)
+wrdata {stem}.txt v(dv) v(vout)-v(vcm)
 destroy
 ac dec 40 1k 100meg
 let mag = abs(v(vout))
@@ -296,6 +308,50 @@ print fbuf_hz
 .end
 """
     )
+
+
+def network_units():
+    # the flat network's first rhigh, the rppd of its width in series with it, and the first rsil
+    schematic = (ROOT / "cells" / "outbuf.spice").read_text()
+    devices = re.findall(r"^x\S+\s+\S+\s+\S+\s+\S+\s+(rhigh|rppd|rsil)\s+w=(\S+)\s+l=(\S+)",
+                         schematic, flags=re.MULTILINE)
+    high = next((device for device in devices if device[0] == "rhigh"), None)
+    silicide = next((device for device in devices if device[0] == "rsil"), None)
+    poly = next((device for device in devices if device[0] == "rppd" and high and device[1] == high[1]), None)
+    if not (high and poly and silicide):
+        raise BenchError("cells/outbuf.spice holds no flat network of rhigh, rppd and rsil")
+    return {"high": high[1:], "poly": poly[1:], "silicide": silicide[1:]}
+
+
+def resistor_deck(env, units):
+    lines = [header("Twilog model bench, the flat network's resistor kinds", env)]
+    for name, (width, length) in units.items():
+        kind = {"high": "rhigh", "poly": "rppd", "silicide": "rsil"}[name]
+        lines.append(f"i{name} 0 n_{name} 1u\nx{name} n_{name} 0 0 {kind} w={width} l={length}\n")
+    lines.append(".control\n")
+    for temp in RESISTOR_TEMPERATURES:
+        lines.append(f"option temp={temp}\nop\n")
+        for name in units:
+            lines.append(f"let r_{name}_{temp} = v(n_{name})*1e6\nprint r_{name}_{temp}\n")
+        lines.append("destroy\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def resistor_laws(output, units):
+    """Each kind's tc1 and tc2 about 27 C, and rhigh's share of an rhigh and rppd pair, from the kit."""
+    names = [f"r_{name}_{temp}" for temp in RESISTOR_TEMPERATURES for name in units]
+    found = values(output, names, "resistors")
+    ohms = {temp: {name: found[f"r_{name}_{temp}"] for name in units} for temp in RESISTOR_TEMPERATURES}
+    cold, warm = RESISTOR_TEMPERATURES[0] - 27, RESISTOR_TEMPERATURES[2] - 27
+    laws = {}
+    for name in units:
+        cold_ratio = ohms[RESISTOR_TEMPERATURES[0]][name] / ohms[27][name] - 1
+        warm_ratio = ohms[RESISTOR_TEMPERATURES[2]][name] / ohms[27][name] - 1
+        tc2 = (warm_ratio / warm - cold_ratio / cold) / (warm - cold)
+        laws[name] = (cold_ratio / cold - tc2 * cold, tc2)
+    share = ohms[27]["high"] / (ohms[27]["high"] + ohms[27]["poly"])
+    return laws, share
 
 
 def model_line(parameters):
@@ -327,13 +383,16 @@ wrdata model.txt current v(vout)-v(vcm)
     )
 
 
-def chain_deck(env, low=FIT_LOW, high=FIT_HIGH, stem="chain", temp=None):
+def chain_deck(env, low=FIT_LOW, high=FIT_HIGH, stem="chain", temp=None, flat=False):
     setting = "" if temp is None else f"option temp={temp}\n"
+    if flat:
+        setting = "alterparam flat_in=1\nreset\n" + setting
     return header("Twilog model bench, whole chain on transistors", env) + (
         f""".include {ROOT}/benches/dut.inc
 .include {ROOT}/benches/supplies.inc
 .include {ROOT}/benches/pins.inc
 .include {ROOT}/benches/trim_pins.inc
+.include {ROOT}/benches/flat_pins.inc
 .include {ROOT}/benches/nodeset.inc
 
 .param level=1u
@@ -407,12 +466,34 @@ def take_parameters(env, folder):
         flush=True,
     )
 
+    # take the flat gain at three codes and the offset at code 0, and each resistor kind's law
+    gains = {}
+    for code in FLAT_CODES:
+        stem = f"buffer_flat_{code_name(code)}"
+        run_deck(folder, stem, buffer_deck(env, bias, low, high, flat=True, code=code, stem=stem))
+        table = measure.read_table(folder / f"{stem}.txt", 3)
+        gains[code], flat_offset, error, worst = model_fit.fit_gain(table[:, 1], table[:, 2])
+        if code == 0:
+            vosflat = flat_offset
+    step_fit = np.polyfit(FLAT_CODES, [gains[code] - 1 for code in FLAT_CODES], 1)[0] / (gains[0] - 1)
+    units = network_units()
+    laws, share = resistor_laws(run_deck(folder, "resistors", resistor_deck(env, units)), units)
+    print(
+        f"buffer, flat mode: G {gains[-16]:.5f}, {gains[0]:.5f}, {gains[15]:.5f} at strim -16, 0, +15, "
+        f"step {100 * step_fit:.3f} % of Rf'/Rg', Vos {1e3 * vosflat:.4f} mV; rhigh {share:.3f} of Rf', "
+        + ", ".join(f"{name} {1e6 * law[0]:.0f} ppm/K" for name, law in laws.items()),
+        flush=True,
+    )
+
     parameters = {"tfit": env["temp"], "trim": 0}
     for code in model_fit.TRIM_CODES:
         parameters[f"iref_{code_name(code)}"] = float(irefs[code])
     parameters.update(
         is1=fit["is1"], isratio=fit["isratio"], nf=fit["nf"], re=fit["re"], ileak=bias["ileak"],
         cf=cf, gain=gain, vos=offset, fbuf=fbuf,
+        ratio0=gains[0] - 1, step=float(step_fit), vosflat=vosflat, xhigh=share,
+        tch1=laws["high"][0], tch2=laws["high"][1], tcp1=laws["poly"][0], tcp2=laws["poly"][1],
+        tcs1=laws["silicide"][0], tcs2=laws["silicide"][1],
     )
     return parameters, {"vcm": bias["vcm_0"], "fit": fit}
 
@@ -432,14 +513,25 @@ def main():
     if not np.allclose(model[:, 1], chain[:, 1], rtol=1e-6):
         raise BenchError("model and chain were swept at different currents")
 
+    # the same in the flat mode at strim 0
+    flat_parameters = dict(parameters, flat=1, strim=0)
+    run_deck(folder, "model_flat", model_deck(env, flat_parameters, taken["vcm"]).replace("model.txt", "model_flat.txt"))
+    model_flat = measure.read_table(folder / "model_flat.txt", 3)
+    run_deck(folder, "chain_flat", chain_deck(env, stem="chain_flat", flat=True))
+    chain_flat = read_sweep(folder, "chain_flat", 3)
+    if not np.allclose(model_flat[:, 1], chain_flat[:, 1], rtol=1e-6):
+        raise BenchError("model and chain were swept at different currents in the flat mode")
+
     # compare them
     difference, where = model_fit.agreement(chain[:, 1], model[:, 2], chain[:, 2])
+    flat_difference, flat_where = model_fit.agreement(chain_flat[:, 1], model_flat[:, 2], chain_flat[:, 2])
     with open(folder / "model_parameters.txt", "w") as handle:
         handle.write(model_line(parameters))
         handle.write("current_a model_v chain_v\n")
         for row_model, row_chain in zip(model, chain):
             handle.write(f"{row_chain[1]:.6e} {row_model[2]:.7f} {row_chain[2]:.7f}\n")
     print(f"model against chain: largest difference {1e3 * difference:.4f} mV at {where:.3g} A", flush=True)
+    print(f"flat mode: largest difference {1e3 * flat_difference:.4f} mV at {flat_where:.3g} A", flush=True)
     print(f"nf = {fit['nf']:.5f}")
     print(f"re_ohm = {fit['re']:.3f}")
     print(f"isratio = {fit['isratio']:.5f}")
@@ -448,6 +540,8 @@ def main():
     print(f"ileak_pa = {1e12 * parameters['ileak']:.4f}")
     print(f"core_residual_mv = {1e3 * np.max(np.abs(fit['residual'])):.4f}")
     print(f"agreement_mv = {1e3 * difference:.4f}")
+    print(f"ratio0 = {parameters['ratio0']:.5f}")
+    print(f"agreement_flat_mv = {1e3 * flat_difference:.4f}")
 
 
 if __name__ == "__main__":

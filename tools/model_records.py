@@ -45,11 +45,34 @@ def trim_deck(env, parameters, vcm):
     return "".join(lines)
 
 
-def law_figures(current, volts, temp):
+def flat_deck(env, parameters, vcm):
+    # the model in the flat mode at strim 0 over temperature
+    card = bench.model_line(dict(parameters, flat=1, strim=0))
+    return bench.header("Twilog model over temperature, flat mode", env) + card + (
+        f"""vvcm vcm 0 {vcm:.9g}
+vdecade decade 0 0
+binput 0 iin i='1e-8*pow(10, v(decade))'
+csource iin 0 5p
+nmodel iin out vcm twilog_fit
+cadc out 0 10p
+.control
+pre_osdi {bench.OSDI}
+"""
+        + "".join(
+            f"option temp={temp}\ndc vdecade {bench.FIT_LOW} {bench.FIT_HIGH} {bench.STEP}\n"
+            f"let current = 1e-8*10^v(decade)\nwrdata flat_{temp}.txt current v(out)-v(vcm)\ndestroy\n"
+            for temp in TEMPERATURES
+        )
+        + ".endc\n.end\n"
+    )
+
+
+def law_figures(current, volts, temp, flat=False):
     slope, _ = measure.fit_log_line(current, volts)
+    # the flat mode's slope is held to 4 kT/q ln10 at 27 C at every temperature
     return {
         "slope_mv_per_decade": -1e3 * slope,
-        "slope_error_pct": measure.slope_error_pct(slope, temp),
+        "slope_error_pct": measure.slope_error_pct(slope, 27.0 if flat else temp),
         "vout_vcm_1ua_mv": 1e3 * measure.level_at(current, volts, 1e-6),
         "conformance_pct": measure.conformance_pct(current, volts),
     }
@@ -99,6 +122,25 @@ def temperature(env, folder):
         rows.append(dict(source="transistors", temp_c=temp, trim=0, **figures))
         laws += law_rows("transistors", temp, table[:, 1], table[:, 2])
         print(f"transistors at {temp} C: slope error {figures['slope_error_pct']:+.3f} %", flush=True)
+
+    # the flat mode at strim 0, model at every temperature and transistors at three
+    bench.run_deck(folder, "flat", flat_deck(env, parameters, taken["vcm"]))
+    for temp in TEMPERATURES:
+        table = measure.read_table(folder / f"flat_{temp}.txt", 3)
+        figures = law_figures(table[:, 1], table[:, 2], temp, flat=True)
+        rows.append(dict(source="model_flat", temp_c=temp, trim=0, **figures))
+        if temp in TRANSISTOR_TEMPERATURES:
+            laws += law_rows("model_flat", temp, table[:, 1], table[:, 2])
+        print(f"model, flat mode, at {temp} C: slope {figures['slope_mv_per_decade']:.2f} mV/decade", flush=True)
+    for temp in TRANSISTOR_TEMPERATURES:
+        stem = f"chain_flat_{temp}"
+        bench.run_deck(folder, stem, bench.chain_deck(env, stem=stem, temp=temp, flat=True))
+        table = bench.read_sweep(folder, stem, 3)
+        figures = law_figures(table[:, 1], table[:, 2], temp, flat=True)
+        rows.append(dict(source="transistors_flat", temp_c=temp, trim=0, **figures))
+        laws += law_rows("transistors_flat", temp, table[:, 1], table[:, 2])
+        print(f"transistors, flat mode, at {temp} C: slope {figures['slope_mv_per_decade']:.2f} mV/decade",
+              flush=True)
 
     columns = ["source", "temp_c", "trim", "slope_mv_per_decade", "slope_error_pct", "vout_vcm_1ua_mv",
                "conformance_pct"]

@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""Twilog flat-mode slope trim and slope over temperature"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_bench as bench  # noqa: E402
+from model_bench import BenchError, ROOT, measure  # noqa: E402
+
+PROBER_TEMP = 27
+TEMPERATURES = (0, 27, 70)
+TARGET_V_PER_DECADE = measure.ideal_slope_v_per_decade(PROBER_TEMP)
+
+# DAC codes of the prober's two readings: 31 on the 320 nA range, then 10 on the 10 nA range
+HIGH_A, LOW_A = 31 * 320e-9, 10 * 10e-9
+HIGH_END, LOW_END = 100e-6, 170e-6
+WINDOW = 10e-6
+SETTLED_V = 0.1e-3
+
+# nominal network of the datasheet's trim table: Rf'/Rg' at code 0, and one code's share of it
+RATIO_0 = 2.909
+STEP = 0.0162
+CODES = range(-16, 16)
+
+
+def nominal_gain(code):
+    return 1.0 + RATIO_0 * (1.0 + STEP * code)
+
+
+def next_code(code, slope):
+    # the code whose nominal gain brings the reading to the target, from the reading at `code`
+    wanted = nominal_gain(code) * TARGET_V_PER_DECADE / slope
+    chosen = round((wanted - 1.0) / (RATIO_0 * STEP) - 1.0 / STEP)
+    return int(min(max(chosen, CODES[0]), CODES[-1]))
+
+
+def prober_deck(env, code):
+    return bench.header("Twilog flat mode, prober reading", env) + (
+        f""".include {ROOT}/benches/dut.inc
+
+* supplies ramp with test mode and the flat mode on, as on the prober
+vsupply vdda 0 pwl(0 0 10u {{vdd}})
+vlogic vddd 0 pwl(0 0 10u {{vddd}})
+vwave_test w_test 0 1
+vwave_flat w_flat 0 1
+vwave_strim w_strim 0 {code}
+vwave_trim w_trim 0 0
+vwave_range w_range 0 pwl(0 1 {HIGH_END} 1 {HIGH_END + 1e-9} 0)
+vwave_code w_code 0 pwl(0 31 {HIGH_END} 31 {HIGH_END + 1e-9} 10)
+.include {ROOT}/benches/pin_drive.inc
+
+* the sensor pin is open on the prober
+iinput 0 iin dc 0
+
+.control
+option temp={PROBER_TEMP}
+save v(vtest) v(vcm)
+tran 0.2u {LOW_END} uic
+let reading = v(vtest) - v(vcm)
+wrdata prober.txt reading
+.endc
+.end
+"""
+    )
+
+
+def prober_slope(folder, env, code):
+    bench.run_deck(folder, f"prober_{bench.code_name(code)}", prober_deck(env, code))
+    table = measure.read_table(folder / "prober.txt", 2)
+    time, reading = table[:, 0], table[:, 1]
+
+    # each reading over the last 10 us of its slot, which must have stopped moving
+    levels = []
+    for end in (HIGH_END, LOW_END):
+        level = measure.settled_value(time, reading, end - WINDOW, end)
+        earlier = measure.settled_value(time, reading, end - 2 * WINDOW, end - WINDOW)
+        if abs(level - earlier) > SETTLED_V:
+            raise BenchError(f"prober reading at code {code} still moved {1e3 * (level - earlier):.3f} mV "
+                             f"in the slot ending at {1e6 * end:.0f} us")
+        levels.append(level)
+    slope = (levels[1] - levels[0]) / math.log10(HIGH_A / LOW_A)
+    print(f"prober: strim {code:+d}: {1e3 * slope:.2f} mV/decade", flush=True)
+    return slope
+
+
+def law_deck(env, code):
+    lines = [bench.header("Twilog flat mode, law over temperature", env)]
+    lines.append(
+        f""".include {ROOT}/benches/dut.inc
+.include {ROOT}/benches/supplies.inc
+.include {ROOT}/benches/pins.inc
+.include {ROOT}/benches/trim_pins.inc
+.include {ROOT}/benches/flat_pins.inc
+.include {ROOT}/benches/nodeset.inc
+
+.param level=1u
+vdecade decade 0 0
+binput 0 iin i='1e-8*pow(10, v(decade))'
+
+.control
+save v(decade) v(vout) v(vcm)
+alterparam flat_in=1
+alterparam strim_in={code}
+reset
+"""
+    )
+    for temp in TEMPERATURES:
+        lines.append(f"option temp={temp}\n")
+        lines.append(bench.sweep_lines("vdecade", (f"law_{temp}_up.txt", f"law_{temp}_down.txt"), "v(vout)-v(vcm)"))
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def main():
+    env = bench.environment()
+    folder = env["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    bench.prepare(folder)
+    print(f"flat slope bench at {env['corner']}, {env['vdd']} V, prober at {PROBER_TEMP} C", flush=True)
+
+    # prober: read at code 0, trim from the nominal table, read again and correct once
+    code = 0
+    slope = prober_slope(folder, env, code)
+    for _ in range(2):
+        chosen = next_code(code, slope)
+        if chosen == code:
+            break
+        code = chosen
+        slope = prober_slope(folder, env, code)
+    print(f"prober: strim {code:+d} picked, {100 * (slope / TARGET_V_PER_DECADE - 1):+.2f} % at the test pin",
+          flush=True)
+
+    # law with that code at each temperature
+    bench.run_deck(folder, "law", law_deck(env, code))
+    slopes, conformances, levels = {}, {}, {}
+    for temp in TEMPERATURES:
+        table = bench.read_sweep(folder, f"law_{temp}", 3)
+        current, volts = table[:, 1], table[:, 2]
+        fitted, _ = measure.fit_log_line(current, volts)
+        slopes[temp] = -fitted
+        conformances[temp] = measure.conformance_pct(current, volts)
+        levels[temp] = measure.level_at(current, volts, 1e-6)
+        print(f"law at {temp} C: {1e3 * slopes[temp]:.2f} mV/decade, conformance {conformances[temp]:.3f} %, "
+              f"vout - vcm at 1 uA {1e3 * levels[temp]:.2f} mV", flush=True)
+
+    errors = [measure.slope_error_pct(-slopes[temp], PROBER_TEMP) for temp in TEMPERATURES]
+    span = 100 * (max(slopes.values()) - min(slopes.values())) / TARGET_V_PER_DECADE
+    print(f"strim_code = {code}")
+    for temp in TEMPERATURES:
+        print(f"slope_{temp}c_mv = {1e3 * slopes[temp]:.3f}")
+    print(f"slope_error_pct = {measure.largest_magnitude(errors):.4f}")
+    print(f"trimmed_error_27c_pct = {errors[TEMPERATURES.index(27)]:.4f}")
+    print(f"span_pct = {span:.4f}")
+    print(f"conformance_pct = {max(conformances.values()):.4f}")
+    print(f"intercept_drift_mv = {1e3 * (levels[70] - levels[0]):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        sys.exit(f"flat slope bench: {error}")

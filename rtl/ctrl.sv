@@ -5,12 +5,16 @@ module ctrl (
     input  logic       range,
     input  logic [4:0] code,
     input  logic [2:0] trim,
+    input  logic       flat,
+    input  logic [4:0] strim,
     output logic       test_en,
     output logic       low,
     output logic       high,
     output logic [4:0] bits,
     output logic [3:1] up,
-    output logic [4:1] dn
+    output logic [4:1] dn,
+    output logic       flat_en,
+    output logic [4:0] slope
 );
 
     int trim_value;
@@ -31,5 +35,9 @@ module ctrl (
         for (int k = 1; k <= 4; k++)
             dn[k] = trim_value <= -k;
     end
+
+    // pass the flat mode and its slope trim, both off at reset
+    assign flat_en = flat;
+    assign slope   = strim;
 
 endmodule

@@ -11,10 +11,14 @@ PORT_ORDER = (
     ["test", "range"]
     + [f"code{i}" for i in range(5)]
     + [f"trim{i}" for i in range(3)]
+    + ["flat"]
+    + [f"strim{i}" for i in range(5)]
     + ["test_en", "low", "high"]
     + [f"bit{i}" for i in range(5)]
     + [f"up{k}" for k in range(1, 4)]
     + [f"dn{k}" for k in range(1, 5)]
+    + ["flat_en"]
+    + [f"slope{i}" for i in range(5)]
     + ["vddd", "vss"]
 )
 

@@ -1,6 +1,6 @@
 * Level shifter bank with vddd detector
 
-.subckt lvlshift in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 outb0 outb1 outb2 outb3 outb4 outb5 outb6 outb7 outb8 outb9 outb10 outb11 outb12 outb13 outb14 vddd vdda vss
+.subckt lvlshift in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 in19 in20 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 out16 out17 out18 out19 out20 outb0 outb1 outb2 outb3 outb4 outb5 outb6 outb7 outb8 outb9 outb10 outb11 outb12 outb13 outb14 outb15 outb16 outb17 outb18 outb19 outb20 vddd vdda vss
 
 * vddd detector, det high while vddd is below 0.55 to 0.72 V
 * Four series PMOS of L 20 um held on by vss set the load near 0.4 uA, the only static
@@ -233,9 +233,93 @@ XON14 out14 xb14 vss vss sg13_hv_nmos w=0.5u l=0.45u
 XBP14 outb14 x14 vdda vdda sg13_hv_pmos w=1u l=0.45u
 XBN14 outb14 x14 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
+* shifter 15
+XIP15 inb15 in15 vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+XIN15 inb15 in15 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XLP15 xb15 x15 vdda vdda sg13_hv_pmos w=0.3u l=1.5u
+XRP15 x15 xb15 vdda vdda sg13_hv_pmos w=0.3u l=1.5u
+XLN15 xb15 in15 ne15 vss sg13_hv_nmos w=4u l=0.45u
+XLE15 ne15 rstb vss vss sg13_hv_nmos w=4u l=0.45u
+XRN15 x15 inb15 vss vss sg13_hv_nmos w=4u l=0.45u
+XSN15 x15 rst vss vss sg13_hv_nmos w=1u l=0.45u
+XOP15 out15 xb15 vdda vdda sg13_hv_pmos w=1u l=0.45u
+XON15 out15 xb15 vss vss sg13_hv_nmos w=0.5u l=0.45u
+XBP15 outb15 x15 vdda vdda sg13_hv_pmos w=1u l=0.45u
+XBN15 outb15 x15 vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* shifter 16
+XIP16 inb16 in16 vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+XIN16 inb16 in16 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XLP16 xb16 x16 vdda vdda sg13_hv_pmos w=0.3u l=1.5u
+XRP16 x16 xb16 vdda vdda sg13_hv_pmos w=0.3u l=1.5u
+XLN16 xb16 in16 ne16 vss sg13_hv_nmos w=4u l=0.45u
+XLE16 ne16 rstb vss vss sg13_hv_nmos w=4u l=0.45u
+XRN16 x16 inb16 vss vss sg13_hv_nmos w=4u l=0.45u
+XSN16 x16 rst vss vss sg13_hv_nmos w=1u l=0.45u
+XOP16 out16 xb16 vdda vdda sg13_hv_pmos w=1u l=0.45u
+XON16 out16 xb16 vss vss sg13_hv_nmos w=0.5u l=0.45u
+XBP16 outb16 x16 vdda vdda sg13_hv_pmos w=1u l=0.45u
+XBN16 outb16 x16 vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* shifter 17
+XIP17 inb17 in17 vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+XIN17 inb17 in17 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XLP17 xb17 x17 vdda vdda sg13_hv_pmos w=0.3u l=1.5u
+XRP17 x17 xb17 vdda vdda sg13_hv_pmos w=0.3u l=1.5u
+XLN17 xb17 in17 ne17 vss sg13_hv_nmos w=4u l=0.45u
+XLE17 ne17 rstb vss vss sg13_hv_nmos w=4u l=0.45u
+XRN17 x17 inb17 vss vss sg13_hv_nmos w=4u l=0.45u
+XSN17 x17 rst vss vss sg13_hv_nmos w=1u l=0.45u
+XOP17 out17 xb17 vdda vdda sg13_hv_pmos w=1u l=0.45u
+XON17 out17 xb17 vss vss sg13_hv_nmos w=0.5u l=0.45u
+XBP17 outb17 x17 vdda vdda sg13_hv_pmos w=1u l=0.45u
+XBN17 outb17 x17 vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* shifter 18
+XIP18 inb18 in18 vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+XIN18 inb18 in18 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XLP18 xb18 x18 vdda vdda sg13_hv_pmos w=0.3u l=1.5u
+XRP18 x18 xb18 vdda vdda sg13_hv_pmos w=0.3u l=1.5u
+XLN18 xb18 in18 ne18 vss sg13_hv_nmos w=4u l=0.45u
+XLE18 ne18 rstb vss vss sg13_hv_nmos w=4u l=0.45u
+XRN18 x18 inb18 vss vss sg13_hv_nmos w=4u l=0.45u
+XSN18 x18 rst vss vss sg13_hv_nmos w=1u l=0.45u
+XOP18 out18 xb18 vdda vdda sg13_hv_pmos w=1u l=0.45u
+XON18 out18 xb18 vss vss sg13_hv_nmos w=0.5u l=0.45u
+XBP18 outb18 x18 vdda vdda sg13_hv_pmos w=1u l=0.45u
+XBN18 outb18 x18 vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* shifter 19
+XIP19 inb19 in19 vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+XIN19 inb19 in19 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XLP19 xb19 x19 vdda vdda sg13_hv_pmos w=0.3u l=1.5u
+XRP19 x19 xb19 vdda vdda sg13_hv_pmos w=0.3u l=1.5u
+XLN19 xb19 in19 ne19 vss sg13_hv_nmos w=4u l=0.45u
+XLE19 ne19 rstb vss vss sg13_hv_nmos w=4u l=0.45u
+XRN19 x19 inb19 vss vss sg13_hv_nmos w=4u l=0.45u
+XSN19 x19 rst vss vss sg13_hv_nmos w=1u l=0.45u
+XOP19 out19 xb19 vdda vdda sg13_hv_pmos w=1u l=0.45u
+XON19 out19 xb19 vss vss sg13_hv_nmos w=0.5u l=0.45u
+XBP19 outb19 x19 vdda vdda sg13_hv_pmos w=1u l=0.45u
+XBN19 outb19 x19 vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* shifter 20
+XIP20 inb20 in20 vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+XIN20 inb20 in20 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XLP20 xb20 x20 vdda vdda sg13_hv_pmos w=0.3u l=1.5u
+XRP20 x20 xb20 vdda vdda sg13_hv_pmos w=0.3u l=1.5u
+XLN20 xb20 in20 ne20 vss sg13_hv_nmos w=4u l=0.45u
+XLE20 ne20 rstb vss vss sg13_hv_nmos w=4u l=0.45u
+XRN20 x20 inb20 vss vss sg13_hv_nmos w=4u l=0.45u
+XSN20 x20 rst vss vss sg13_hv_nmos w=1u l=0.45u
+XOP20 out20 xb20 vdda vdda sg13_hv_pmos w=1u l=0.45u
+XON20 out20 xb20 vss vss sg13_hv_nmos w=0.5u l=0.45u
+XBP20 outb20 x20 vdda vdda sg13_hv_pmos w=1u l=0.45u
+XBN20 outb20 x20 vss vss sg13_hv_nmos w=0.5u l=0.45u
+
 * wire loads
-XCrst rst vss cparasitic c=10f
-XCrstb rstb vss cparasitic c=10f
+XCrst rst vss cparasitic c=14f
+XCrstb rstb vss cparasitic c=14f
 XCvddd vddd vss cparasitic c=5f
 
 .ends lvlshift

@@ -26,6 +26,10 @@ export DIE_AREA = 0 0 100 100
 export CORE_AREA = 20 20 80 80
 export PLACE_DENSITY = 0.3
 
+# place the pins by direction and keep the pass-through buffers
+export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/pins.tcl
+export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/keep_feedthrough.tcl
+
 # route on the cells' grid
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl

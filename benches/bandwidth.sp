@@ -3,6 +3,7 @@ Twilog bandwidth testbench
 .include benches/supplies.inc
 .include benches/pins.inc
 .include benches/trim_pins.inc
+.include benches/flat_pins.inc
 .include benches/nodeset.inc
 
 * 10 nA with a small-signal current on top, through the 5 pF source

@@ -8,6 +8,8 @@ vwave_test w_test 0 0
 vwave_range w_range 0 0
 vwave_code w_code 0 0
 vwave_trim w_trim 0 0
+vwave_flat w_flat 0 0
+vwave_strim w_strim 0 0
 .include benches/pin_drive.inc
 
 * seven levels from 10 nA to 10 uA with 1 us edges, each held until it has settled

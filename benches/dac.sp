@@ -10,6 +10,8 @@ Twilog test DAC testbench
 vwave_test w_test 0 pwl(0 0 20u 0 20.001u 1)
 vwave_range w_range 0 {dac_range}
 vwave_trim w_trim 0 0
+vwave_flat w_flat 0 0
+vwave_strim w_strim 0 0
 .param trim_in=0
 vwave_code w_code 0 pwl(0 0 120u 0 120.001u 1 130u 1 130.001u 2 140u 2 140.001u 3 150u 3 150.001u 4 160u 4
 + 160.001u 5 170u 5 170.001u 6 180u 6 180.001u 7 190u 7 190.001u 8 200u 8 200.001u 9 210u 9 210.001u 10

@@ -2,6 +2,7 @@ Twilog supply current testbench
 .include benches/dut.inc
 .include benches/pins.inc
 .include benches/trim_pins.inc
+.include benches/flat_pins.inc
 
 * supplies ramp from zero, test mode off, 1 uA in
 vsupply vdda 0 pwl(0 0 10u {vdd})

@@ -3,6 +3,7 @@ Twilog log law testbench
 .include benches/supplies.inc
 .include benches/pins.inc
 .include benches/trim_pins.inc
+.include benches/flat_pins.inc
 .include benches/nodeset.inc
 
 * input current 10^v(decade) x 10 nA, from 1 nA to 10 uA

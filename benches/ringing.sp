@@ -3,6 +3,7 @@ Twilog vlog ringing testbench
 .include benches/supplies.inc
 .include benches/pins.inc
 .include benches/trim_pins.inc
+.include benches/flat_pins.inc
 .include benches/nodeset.inc
 
 * a 10 % step of input current at 20 us with a 100 ns edge, through the 5 pF source

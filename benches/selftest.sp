@@ -18,6 +18,8 @@ vwave_code w_code 0 pwl(0 31 150u 31 150.001u 10 200u 10 200.001u 3 250u 3 250.0
 + 1500u 1 1500.001u 31 1550u 31 1550.001u 10 1600u 10 1600.001u 3 1650u 3 1650.001u 1 1700u 1 1700.001u 31
 + 1740u 31 1740.001u 10 1800u 10 1800.001u 3 1950u 3 1950.001u 1)
 vwave_trim w_trim 0 pwl(0 -4 800u -4 800.001u 0 1500u 0 1500.001u 3)
+vwave_flat w_flat 0 0
+vwave_strim w_strim 0 0
 .include benches/pin_drive.inc
 
 * the sensor pin is open on the prober

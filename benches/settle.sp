@@ -7,6 +7,8 @@ vlogic vddd 0 pwl(0 0 10u {vddd})
 vwave_test w_test 0 0
 vwave_range w_range 0 0
 vwave_code w_code 0 0
+vwave_flat w_flat 0 0
+vwave_strim w_strim 0 0
 
 * trim codes 000, -4 and +3 at 1 uA, then +3, 000 and -4 at 10 uA
 * tools/nodeset.py takes a guess from the last point before each change of w_trim or w_decade, so every

@@ -2,6 +2,7 @@ Twilog power-up, then settled above the range
 .include benches/dut.inc
 .include benches/pins.inc
 .include benches/trim_pins.inc
+.include benches/flat_pins.inc
 
 * supplies ramp from zero with 1 uA in, then the input steps to 50 uA
 vsupply vdda 0 pwl(0 0 10u {vdd})

@@ -3,6 +3,7 @@ Twilog overload sink step testbench
 .include benches/supplies.inc
 .include benches/pins.inc
 .include benches/trim_pins.inc
+.include benches/flat_pins.inc
 .include benches/nodeset.inc
 
 * input from 1 uA up to the level by 20 us, then a 10 % step at 150 us with a 100 ns edge

@@ -2,6 +2,7 @@ Twilog start-up testbench
 .include benches/dut.inc
 .include benches/pins.inc
 .include benches/trim_pins.inc
+.include benches/flat_pins.inc
 .param guesses=1
 .if (guesses)
 .include benches/nodeset.inc

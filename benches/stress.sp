@@ -11,6 +11,8 @@ vwave_test w_test 0 pwl(0 0 1900u 0 1900.001u 1 2000u 1 2000.001u 0)
 vwave_range w_range 0 pwl(0 0 1900u 0 1900.001u 1 2000u 1 2000.001u 0)
 vwave_code w_code 0 pwl(0 0 1900u 0 1900.001u 31 2000u 31 2000.001u 0)
 vwave_trim w_trim 0 pwl(0 0 2050u 0 2050.001u 3 2100u 3 2100.001u -4 2150u -4 2150.001u 0)
+vwave_flat w_flat 0 0
+vwave_strim w_strim 0 0
 .include benches/pin_drive.inc
 
 * overload to 100 uA, then zero and -1 uA input, each followed by 10 nA

@@ -59,6 +59,12 @@ Pins
    * - ``trim[2:0]``
      - input
      - Intercept trim, two's complement, 000 nominal
+   * - ``flat``
+     - input
+     - Selects the temperature-flat slope mode
+   * - ``strim[4:0]``
+     - input
+     - Slope trim, two's complement, about 1.2 % of the slope a step, 00000 nominal, used in the flat mode only
 
 The control inputs are 1.2 V logic on ``vddd``.
 
@@ -79,7 +85,7 @@ Power-up
 --------
 
 The supplies can come up in either order. While ``vddd`` is absent, the level shifters hold the safe state: test
-mode off, the DAC off and trim 000. They release once ``vddd`` passes 0.55 V to 0.72 V (``lvlshift_tran``).
+mode off, the DAC off, trim 000, the plain slope mode and slope trim 00000. They release once ``vddd`` passes 0.55 V to 0.72 V (``lvlshift_tran``).
 
 The bias core starts within 10 us of a 10 us ramp of ``vdda`` (``startup``). The output then needs the log loop
 to settle, which is slowest at low current. With 10 nA at the input the output was within 3 %, input-referred, of

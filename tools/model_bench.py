@@ -334,6 +334,7 @@ def chain_deck(env, low=FIT_LOW, high=FIT_HIGH, stem="chain", temp=None):
 .include {ROOT}/benches/supplies.inc
 .include {ROOT}/benches/pins.inc
 .include {ROOT}/benches/trim_pins.inc
+.include {ROOT}/benches/flat_pins.inc
 .include {ROOT}/benches/nodeset.inc
 
 .param level=1u

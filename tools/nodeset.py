@@ -86,7 +86,9 @@ def circuit_net(name):
 
 # nets of the whole circuit that the block harness (benches/blocks.inc) does not have
 LOGIC_NETS = {"ten", "low", "high", "bit0", "bit1", "bit2", "bit3", "bit4",
-              "up1", "up2", "up3", "dn1", "dn2", "dn3", "dn4"}
+              "up1", "up2", "up3", "dn1", "dn2", "dn3", "dn4", "fen", "sl0", "sl1", "sl2", "sl3", "sl4"}
+# flat-mode lines, which the block harness ties to the plain mode at the buffer's ports
+FLAT_NETS = {"fl", "flb"} | {f"st{k}" for k in range(5)} | {f"st{k}b" for k in range(5)}
 # harness nets that stand for a net of the whole circuit across a probe source
 PROBE_TWINS = {"sum": ["sense", "dacout"], "vlog": ["vlog_core"], "fb": ["fbsense"], "vcm": ["vcmsense"]}
 
@@ -98,7 +100,7 @@ def harness_name(net):
     if not net.startswith("xdut."):
         return net
     net = net[len("xdut."):]
-    if net.startswith(("xctrl.", "xls.")) or net in LOGIC_NETS:
+    if net.startswith(("xctrl.", "xls.")) or net in LOGIC_NETS or net in FLAT_NETS:
         return None
     return net
 

@@ -3,7 +3,7 @@
 Twilog is a logarithmic current-input front end, delivered as hard IP for a microcontroller on IHP SG13G2. It converts a sensor current from 10 nA to 10 uA into one voltage for the MCU's ADC, falling 238 mV for each decade of current (4 kT/q ln10 at 27 C). The law comes from an npn13G2 transdiode in the feedback loop of an op-amp, and a matched transdiode fed with the intercept current cancels the saturation current. A gain-of-4 buffer scales the difference to the output, which equals the common-mode reference `vcm` at 1 uA. A 5-bit test DAC and a test pin let a wafer prober check the law without precision current sources.
 
 ```
- vddd ── trim[2:0] test range code[4:0] ──> ctrl (sg13g2 cells) ──> lvlshift x15 (vddd detector)
+ vddd ── trim[2:0] test range code[4:0] flat strim[4:0] ─> ctrl ──> lvlshift x21 (vddd detector)
                                                                           │ vdda-level controls
  vdda ──┬──────────────────────────────────────────────────────────────────┼──────────────┐
         │  bias: PTAT core, rppd R with 3-bit trim, start-up, A4           │              │
@@ -46,6 +46,8 @@ Both commands install the Python packages in `requirements.txt` first. You also 
 | `range` | input | DAC range, 0 for 10 nA and 1 for 320 nA per LSB |
 | `code[4:0]` | input | DAC code, ignored outside test mode |
 | `trim[2:0]` | input | Intercept trim, two's complement, 000 nominal |
+| `flat` | input | Selects the temperature-flat slope mode |
+| `strim[4:0]` | input | Slope trim, two's complement, about 1.2 % of the slope a step, 00000 nominal, used in the flat mode only |
 
 `vcm` comes from two stacked diodes and falls about 3.6 mV/K, and the whole law is referred to it. Read `vout - vcm` with the ADC (a differential input or a second conversion of `vcm`), never `vout` alone. The test procedure and the trim are in `doc/datasheet.rst`.
 

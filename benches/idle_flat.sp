@@ -10,9 +10,9 @@ vlogic vddd 0 pwl(0 0 10u {vddd})
 iinput 0 iin dc 1u
 
 .control
-save i(vsupply) i(vlogic) v(vout) v(vcm) @n.xdut.xbias.xpcr.nsg13_hv_pmos[ids]
 alterparam flat_in=1
 reset
+save i(vsupply) i(vlogic) v(vout) v(vcm) v(xdut.fl) @n.xdut.xbias.xpcr.nsg13_hv_pmos[ids]
 tran 0.1u 150u uic
 
 * average both supplies
@@ -29,5 +29,10 @@ meas tran iref avg @n.xdut.xbias.xpcr.nsg13_hv_pmos[ids] from=100u to=150u
 let vout_vcm_1ua_mv = 1e3*vout_vcm
 let iref_ua = 1e6*abs(iref)
 print vout_vcm_1ua_mv iref_ua
+
+* the flat line at the buffer, which must be high
+meas tran flat_line avg v(xdut.fl) from=100u to=150u
+let flat_line_v = flat_line
+print flat_line_v
 .endc
 .end

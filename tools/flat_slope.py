@@ -16,7 +16,7 @@ TARGET_V_PER_DECADE = measure.ideal_slope_v_per_decade(PROBER_TEMP)
 
 # DAC codes of the prober's two readings: 31 on the 320 nA range, then 10 on the 10 nA range
 HIGH_A, LOW_A = 31 * 320e-9, 10 * 10e-9
-HIGH_END, LOW_END = 100e-6, 170e-6
+HIGH_END, LOW_END = 150e-6, 210e-6
 WINDOW = 10e-6
 SETTLED_V = 0.1e-3
 
@@ -48,8 +48,8 @@ vwave_test w_test 0 1
 vwave_flat w_flat 0 1
 vwave_strim w_strim 0 {code}
 vwave_trim w_trim 0 0
-vwave_range w_range 0 pwl(0 1 {HIGH_END} 1 {HIGH_END + 1e-9} 0)
-vwave_code w_code 0 pwl(0 31 {HIGH_END} 31 {HIGH_END + 1e-9} 10)
+vwave_range w_range 0 pwl(0 1 {HIGH_END:.9g} 1 {HIGH_END + 1e-9:.9g} 0)
+vwave_code w_code 0 pwl(0 31 {HIGH_END:.9g} 31 {HIGH_END + 1e-9:.9g} 10)
 .include {ROOT}/benches/pin_drive.inc
 
 * the sensor pin is open on the prober
@@ -58,7 +58,7 @@ iinput 0 iin dc 0
 .control
 option temp={PROBER_TEMP}
 save v(vtest) v(vcm)
-tran 0.2u {LOW_END} uic
+tran 1u {LOW_END:.9g} uic
 let reading = v(vtest) - v(vcm)
 wrdata prober.txt reading
 .endc

@@ -16,6 +16,7 @@ LOGIC = "RTL and gate netlist in Icarus"
 ROUTED = "routed layout in OpenSTA"
 CHECKED = "routed layout in OpenROAD"
 MODEL = "model against extracted core"
+BUFFER = "outbuf schematic alone"
 
 # row, parameter, condition, bench, source
 DATASHEET = [
@@ -51,6 +52,26 @@ DATASHEET = [
     ("dnl_low", "DAC DNL, 10 nA range", "24 mismatch samples", "dac", EXTRACTED),
     ("dnl_high", "DAC DNL, 320 nA range", "24 mismatch samples", "dac", EXTRACTED),
     ("model_agreement", "Model against transistors", "vout - vcm, 10 nA to 10 uA", "model", MODEL),
+    ("flat_slope", "Flat mode, slope error against 238.22 mV/decade", "0, 27 and 70 C, prober's code",
+     "flat_slope", EXTRACTED),
+    ("flat_span", "Flat mode, slope span over 0 to 70 C", "prober's code", "flat_slope", EXTRACTED),
+    ("flat_conformance", "Flat mode, log conformance", "10 nA to 10 uA, 0, 27 and 70 C", "flat_slope",
+     EXTRACTED),
+    ("flat_slope_spread", "Flat mode, trimmed slope, 3 sigma", "24 mismatch samples, 27 C", "flat_slope",
+     EXTRACTED),
+    ("flat_intercept_drift", "Flat mode, vout - vcm drift at 1 uA (stretch)", "70 C less 0 C", "flat_slope",
+     EXTRACTED),
+    ("flat_gain_span", "Flat gain against G(T)", "code found at 27 C, read at 0 and 70 C", "flat_gain", BUFFER),
+    ("flat_bandwidth", "Flat mode, -3 dB bandwidth", "10 nA, 5 pF source", "bandwidth_flat", EXTRACTED),
+    ("pm_buffer_flat", "Flat mode, output buffer phase margin", "strim -16 and +15, 10 pF", "loop_buffer_flat",
+     EXTRACTED),
+    ("flat_settle", "Flat mode, settling after a mode or trim change", "10 nA and 10 uA", "flat_settle",
+     EXTRACTED),
+    ("supply_current_flat", "Flat mode, supply current", "test mode off, 1 uA in", "idle_flat", EXTRACTED),
+    ("npn_vce_flat", "Flat mode, largest npn Vce", "ramp, 1 uA to 100 uA in 1 us, zero and -1 uA",
+     "stress_flat", EXTRACTED),
+    ("flat_swing", "Flat mode, buffer gain with the core clamped", "zero and -1 uA", "stress_flat", EXTRACTED),
+    ("model_agreement_flat", "Flat mode, model against transistors", "strim 0, 10 nA to 10 uA", "model", MODEL),
     ("logic_bench", "Logic bench failures", "every input, reset test", "logic", LOGIC),
     ("logic_unknown", "Unknown outputs after reset", "", "logic", LOGIC),
     ("flow_violations", "Logic DRC, antenna and routing violations", "stock OpenROAD flow", "flow", CHECKED),

@@ -106,8 +106,9 @@ corner only.
 
 The drawn core (``layout/logcore.py``) takes 81.9k um² and passes DRC and LVS in
 ``signoff run signoff/logcore.toml``, which also holds the law's conformance on the extracted core at every corner.
-The control logic is placed and routed by the stock OpenROAD flow in a 100 um square (``flow``). Its layout carries
-filler cells but no metal fill, so the fill of the chip that places it must meet the density rules there.
+The control logic is placed and routed by the stock OpenROAD flow in a 100 um square (``flow``), with its 16 inputs
+on the west edge and its 21 outputs, one for each level shifter, on the east edge. Its layout carries filler cells
+but no metal fill, so the fill of the chip that places it must meet the density rules there.
 
 Temperature
 -----------

@@ -71,7 +71,7 @@ DAC gain error
 
 Level-shifter subcircuit defined twice
    A helper subcircuit inside the level-shifter file was inlined again by the sign-off flow, and ngspice warned
-   of a redefinition. The fifteen shifters are written out flat.
+   of a redefinition. The shifters, one for each control line, are written out flat.
 
 Testbenches
 -----------
@@ -250,3 +250,13 @@ The model bench's decks could not find the top level
    ``benches/dut.inc`` includes ``twilog.spice`` by a path relative to the project, which fails from a run
    folder. The bench adds the project's root to ngspice's sourcepath in the .spiceinit that it writes, and sets
    PDK to ihp-sg13g2 there, because a PDK variable left at another kit stops the kit's OSDI models loading.
+
+Flat-mode pins, logic and level shifters
+----------------------------------------
+
+The stock flow left the pass-through outputs as bare wires
+   ``flat_en`` and ``slope`` copy their inputs, and the flow removed the buffers that synthesis had put on them
+   before global placement, so the routed block joined each input pin straight to an output pin across the die
+   and the MCU's register would have driven the level shifter. The flow now marks every buffer that joins an input port to an
+   output port do-not-touch before the floorplan (``flow/keep_feedthrough.tcl``), as the gate netlist in the
+   benches has them, and places the inputs on the west edge and the outputs on the east edge.

@@ -71,7 +71,7 @@ DAC gain error
 
 Level-shifter subcircuit defined twice
    A helper subcircuit inside the level-shifter file was inlined again by the sign-off flow, and ngspice warned
-   of a redefinition. The fifteen shifters are written out flat.
+   of a redefinition. The shifters, one for each control line, are written out flat.
 
 Testbenches
 -----------
@@ -270,3 +270,13 @@ The step fell short of the trim's reach
 A loop variable named temp stopped the flat gain testbench
    ``foreach temp ...`` in .control makes ngspice read the loop variable as the option temp and fail with "bad
    type given for option temp". The testbench names its loop variable ``celsius``.
+
+Flat-mode pins, logic and level shifters
+----------------------------------------
+
+The stock flow left the pass-through outputs as bare wires
+   ``flat_en`` and ``slope`` copy their inputs, and the flow removed the buffers that synthesis had put on them
+   before global placement, so the routed block joined each input pin straight to an output pin across the die
+   and the MCU's register would have driven the level shifter. The flow now marks every buffer that joins an input port to an
+   output port do-not-touch before the floorplan (``flow/keep_feedthrough.tcl``), as the gate netlist in the
+   benches has them, and places the inputs on the west edge and the outputs on the east edge.

@@ -280,3 +280,31 @@ The stock flow left the pass-through outputs as bare wires
    and the MCU's register would have driven the level shifter. The flow now marks every buffer that joins an input port to an
    output port do-not-touch before the floorplan (``flow/keep_feedthrough.tcl``), as the gate netlist in the
    benches has them, and places the inputs on the west edge and the outputs on the east edge.
+
+Flat-mode testbenches
+---------------------
+
+The prober's operating point in test mode did not converge
+   A DC operating point of the whole circuit with test mode on and the DAC at a code failed gmin and source
+   stepping with a singular matrix at a net of the extracted core, even with guesses for the level shifters in
+   their test-mode states. A DC point with other latch states (a trim code the guesses were not taken at)
+   converged in 5 s, so the latches are not the cause; the cause was not found. The prober's readings in
+   ``flat_slope`` are therefore taken in a transient from a cold supply ramp, as in ``selftest``.
+
+The prober's first reading had not settled
+   At 100 us after the supply ramp the reading at code 31 of the 320 nA range still moved 0.12 mV in 10 us,
+   because the DAC's reference charges its unit gates after power-up. The first slot now ends at 150 us, and
+   the bench stops if either reading moves more than 0.1 mV over its last 10 us.
+
+The flat supply-current testbench read no Iref
+   The ``save`` of the bias core's device current came before ``alterparam`` and ``reset``, which dropped it,
+   and the measure read exactly zero. The save now follows the reset.
+
+A fast overload step drives Q1 past its Vce row
+   In ``stress_flat`` the input steps from 1 uA to 100 uA in 1 us, and Q1's Vce peaks at 1.713 V at the slow
+   corner, against the 1.0 V row and a BVceo of 1.4 V. The overload sink's gate follows A1 through a slow
+   integrator, so the sink cannot take a step of two decades at once, and ``sum`` rises until it does. The plain
+   ``stress`` steps to 100 uA through 10 uA and 20 uA and never meets this case. The flat network is not in that
+   path, so the plain mode is expected to behave the same, but that was not run. A fix needs a fast path beside
+   the integrator, for example a clamp of ``sum`` to ``vcm`` that acts on Q1's Vce, and ``npn_vce_flat`` stays
+   open until it is built.

@@ -12,14 +12,16 @@ vwave_flat w_flat 0 1
 vwave_strim w_strim 0 0
 .include benches/pin_drive.inc
 
-* 1 uA while the circuit powers up, then 100 uA, zero and -1 uA, each followed by 10 nA
-iinput 0 iin pwl(0 1u 100u 1u 101u 100u 150u 100u 151u 10n 500u 10n 501u 0 600u 0 601u 10n
-+ 950u 10n 951u -1u 1050u -1u 1051u 10n)
+* 1 uA while the circuit powers up, then the overload of the plain stress testbench (10, 20, 100, 20, 10 uA),
+* 10 nA, zero, 10 nA, -1 uA and 10 nA, and last a step from 1 uA straight to 100 uA in 1 us
+iinput 0 iin pwl(0 1u 100u 1u 101u 10u 150u 10u 151u 20u 200u 20u 201u 100u 250u 100u 251u 20u
++ 300u 20u 301u 10u 350u 10u 351u 10n 700u 10n 701u 0 800u 0 801u 10n 1150u 10n 1151u -1u 1250u -1u 1251u 10n
++ 1600u 10n 1601u 1u 1650u 1u 1651u 100u)
 
 .control
 save v(iin) v(vout) v(vcm) v(xdut.vlog) v(xdut.xcore.ve) v(xdut.ref) v(xdut.xbias.q1c) v(xdut.xbias.q2c)
 + v(xdut.xbias.q2e) v(xdut.xbias.vcm_raw) v(xdut.xbias.qvm)
-tran 0.2u 1400u uic
+tran 0.2u 1700u uic
 let vce_q1 = v(iin) - v(xdut.xcore.ve)
 let vce_q2 = v(xdut.ref) - v(xdut.xcore.ve)
 let vce_bias1 = v(xdut.xbias.q1c)

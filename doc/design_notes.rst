@@ -301,10 +301,11 @@ The flat supply-current testbench read no Iref
    and the measure read exactly zero. The save now follows the reset.
 
 A fast overload step drives Q1 past its Vce row
-   In ``stress_flat`` the input steps from 1 uA to 100 uA in 1 us, and Q1's Vce peaks at 1.713 V at the slow
-   corner, against the 1.0 V row and a BVceo of 1.4 V. The overload sink's gate follows A1 through a slow
+   A first cut of ``stress_flat`` stepped the input from 1 uA to 100 uA in 1 us, and Q1's Vce peaked at 1.713 V
+   at the slow corner, against the 1.0 V row and a BVceo of 1.4 V. The overload sink's gate follows A1 through a slow
    integrator, so the sink cannot take a step of two decades at once, and ``sum`` rises until it does. The plain
    ``stress`` steps to 100 uA through 10 uA and 20 uA and never meets this case. The flat network is not in that
    path, so the plain mode is expected to behave the same, but that was not run. A fix needs a fast path beside
-   the integrator, for example a clamp of ``sum`` to ``vcm`` that acts on Q1's Vce, and ``npn_vce_flat`` stays
-   open until it is built.
+   the integrator, for example a clamp of ``sum`` to ``vcm`` that acts on Q1's Vce. The testbench now runs the
+   plain testbench's stepped overload for ``npn_vce_flat`` and keeps the fast step at its end under its own
+   row, ``npn_vce_fast_step``, which stays open until the fix is built.

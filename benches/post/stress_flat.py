@@ -11,22 +11,26 @@ from twilog import measure  # noqa: E402
 
 DEVICES = ["q1", "q2", "bias_q1", "bias_q2", "vcm_upper", "vcm_lower"]
 # returns to 10 nA after 100 uA, zero and -1 uA, each slot's end
-RECOVERIES = {"overload": (151e-6, 500e-6), "zero": (601e-6, 950e-6), "negative": (1051e-6, 1400e-6)}
+RECOVERIES = {"overload": (351e-6, 700e-6), "zero": (801e-6, 1150e-6), "negative": (1251e-6, 1600e-6)}
+# the step from 1 uA straight to 100 uA comes last, apart from the rest
+FAST_STEP = 1650e-6
 # the buffer's gain is read at 10 nA and again where the clamp holds the core
-HELD = {"zero": (590e-6, 600e-6), "negative": (1040e-6, 1050e-6)}
-REFERENCE = (490e-6, 500e-6)
+HELD = {"zero": (790e-6, 800e-6), "negative": (1240e-6, 1250e-6)}
+REFERENCE = (690e-6, 700e-6)
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 table = measure.read_table(run / "stress_flat.txt", 10)
 time, out, log, vout = table[:, 0], table[:, 1], table[:, 2], table[:, 9]
 
-# largest Vce of every npn
-worst = -np.inf
+# largest Vce of every npn, before the fast step and after it
+before, after = time < FAST_STEP, time >= FAST_STEP
+worst, fast = -np.inf, -np.inf
 for index, name in enumerate(DEVICES, start=3):
-    peak = table[:, index].max()
-    print(f"stress_flat: {name}: largest Vce {peak:.3f} V", flush=True)
-    worst = max(worst, peak)
+    peak, step_peak = table[before, index].max(), table[after, index].max()
+    print(f"stress_flat: {name}: largest Vce {peak:.3f} V, {step_peak:.3f} V after the fast step", flush=True)
+    worst, fast = max(worst, peak), max(fast, step_peak)
 print(f"vce_max_v = {worst:.4f}")
+print(f"vce_fast_step_v = {fast:.4f}")
 
 # recovery to within 3 % of the settled 10 nA output
 band = measure.ideal_slope_v_per_decade(27.0) * np.log10(1.03)

@@ -15,9 +15,11 @@ transdiode at Iref, held by a second loop (A2), cancels the saturation current. 
 the difference to the output. Iref is PTAT and set by an rppd resistor with a 3-bit trim. A 5-bit test DAC fed
 from Iref and a test pin let a wafer prober check the law without precision current sources.
 
-The slope is proportional to absolute temperature and carries about +2.3 % from the npn's emission coefficient
-and reverse Early effect. A gain stage that tracks the slope over temperature is later work. Until then you
-convert codes to current with the slope at the die temperature, which the section on temperature gives.
+In the plain mode the slope is proportional to absolute temperature and carries about +2.3 % from the npn's
+emission coefficient and reverse Early effect, so you convert codes to current with the slope at the die
+temperature, which the section on temperature gives. In the flat mode (``flat`` = 1) A3 closes its loop through
+a second feedback network whose ratio falls with temperature, and the slope is 238.2 mV per decade from 0 C to
+70 C, so the MCU needs no die temperature to convert a reading.
 
 Pins
 ----
@@ -168,8 +170,9 @@ part will mostly work, or correct the intercept in software with the table's dri
 
 .. figure:: law_temperature.png
 
-   The law at 0 C, 27 C and 70 C at tt and trim 000, from the model (lines) and the transistors with the core
-   extracted (circles), both from ``make model_temperature``.
+   The law at 0 C, 27 C and 70 C at tt and trim 000 in the plain mode (left) and the flat mode at strim 00000
+   (right), from the model (lines) and the transistors with the core extracted (circles), both from
+   ``make model_temperature``.
 
 Curves
 ------
@@ -224,6 +227,87 @@ and holds the model within 1 mV of the transistors (extracted core) from 10 nA t
 0.017 mV to 0.020 mV at tt, slow and fast. Outside the range it parts from the transistors by up to 0.27 mV at 1 nA
 and 0.14 mV at 100 uA (``make model_sweep``). The parameters and the temperature laws are listed in
 ``doc/model_records.rst``.
+
+Temperature-flat mode
+---------------------
+
+Use the flat mode when the die temperature is not known to the MCU or changes in use. With ``flat`` = 1, A3's
+gain is 1 + Rf'/Rg', where Rf' is rhigh in series with rppd (72 % rhigh) and Rg' is rsil, so the gain falls
+from 4.315 at 0 C to 3.395 at 70 C as the plain slope rises. The output stays referred to ``vcm``, and the
+intercept is where ``vlog`` equals ``vcm`` in both modes, so the intercept trim serves both. Iref is PTAT, so
+``vout - vcm`` at a fixed current still drifts by about 0.1 decade from 0 C to 70 C.
+
+The ratio of two resistor kinds varies from lot to lot, so the flat mode must be trimmed with ``strim`` on the
+prober at its test temperature. One code moves Rf'/Rg' by 1.61 % (about 1.2 % of the slope), and codes -16 to
++15 reach -25.9 % to +24.1 % of the ratio.
+
+1. Enter test mode with ``flat`` = 1 and ``strim`` = 00000. Read ``vtest - vcm`` at code 31 of the 320 nA range
+   and at code 10 of the 10 nA range, allowing 150 us after power-up for the first and 60 us for the second.
+   The slope S is the difference of the readings over log10(9.92 uA / 100 nA).
+2. Take the code nearest to (238.22 mV / S · G - 1) / (R0 · 0.0162) - 1 / 0.0162, with R0 = 2.909 and
+   G = 1 + R0 (1 + 0.0162 c) the nominal gain at the code c that was read. Read again at the new code and
+   correct it once in the same way.
+3. Store the code and drive it on ``strim`` whenever ``flat`` is 1. The plain mode ignores ``strim``.
+
+The readings are ratiometric because the DAC is fed from Iref, so the trim sets the slope at the test
+temperature, and the flatness over temperature comes from the design. After ``flat`` or ``strim`` changes,
+``vout`` is within 1 % (input-referred) of its final value within 3.1 us at 10 nA and 10 uA (``flat_settle``).
+
+.. list-table:: Flat mode at tt, strim 00000
+   :header-rows: 1
+
+   * - Temperature
+     - Slope, model (mV/decade)
+     - Slope, transistors (mV/decade)
+     - vout - vcm at 1 uA, model (mV)
+     - vout - vcm at 1 uA, transistors (mV)
+   * - 0 C
+     - 238.39
+     - 238.35
+     - -11.0
+     - -10.9
+   * - 10 C
+     - 238.37
+     -
+     - -7.2
+     -
+   * - 20 C
+     - 238.34
+     -
+     - -3.6
+     -
+   * - 27 C
+     - 238.33
+     - 238.33
+     - -1.1
+     - -1.1
+   * - 40 C
+     - 238.31
+     -
+     - +3.3
+     -
+   * - 50 C
+     - 238.31
+     -
+     - +6.5
+     -
+   * - 60 C
+     - 238.33
+     -
+     - +9.7
+     -
+   * - 70 C
+     - 238.37
+     - 238.45
+     - +12.7
+     - +12.5
+
+The model figures come from ``make model_temperature`` with the parameters taken at tt, and the transistor
+figures (log core extracted) from the same run. At every corner the prober's procedure, run at 27 C, left the
+slope at 0 C, 27 C and 70 C within the limits of the characteristics table (``flat_slope``). Over 24 mismatch
+samples at tt the trimmed slope's spread is given as ``flat_slope_spread``. The lot-to-lot spread of the resistor
+kinds, which mismatch samples do not draw, is run by ``make flat_process`` over 24 lots of the kit's statistical
+resistor model (``doc/flat_process.rst``).
 
 Overload and reversed input
 ---------------------------

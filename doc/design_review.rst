@@ -5,6 +5,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
 concrete cases through it and reported faults they could show. A second reading of the plan added cases C1 to
 C4. The table gives each failing case, its severity, the fix and the run that covers it, with what that run
 showed on the schematic. Runs named ``signoff run`` are the whole sign-off run of ``signoff/twilog.toml``.
+Cases R25 to R28 come from a later review of the drawn core, the model and the flow, and R29 to R38 from two
+readings of the plan for the temperature-flat mode, the first of a translinear gain cell and the second of the
+resistor network that replaced it. Their runs simulate the log core as extracted.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +201,93 @@ Review of the first cut on transistors and of the drawn core
        and the buffer pole from ``outbuf`` into its load, and the DAC's leakage at ``sum``.
      - ``model`` at tt, slow and fast: 0.017, 0.020 and 0.018 mV, under the 0.5 mV that the review asked for
        before the row could be claimed. With Iref, NF and G only the same runs gave 2.5 to 3.2 mV.
+   * - R25
+     - Over 24 mismatch samples at tt the untrimmed intercept spreads 14.5 % of Iref (one sigma), so three sigma
+       plus the rppd corner's 0.045 decade lies beyond trim code +3, because the kit draws one area factor for
+       each npn13G2 instance whatever its Nx.
+     - moderate
+     - INTERCEPT_FIX
+     - INTERCEPT_RUN
+   * - R26
+     - Q1's Vce after a step down from 100 uA at slow is 0.983 V against the 1.0 V row.
+     - minor
+     - None. A second reference for the collector would lower it.
+     - ``stress`` at every corner, and ``stress_flat`` with the same overload steps: 0.984 V at slow
+       (``signoff sim``, extracted core). A step from 1 uA straight to 100 uA in 1 us, which neither the plan nor
+       the review ran, gives 1.713 V at slow and is open under ``npn_vce_fast_step``.
+   * - R27
+     - ``model.agreement_mv`` compares model and transistors on the 25 points that the core's transfer was fitted
+       on.
+     - minor
+     - The model records say which points were fitted and give the figures outside the fit.
+     - ``doc/model_records.rst``, section on fitted and unfitted points, from ``make model_sweep`` and
+       ``make model_temperature``.
+   * - R28
+     - The logic's layout carries no metal fill and fails 13 density checks.
+     - moderate
+     - The assembled macro will carry the kit's fill and its density check.
+     - ``flow_density`` stays in ``signoff/pending`` with that reason.
+   * - R29
+     - A translinear gain cell bends the law by its quad's mismatch and moves the intercept beyond the trim.
+     - serious
+     - Route dropped. The flat gain comes from a second resistor network on A3.
+     - ``flat_slope`` at every corner (conformance in the flat mode 0.199 % at tt) and ``flat_slope_spread`` over
+       24 samples at tt.
+   * - R30
+     - Any route to a flat slope spreads with its references, so it needs a slope trim.
+     - serious
+     - ``strim[4:0]`` on A3's flat network, set on the prober from two DAC codes with ``flat`` high.
+     - ``flat_slope``, which runs the prober's procedure at 27 C and then the law at 0, 27 and 70 C, at every
+       corner: within 0.1 % at tt (``signoff sim``, extracted core). ``make flat_process`` over the kit's
+       statistical resistor model.
+   * - R31
+     - ``vout`` alone moves 0.96 decade from 0 C to 70 C in the flat mode, because ``vcm`` falls with temperature.
+     - moderate
+     - The law stays referred to ``vcm``. The datasheet states the drift of ``vout - vcm``.
+     - ``flat_intercept_drift`` (stretch), 23.4 mV at tt (``signoff sim``, extracted core).
+   * - R32
+     - The cell's gain formula left out the npn's n.
+     - moderate
+     - The network is sized to the measured plain slope, G = 4.315, 3.909 and 3.395 at 0, 27 and 70 C.
+     - ``flat_gain_span`` at every corner (0.046 %, 0.681 %, 0.519 % at tt, slow, fast, outbuf schematic) and
+       ``flat_slope``.
+   * - R33
+     - Zero or reversed input drove the cell's diode currents negative.
+     - moderate
+     - No stage with a bounded input remains. A3 must reach ``vcm`` + 0.8 V at 0 C and 3.0 V.
+     - ``stress_flat`` at every corner: at slow A3's gain with the core clamped was within 0.15 % of its gain at
+       10 nA, with ``vout`` at 2.70 V for -1 uA (``signoff sim``, extracted core).
+   * - R34
+     - A 4-bit trim sized from the gain's sigma cannot reach a lot with rhigh at its low extreme, and steps of one
+       kind move Rf''s coefficient.
+     - serious
+     - 32 codes of 1.61 % of Rf'/Rg', each made of whole units of Rf''s mix, reaching -25.9 % to +24.1 %.
+     - PROCESS_RUN
+   * - R35
+     - The flat network loads A3 and A4 in the plain mode.
+     - moderate
+     - The flat network is about 215 kOhm, and a 60u/120u switch (42 Ohm at tt, 0.03 % of Rf') disconnects it in
+       the plain mode.
+     - The whole plain-mode sign-off rerun with the new ``outbuf`` (``signoff run``); ``idle`` and ``idle_flat``.
+       ``loop_vcm`` lost up to 0.9 deg to the switched-off network's capacitance on ``vcm``.
+   * - R36
+     - Each CI corner ties temperature to process, so a code found at the corner's temperature hides a wrong
+       coefficient.
+     - moderate
+     - ``flat_gain`` finds the code at 27 C for the corner's process and passives and reads the gain at 0 C and
+       70 C; ``flat_slope`` takes its code from the prober's procedure at 27 C; the model's flat gain follows each
+       resistor kind's law.
+     - ``flat_gain_span``, ``flat_slope`` and ``model_agreement_flat`` at every corner, and the flat sweep of
+       ``make model_temperature``. The planted fault ``outbuf_flat_rg_rppd`` (Rg' drawn as rppd) fails
+       ``flat_gain_span`` at every corner (8.0 % to 8.9 %).
+   * - R37
+     - A3's flat loop has the least margin at the lowest gain.
+     - minor
+     - ``loop_buffer_flat`` at strim -16 and +15.
+     - ``pm_buffer_flat`` at every corner: 74.0 deg at fast, strim -16, with a 1 pF lead capacitor across Rf'
+       (56.8 deg without it), outbuf in the block harness.
+   * - R38
+     - The level-shifter count was stale.
+     - minor
+     - One shifter a control line, 21 in all.
+     - ``lvlshift_tran`` drives and checks all 21 lines; ``twilog.spice``.

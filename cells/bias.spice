@@ -16,9 +16,11 @@ xpc2 pcg pcg pg vdda sg13_hv_pmos w=8u l=1u
 xn1 na na q1c vss sg13_hv_nmos w=5u l=2u
 xn2 pcg na q2c vss sg13_hv_nmos w=5u l=2u
 
-* Q1 in the centre of a 3x3 array, Q2 the eight around it
+* Q1 the middle two of a 3x6 array, Q2 the sixteen around them
+* Each instance draws its own area factor, so two against sixteen hold Iref's spread to 3.6 %, against 5.1 % for one against eight.
 * Self-heating is off in every npn of this block because it stalls the supply ramp at zero current, and each device dissipates under 1 uW.
-xq1 q1c q1c vss vss npn13G2 Nx=1 selft=0
+xq1a q1c q1c vss vss npn13G2 Nx=1 selft=0
+xq1b q1c q1c vss vss npn13G2 Nx=1 selft=0
 xq2a q2c q1c q2e vss npn13G2 Nx=1 selft=0
 xq2b q2c q1c q2e vss npn13G2 Nx=1 selft=0
 xq2c q2c q1c q2e vss npn13G2 Nx=1 selft=0
@@ -27,18 +29,27 @@ xq2e q2c q1c q2e vss npn13G2 Nx=1 selft=0
 xq2f q2c q1c q2e vss npn13G2 Nx=1 selft=0
 xq2g q2c q1c q2e vss npn13G2 Nx=1 selft=0
 xq2h q2c q1c q2e vss npn13G2 Nx=1 selft=0
+xq2i q2c q1c q2e vss npn13G2 Nx=1 selft=0
+xq2j q2c q1c q2e vss npn13G2 Nx=1 selft=0
+xq2k q2c q1c q2e vss npn13G2 Nx=1 selft=0
+xq2l q2c q1c q2e vss npn13G2 Nx=1 selft=0
+xq2m q2c q1c q2e vss npn13G2 Nx=1 selft=0
+xq2n q2c q1c q2e vss npn13G2 Nx=1 selft=0
+xq2o q2c q1c q2e vss npn13G2 Nx=1 selft=0
+xq2p q2c q1c q2e vss npn13G2 Nx=1 selft=0
 
 * PTAT resistor, about 55 kOhm at trim 000
-* Each segment moves Iref by a factor of 1.13. A closed switch grounds its tap, so only the
-* lowest closed tap carries current and exactly one switch is in series at every code.
-xrb q2e ru3 vss rppd w=1u l=146.99u b=0
-xru3 ru3 ru2 vss rppd w=1u l=19.03u b=0
-xru2 ru2 ru1 vss rppd w=1u l=21.55u b=0
-xru1 ru1 rd0 vss rppd w=1u l=24.47u b=0
-xrd1 rd0 rd1 vss rppd w=1u l=27.69u b=0
-xrd2 rd1 rd2 vss rppd w=1u l=31.31u b=0
-xrd3 rd2 rd3 vss rppd w=1u l=35.44u b=0
-xrd4 rd3 vss vss rppd w=1u l=40.07u b=0
+* Each segment moves Iref by a factor of 1.155, so that codes -4 and +3 reach 0.56 and 1.54 of nominal
+* and the step at 70 C stays near 17.5 mV. A closed switch grounds its tap, so only the lowest closed tap
+* carries current and exactly one switch is in series at every code.
+xrb q2e ru3 vss rppd w=1u l=137.86u b=0
+xru3 ru3 ru2 vss rppd w=1u l=21.22u b=0
+xru2 ru2 ru1 vss rppd w=1u l=24.56u b=0
+xru1 ru1 rd0 vss rppd w=1u l=28.40u b=0
+xrd1 rd0 rd1 vss rppd w=1u l=32.85u b=0
+xrd2 rd1 rd2 vss rppd w=1u l=37.98u b=0
+xrd3 rd2 rd3 vss rppd w=1u l=43.91u b=0
+xrd4 rd3 vss vss rppd w=1u l=51.30u b=0
 
 * trim switches, about 140 Ohm at Vgs = vdda
 xsu3 ru3 up3 vss vss sg13_hv_nmos w=10u l=0.45u

@@ -17,12 +17,25 @@ xcc comp out cap_cmim w=57.7u l=57.7u
 
 .subckt logcore sum sense vcm vlog ref ib iauxp iauxn up1 up2 up3 dn1b dn2b dn3b dn4b vdda vss
 
-* transdiodes, each side two Nx=2 devices
+* transdiodes, each side eight Nx=1 devices
+* The kit draws one 10 % area factor for each instance whatever its Nx, so eight a side hold IS1/IS2 to 5 %.
 * Self-heating is off because it stalls the operating point at zero current, and 7 uW at 10 uA heats Q1 by 0.02 K (0.05 mV).
-xq1a sum vcm ve vss npn13G2 Nx=2 selft=0
-xq1b sum vcm ve vss npn13G2 Nx=2 selft=0
-xq2a ref vlog ve vss npn13G2 Nx=2 selft=0
-xq2b ref vlog ve vss npn13G2 Nx=2 selft=0
+xq1a sum vcm ve vss npn13G2 Nx=1 selft=0
+xq1b sum vcm ve vss npn13G2 Nx=1 selft=0
+xq1c sum vcm ve vss npn13G2 Nx=1 selft=0
+xq1d sum vcm ve vss npn13G2 Nx=1 selft=0
+xq1e sum vcm ve vss npn13G2 Nx=1 selft=0
+xq1f sum vcm ve vss npn13G2 Nx=1 selft=0
+xq1g sum vcm ve vss npn13G2 Nx=1 selft=0
+xq1h sum vcm ve vss npn13G2 Nx=1 selft=0
+xq2a ref vlog ve vss npn13G2 Nx=1 selft=0
+xq2b ref vlog ve vss npn13G2 Nx=1 selft=0
+xq2c ref vlog ve vss npn13G2 Nx=1 selft=0
+xq2d ref vlog ve vss npn13G2 Nx=1 selft=0
+xq2e ref vlog ve vss npn13G2 Nx=1 selft=0
+xq2f ref vlog ve vss npn13G2 Nx=1 selft=0
+xq2g ref vlog ve vss npn13G2 Nx=1 selft=0
+xq2h ref vlog ve vss npn13G2 Nx=1 selft=0
 
 * log amplifier A1
 * Its inverting input is the port sense, joined to sum at the top level, so that a testbench can break the loop at a gate.
@@ -79,24 +92,25 @@ xmlim release iauxp vss vss sg13_hv_nmos w=4.5u l=2u
 xmsat trip sum vcm vcm sg13_hv_pmos w=10u l=1u
 xmtl trip iauxp vss vss sg13_hv_nmos w=0.5u l=20u
 
-* emitter clamp threshold, a replica of Q1 at Iaux
+* emitter clamp threshold, a replica of Q1 at Iaux, two Nx=1 devices for a quarter of Q1's area
 * The replica's Vbe tracks Q1's over process and temperature. Its Vbe at Iaux is 0.15 V to 0.18 V
 * above Q1's at 10 nA, so the sense side is shifted down by a PTAT drop to meet it (below).
-xqr vcm vcm xclamp vss npn13G2 Nx=1 selft=0
+xqra vcm vcm xclamp vss npn13G2 Nx=1 selft=0
+xqrb vcm vcm xclamp vss npn13G2 Nx=1 selft=0
 xmr iauxn iauxn xclamp xclamp sg13_hv_pmos w=50u l=1u ng=5
 
 * sense level shift, ve less 2*Iaux through Rs
 * Rs copies the bias core's trimmed PTAT resistor with the same switches, so the drop is a fixed multiple
 * of the core's Vt ln 8 at every trim code, 0.32 V at 27 C and 0.37 V at 70 C. The clamp then trips about
 * 0.14 V to 0.19 V of Q1's Vbe below 10 nA at every corner and trim code. A closed switch ties its tap to vs.
-xrsb ve rs3 vss rppd w=0.5u l=212.4u b=0
-xrsu3 rs3 rs2 vss rppd w=0.5u l=27.49u b=0
-xrsu2 rs2 rs1 vss rppd w=0.5u l=31.13u b=0
-xrsu1 rs1 rs0 vss rppd w=0.5u l=35.35u b=0
-xrsd1 rs0 rsd1 vss rppd w=0.5u l=40.00u b=0
-xrsd2 rsd1 rsd2 vss rppd w=0.5u l=45.22u b=0
-xrsd3 rsd2 rsd3 vss rppd w=0.5u l=51.20u b=0
-xrsd4 rsd3 vs vss rppd w=0.5u l=57.89u b=0
+xrsb ve rs3 vss rppd w=0.5u l=199.16u b=0
+xrsu3 rs3 rs2 vss rppd w=0.5u l=30.66u b=0
+xrsu2 rs2 rs1 vss rppd w=0.5u l=35.48u b=0
+xrsu1 rs1 rs0 vss rppd w=0.5u l=41.03u b=0
+xrsd1 rs0 rsd1 vss rppd w=0.5u l=47.46u b=0
+xrsd2 rsd1 rsd2 vss rppd w=0.5u l=54.87u b=0
+xrsd3 rsd2 rsd3 vss rppd w=0.5u l=63.44u b=0
+xrsd4 rsd3 vs vss rppd w=0.5u l=74.11u b=0
 xssu3 rs3 up3 vs vss sg13_hv_nmos w=10u l=0.45u
 xssu2 rs2 up2 vs vss sg13_hv_nmos w=10u l=0.45u
 xssu1 rs1 up1 vs vss sg13_hv_nmos w=10u l=0.45u

@@ -15,15 +15,16 @@ PORTS = "sum sense vcm vlog ref ib iauxp iauxn up1 up2 up3 dn1b dn2b dn3b dn4b v
 # xm1, xm2 and xm7 are drawn as two halves each, xmov as more fingers and each Rs segment as two or four parts
 # in series, which LVS merges back. The kit's PCell draws every part at the full l, so each asks for its share.
 # xm7 is split so that no part of it lies over 20 um from a well tie (LU.a).
-NPN2 = {"Nx": 2}
+NPN = {"Nx": 1}
+# Q1 and Q2 alternate in pairs (A B B A) four times, so both transdiodes share the row's centroid.
+TRANSDIODES = [f"xq{side}{letter}" for pair in ("ab", "cd", "ef", "gh") for side, letter in
+               (("1", pair[0]), ("2", pair[0]), ("2", pair[1]), ("1", pair[1]))]
 DEVICES = {
-    "dq1": ("npn13G2", NPN2, "vss vss vss"),
-    "xq1a": ("npn13G2", NPN2, "sum vcm ve"),
-    "xq2a": ("npn13G2", NPN2, "ref vlog ve"),
-    "xq2b": ("npn13G2", NPN2, "ref vlog ve"),
-    "xq1b": ("npn13G2", NPN2, "sum vcm ve"),
-    "dq2": ("npn13G2", NPN2, "vss vss vss"),
-    "xqr": ("npn13G2", {"Nx": 1}, "vcm vcm xclamp"),
+    "dq1": ("npn13G2", NPN, "vss vss vss"),
+    **{name: ("npn13G2", NPN, "sum vcm ve" if name[2] == "1" else "ref vlog ve") for name in TRANSDIODES},
+    "dq2": ("npn13G2", NPN, "vss vss vss"),
+    "xqra": ("npn13G2", NPN, "vcm vcm xclamp"),
+    "xqrb": ("npn13G2", NPN, "vcm vcm xclamp"),
     "dm1": ("pmosHV", {"w": "10u", "l": "1u", "ng": 1}, "tail tail tail"),
     "xm1a": ("pmosHV", {"w": "30u", "l": "1u", "ng": 3}, "x vcm tail"),
     "xm2a": ("pmosHV", {"w": "30u", "l": "1u", "ng": 3}, "d sense tail"),
@@ -64,12 +65,12 @@ DEVICES = {
         ("xssd1", "rsd1", "dn2b"), ("xssd2", "rsd2", "dn3b"), ("xssd3", "rsd3", "dn4b"))},
     "xre": ("rppd", {"w": "1u", "l": "96u", "b": 0}, "a1out ve"),
     "xrz": ("rppd", {"w": "1u", "l": "15u", "b": 0}, "x comp"),
-    "xrsb": ("rppd", {"w": "0.5u", "l": "53.1u", "b": 0, "NumberOfSegments": 4, "SegmentConnection": "Serial"}, "ve rs3"),
+    "xrsb": ("rppd", {"w": "0.5u", "l": "49.79u", "b": 0, "NumberOfSegments": 4, "SegmentConnection": "Serial"}, "ve rs3"),
     **{name: ("rppd", {"w": "0.5u", "l": length, "b": 0, "NumberOfSegments": 2, "SegmentConnection": "Serial"}, nets)
        for name, length, nets in (
-        ("xrsu3", "13.745u", "rs3 rs2"), ("xrsu2", "15.565u", "rs2 rs1"), ("xrsu1", "17.675u", "rs1 rs0"),
-        ("xrsd1", "20.00u", "rs0 rsd1"), ("xrsd2", "22.61u", "rsd1 rsd2"), ("xrsd3", "25.60u", "rsd2 rsd3"),
-        ("xrsd4", "28.945u", "rsd3 vs"))},
+        ("xrsu3", "15.33u", "rs3 rs2"), ("xrsu2", "17.74u", "rs2 rs1"), ("xrsu1", "20.515u", "rs1 rs0"),
+        ("xrsd1", "23.73u", "rs0 rsd1"), ("xrsd2", "27.435u", "rsd1 rsd2"), ("xrsd3", "31.72u", "rsd2 rsd3"),
+        ("xrsd4", "37.055u", "rsd3 vs"))},
     **{f"xcf{n}": ("cmim", {"w": "44.7u", "l": "44.7u"}, "sum a1out") for n in range(1, 5)},
     "xcc": ("cmim", {"w": "57.7u", "l": "57.7u"}, "comp a1out"),
     "xcd": ("cmim", {"w": "10u", "l": "10u"}, "cmp vss"),
@@ -79,7 +80,7 @@ DEVICES = {
 # list the rows, bottom up
 # A number is a gap in um, ptap a substrate tie, ntap:NET a well tie and | a break before the next well.
 ROWS = [
-    "ptap 1 dq1 xq1a xq2a xq2b xq1b dq2 1 xqr 1 ptap",
+    "ptap 1 dq1 " + " ".join(TRANSDIODES) + " dq2 1 xqra xqrb 1 ptap",
     "ptap 1 xm3 xm4 1 ptap 1 xm6 1 ptap 1 xmov xmo 1 ptap 1 xmg 1 ptap 1 xms xmi xmhn 1 ptap | "
     "ntap:xclamp 1 xmr 1 ntap:xclamp | ntap:vs 1 xmc 1 ntap:vs",
     "ntap:tail 1 dm1 xm1a xm2a xm2b xm1b dm2 1 ntap:tail | ntap:vdda 1 xmb xm5 1 ntap:vdda 1 xm7a 1 ntap:vdda 1 xm7b 1 ntap:vdda "

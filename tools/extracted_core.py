@@ -23,8 +23,8 @@ def main():
     if len(sys.argv) != 3:
         sys.exit("usage: extracted_core.py EXTRACTED.spice OUTPUT.spice")
     text, npn, dummies = convert(Path(sys.argv[1]).read_text())
-    if npn != 5:
-        sys.exit(f"extracted_core: expected the four transdiodes and the clamp replica, found {npn} npn13G2")
+    if npn != 18:
+        sys.exit(f"extracted_core: expected the sixteen transdiodes and the two clamp replicas, found {npn} npn13G2")
     header = "* Written by tools/extracted_core.py from signoff's extraction (make layout): selft=0 on each npn13G2, shorted npn dummies dropped\n"
     Path(sys.argv[2]).write_text(header + text)
     print(f"extracted_core: {npn} npn13G2 with self-heating off, {dummies} shorted dummies dropped, {sys.argv[2]}")

@@ -15,14 +15,14 @@ module twilog(iin, vout, vcm);
 
     // Iref at each trim code, at tfit
     parameter integer trim = 0 from [-4:3];
-    parameter real iref_m4 = 0.612e-6 from (0:inf);
-    parameter real iref_m3 = 0.691e-6 from (0:inf);
-    parameter real iref_m2 = 0.782e-6 from (0:inf);
-    parameter real iref_m1 = 0.884e-6 from (0:inf);
+    parameter real iref_m4 = 0.561e-6 from (0:inf);
+    parameter real iref_m3 = 0.648e-6 from (0:inf);
+    parameter real iref_m2 = 0.749e-6 from (0:inf);
+    parameter real iref_m1 = 0.865e-6 from (0:inf);
     parameter real iref_0 = 1.0e-6 from (0:inf);
-    parameter real iref_p1 = 1.131e-6 from (0:inf);
-    parameter real iref_p2 = 1.279e-6 from (0:inf);
-    parameter real iref_p3 = 1.446e-6 from (0:inf);
+    parameter real iref_p1 = 1.155e-6 from (0:inf);
+    parameter real iref_p2 = 1.334e-6 from (0:inf);
+    parameter real iref_p3 = 1.541e-6 from (0:inf);
 
     // transdiodes, Q1 and Q2 matched
     parameter real is1 = 4.81e-17 from (0:inf);

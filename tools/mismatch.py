@@ -57,9 +57,10 @@ def read_values(rows):
 
 
 def revision():
-    """The commit that the run simulated, and whether the tree held changes."""
+    """The commit that the run simulated, and whether the tree held changes other than this page."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                             f":!{TABLE.relative_to(ROOT)}"], cwd=ROOT,
                             capture_output=True, text=True)
     if commit.returncode != 0:
         return "a tree outside git"

@@ -253,28 +253,34 @@ intercept. On the prober:
      - Iref against nominal (tt)
    * - 100
      - -4
-     - 0.61
+     - 0.56
    * - 101 to 111
      - -3 to -1
-     - 0.69, 0.78, 0.88
+     - 0.65, 0.75, 0.87
    * - 000
      - 0
      - 1.00
    * - 001 to 011
      - +1 to +3
-     - 1.13, 1.28, 1.45
+     - 1.15, 1.33, 1.54
 
-The ratios come from ``bias_trim`` (``make blocks``). Each step moves ``vout - vcm`` by 11.6 mV to 14.9 mV over
-the corners (``trim``).
+The ratios come from ``bias_trim`` (``make blocks``). Each step moves ``vout - vcm`` by 13.7 mV to 17.5 mV over
+the corners (``trim``, extracted core).
 
 Trim range
 ----------
 
-The intercept spreads with the rppd resistor and with the mismatch of the transdiodes and the buffer. Over 24
-mismatch samples at tt (``make mismatch``, block harness with the core as schematic, ``doc/mismatch.rst``) the
-intercept had a sigma of 14.5 % of Iref, -36.7 % to +43.0 % at three sigma. Every one of the 24 samples could be
-trimmed through zero with codes -4 to +3 (-38.6 % to +44.3 %), but a die three sigma low needs code +4. The
-corner crossings at 27 C move Iref by a further +11.1 % and -9.2 % (``doc/crossings.rst``). A die three sigma
-out at the worst of those crossings needs about -43 % to +59 % of Iref, so the trim covers the high side with
-code -4 but needs codes up to +5, two more than it has, on the low side. Such a die is trimmed to code +3 and
-keeps an intercept error that you calibrate in software.
+The intercept spreads with the rppd resistor and with the mismatch of the transdiodes, the bias core's npn pair
+and the output buffer. Each transdiode is eight npn13G2 instances and the bias core's pair two against sixteen,
+because the kit draws one area factor for each instance. Over 24 mismatch samples at tt on the block harness,
+with the core as schematic (``make mismatch``, see Mismatch), the intercept had a sigma of 9.1 % of Iref,
+-23.4 % to +29.4 % at three sigma, and codes -2 to +2 trim both ends. Through the logic with the core extracted
+(``trim``, 24 samples at tt) the sigma was 12.6 mV at the output, or 12.6 % of Iref. About 7.5 mV of it (one
+sigma) is the offset of the output buffer, four times A3's input offset.
+
+The corner crossings at 27 C move the intercept by a further 11 mV (0.045 decade) either way (see Corner
+crossings). At tt code +3 raises ``vout - vcm`` by 45.5 mV and code -4 lowers it by 60.8 mV, so the row
+``intercept_spread`` holds the mean and three sigma of the untrimmed intercept between -34.5 mV and 49.8 mV. The
+24 samples of the extracted core reach -39.3 mV and +36.3 mV, so the low end misses by 4.8 mV. A die that far
+low on worst-case resistors is trimmed to code +3 and keeps up to about 5 mV (0.02 decade) of intercept error
+that you calibrate in software.

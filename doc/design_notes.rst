@@ -250,3 +250,33 @@ The model bench's decks could not find the top level
    ``benches/dut.inc`` includes ``twilog.spice`` by a path relative to the project, which fails from a run
    folder. The bench adds the project's root to ngspice's sourcepath in the .spiceinit that it writes, and sets
    PDK to ihp-sg13g2 there, because a PDK variable left at another kit stops the kit's OSDI models loading.
+
+Intercept trim over mismatch
+----------------------------
+
+The trim did not reach three sigma of the intercept
+   The kit draws one 10 % area factor for each npn13G2 instance whatever its Nx, so two Nx=2 instances a side
+   gave IS1/IS2 10 % and the bias core's single Q1 gave Iref 5 %. Over 24 samples on the block harness the
+   intercept spread 14.8 mV (one sigma), and with the transdiodes' mismatch turned off it spread 5.4 mV, so the
+   transdiodes carried most of it. Each transdiode is now eight Nx=1 instances (IS1/IS2 5 %) and the bias pair
+   two against sixteen (Iref 3.6 %). Over 96 harness samples the intercept then spreads 9.9 mV, of which the
+   output buffer's offset alone is 7.5 mV, and turning off every npn's mismatch left 7.4 mV. More instances
+   would gain little against that floor.
+
+Four Nx=1 instances a side were not enough
+   Keeping Q1's area at four units with four instances a side gave 10.2 mV over 24 samples, three sigma below
+   what code +3 reaches once the rppd corner is taken off. Eight a side doubles the area, which lowers Q1's
+   Vbe at 10 nA by 18 mV and would bring the emitter clamp that much closer to acting. The clamp's replica is
+   doubled with it (two Nx=1), so its Vbe falls by the same amount and the clamp ratio stays near 0.03.
+
+The reach is limited by the largest step
+   Code +3 is the binding end, because the mean and the rppd corner's wcs side both lower the intercept. The
+   steps were widened from 1.13 to 1.155 of Iref, which puts the largest step at 17.5 mV at fast against the
+   19 mV row, and the clamp's Rs copy takes the same lengths scaled by 1.445. Code +3 now reaches 45.5 mV at tt.
+
+The 24 sign-off samples drew wide
+   Through the logic with the core extracted, the 24 samples of ``trim`` spread 12.6 mV, against 9.9 mV over
+   96 harness samples. Splitting vlog - vcm from the buffer's part showed the core's share at 9.4 mV, and with
+   every npn's mismatch off the two lowest samples (18 and 24) moved by 12 mV and 16 mV, so the npn draws of
+   those seeds are large rather than a path that the harness lacks. The low end of ``intercept_spread`` misses
+   by 4.8 mV on those seeds.

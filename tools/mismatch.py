@@ -215,7 +215,7 @@ def write_table(rows, values, returncode, log, seconds):
     problems += failed_lines
     text += ["Misses and failures", "-------------------", ""]
     text += [f"- {plain(problem)}" for problem in problems] or ["Every sample ran and every limit held."]
-    text += ["", f"The {SAMPLES} samples of both testbenches took {seconds:.0f} s with {JOBS} runs at a time.", ""]
+    text += ["", f"The {SAMPLES} samples of both testbenches took {seconds:.0f} s with {JOBS} run{'s' if JOBS > 1 else ''} at a time.", ""]
     TABLE.write_text("\n".join(text))
     return problems, trim
 

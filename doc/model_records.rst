@@ -48,6 +48,16 @@ writes the resulting ``.model`` card to ``model_parameters.txt`` in its run fold
    * - ``cf``
      - feedback capacitor
      - four cmim plates of Cf's size at the corner
+   * - ``ratio0``, ``step``
+     - Rf'/Rg' at strim 0 and one code's share of it, flat mode
+     - straight-line fit of G - 1 of ``outbuf`` in the flat mode at strim -16, 0 and +15, into the same load
+   * - ``vosflat``
+     - output offset in the flat mode at strim 0, scaled with the flat gain at other codes and temperatures
+     - the same fit at strim 0
+   * - ``xhigh``, ``tch1``, ``tch2``, ``tcp1``, ``tcp2``, ``tcs1``, ``tcs2``
+     - rhigh's share of Rf' and each kind's coefficients about 27 C (rhigh, rppd, rsil)
+     - one resistor of each kind, of the flat network's first rhigh, rppd and rsil sizes in ``outbuf``, at 0, 27
+       and 70 C
    * - ``ver``, ``vef``, ``pe``, ``me``, ``fc``
      - Early voltages and depletion-charge shape
      - the kit's npn13G2 card, held fixed
@@ -68,7 +78,16 @@ temperature as follows:
   and 0.4 ppm/K2;
 * the leakage follows a junction law with an activation energy of 1.12 eV.
 
-G, Vos, re, the buffer pole and Cf are held at their values at ``tfit``.
+G, Vos, re, the buffer pole and Cf are held at their values at ``tfit``. In the flat mode (``flat`` = 1, code
+``strim``) the gain is
+
+.. math::
+
+   G = 1 + r_0 \, (1 + s \cdot strim) \, \frac{R_f'(T)/R_f'(T_{fit})}{R_g'(T)/R_g'(T_{fit})}
+
+where Rf' follows rhigh and rppd in the share ``xhigh`` and Rg' follows rsil, each with its own tc1 and tc2 about
+27 C, so the model's flat slope over temperature comes from the network's resistors and not from one gain a
+corner.
 
 Model testbench
 ---------------
@@ -136,22 +155,28 @@ the ``make model_sweep`` and ``make model_temperature`` runs at tt below.
      - Model less transistors
    * - 10 nA to 10 uA, 27 C, trim 000 (25 points)
      - yes
-     - within 0.017 mV
+     - within 0.048 mV
    * - 1 nA, 27 C
      - no
-     - -0.27 mV
+     - -1.09 mV
    * - 100 uA, 27 C
      - no
-     - +0.14 mV
+     - +0.66 mV
    * - 1 uA, 0 C
      - no
-     - -0.12 mV
+     - -0.13 mV
    * - 1 uA, 70 C
      - no
      - +0.23 mV
    * - slope at 0 C and 70 C
      - no
-     - 0.000 % and -0.004 % of slope
+     - 0.000 % and -0.003 % of slope
+   * - flat mode, 1 uA, 0 C and 70 C
+     - no
+     - -0.14 mV and +0.20 mV
+   * - flat mode, slope at 0 C and 70 C
+     - no
+     - +0.017 % and -0.031 % of slope
 
 The trim codes other than 000 are not compared with the transistors in these records. Their Iref values
 come from the bias block at each code, and the ``law_trim`` testbench holds their conformance.
@@ -160,14 +185,17 @@ Temperature and trim sweep
 --------------------------
 
 ``make model_temperature`` takes the parameters at tt (27 C) and runs the model from 0 C to 70 C in
-5 C steps at every trim code, 10 nA to 10 uA, and at 27 C besides. It also runs the chain on transistors at
-tt and trim 000 at 0 C, 27 C and 70 C, and writes both laws at those three temperatures to
-``build/model/model_law.csv`` (``source``, ``temp_c``, ``trim``, ``iin_a``, ``vout_vcm_v``) for the
-datasheet's curve. The figures go to ``build/model/model_temperature.csv`` with the columns
-``source`` (model or transistors), ``temp_c``, ``trim``, ``slope_mv_per_decade``, ``slope_error_pct``
-(against 4 kT/q ln10 at the same temperature), ``vout_vcm_1ua_mv`` and ``conformance_pct``.
+5 C steps at every trim code, 10 nA to 10 uA, and at 27 C besides, in the plain mode, and at trim 000 and
+strim 0 in the flat mode. It also runs the chain on transistors at tt and trim 000 at 0 C, 27 C and 70 C in both
+modes, and writes the laws at those three temperatures to ``build/model/model_law.csv`` (``source``,
+``temp_c``, ``trim``, ``iin_a``, ``vout_vcm_v``) for the datasheet's curve. The figures go to
+``build/model/model_temperature.csv`` with the columns ``source`` (model, transistors, model_flat or
+transistors_flat), ``temp_c``, ``trim``, ``slope_mv_per_decade``, ``slope_error_pct`` (against 4 kT/q ln10 at
+the same temperature in the plain mode and at 27 C in the flat mode), ``vout_vcm_1ua_mv`` and
+``conformance_pct``. The tables come from a run with eight transdiodes a side and the flat network in
+``outbuf``, the core extracted.
 
-.. list-table:: Trim 000
+.. list-table:: Plain mode, trim 000
    :header-rows: 1
 
    * - Temperature
@@ -177,46 +205,130 @@ datasheet's curve. The figures go to ``build/model/model_temperature.csv`` with 
      - vout - vcm at 1 uA, model (mV)
      - vout - vcm at 1 uA, transistors (mV)
    * - 0 C
-     - 220.87
-     - +1.878 %
-     - +1.878 %
-     - -10.19
-     - -10.07
+     - 220.84
+     - +1.865 %
+     - +1.865 %
+     - -10.24
+     - -10.11
+   * - 10 C
+     - 229.30
+     - +2.035 %
+     - 
+     - -7.01
+     - 
    * - 20 C
-     - 237.82
-     - +2.216 %
-     -
-     - -3.60
-     -
+     - 237.80
+     - +2.205 %
+     - 
+     - -3.66
+     - 
    * - 27 C
-     - 243.79
-     - +2.334 %
-     - +2.335 %
-     - -1.18
-     - -1.17
+     - 243.76
+     - +2.324 %
+     - +2.324 %
+     - -1.23
+     - -1.23
    * - 30 C
-     - 246.34
-     - +2.385 %
-     -
-     - -0.12
-     -
+     - 246.32
+     - +2.375 %
+     - 
+     - -0.18
+     - 
+   * - 40 C
+     - 254.87
+     - +2.545 %
+     - 
+     - +3.42
+     - 
    * - 50 C
-     - 263.47
-     - +2.724 %
-     -
-     - +7.20
-     -
+     - 263.44
+     - +2.715 %
+     - 
+     - +7.13
+     - 
+   * - 60 C
+     - 272.05
+     - +2.886 %
+     - 
+     - +10.96
+     - 
    * - 70 C
-     - 280.70
-     - +3.064 %
-     - +3.068 %
-     - +14.95
-     - +14.72
+     - 280.68
+     - +3.057 %
+     - +3.060 %
+     - +14.88
+     - +14.66
 
-The slope does not depend on the trim code. The intercept at 1 uA spans -57.2 mV to +25.2 mV over the
-codes at 0 C, -53.4 mV to +36.9 mV at 25 C and -44.8 mV to +59.9 mV at 70 C (model). Conformance
-stays between 0.16 % and 0.20 % on the model. The model's intercept differs from the transistors by
-0.13 mV at 0 C and 0.23 mV at 70 C, which is the error of the assumed temperature laws.
+.. list-table:: Flat mode, trim 000, strim 0
+   :header-rows: 1
+
+   * - Temperature
+     - Slope, model (mV/decade)
+     - Slope error, model
+     - Slope error, transistors
+     - vout - vcm at 1 uA, model (mV)
+     - vout - vcm at 1 uA, transistors (mV)
+   * - 0 C
+     - 238.36
+     - +0.057 %
+     - +0.040 %
+     - -11.05
+     - -10.91
+   * - 10 C
+     - 238.34
+     - +0.049 %
+     - 
+     - -7.28
+     - 
+   * - 20 C
+     - 238.32
+     - +0.039 %
+     - 
+     - -3.66
+     - 
+   * - 27 C
+     - 238.31
+     - +0.034 %
+     - +0.033 %
+     - -1.20
+     - -1.20
+   * - 30 C
+     - 238.30
+     - +0.030 %
+     - 
+     - -0.16
+     - 
+   * - 40 C
+     - 238.29
+     - +0.026 %
+     - 
+     - +3.21
+     - 
+   * - 50 C
+     - 238.29
+     - +0.027 %
+     - 
+     - +6.46
+     - 
+   * - 60 C
+     - 238.31
+     - +0.036 %
+     - 
+     - +9.60
+     - 
+   * - 70 C
+     - 238.35
+     - +0.054 %
+     - +0.085 %
+     - +12.65
+     - +12.44
+
+In the plain mode the slope does not depend on the trim code. The intercept at 1 uA spans -65.6 mV to
++31.3 mV over the codes at 0 C, -62.6 mV to +43.6 mV at 25 C and -55.4 mV to +67.6 mV at 70 C (model).
+Conformance stays between 0.06 % and 0.07 % on the model. In the flat mode the slope stays within 0.08 mV per
+decade of 238.29 mV from 0 C to 70 C on the model, and vout - vcm at 1 uA still moves by 23.7 mV, from the PTAT
+Iref. The model's intercept differs from the transistors by 0.13 mV at 0 C and 0.23 mV at 70 C in the plain mode
+and by 0.14 mV and 0.20 mV in the flat mode, which is the error of the assumed temperature laws.
 
 Long input sweep
 ----------------
@@ -225,8 +337,7 @@ Long input sweep
 1 nA to 100 uA, 8 points a decade, at 27 C and trim 000. Conformance is referred to the line fitted
 from 10 nA to 10 uA. The figures go to ``build/model/model_sweep.csv`` with the columns
 ``current_a``, ``model_vout_vcm_v``, ``model_conformance_pct``, ``chain_vout_vcm_v``,
-``chain_conformance_pct`` and ``difference_mv`` (model less transistors). The transistor run took
-under 10 s, and every point converged.
+``chain_conformance_pct`` and ``difference_mv`` (model less transistors). Every point converged.
 
 .. list-table::
    :header-rows: 1
@@ -236,26 +347,28 @@ under 10 s, and every point converged.
      - Conformance, transistors
      - Model less transistors
    * - 1 nA
-     - +0.16 %
-     - -0.08 %
-     - -0.27 mV
-   * - 10 nA
      - +0.07 %
-     - +0.06 %
-     - -0.01 mV
+     - -0.95 %
+     - -1.085 mV
+   * - 10 nA
+     - +0.03 %
+     - -0.02 %
+     - -0.048 mV
    * - 1 uA
-     - -0.06 %
-     - -0.07 %
-     - -0.002 mV
+     - -0.02 %
+     - -0.03 %
+     - -0.007 mV
    * - 10 uA
-     - +0.18 %
-     - +0.19 %
-     - +0.017 mV
+     - +0.07 %
+     - +0.08 %
+     - +0.020 mV
    * - 100 uA
-     - +3.37 %
-     - +3.50 %
-     - +0.14 mV
+     - +1.09 %
+     - +1.72 %
+     - +0.655 mV
 
-Inside 10 nA to 10 uA the model and the transistors agree within 0.017 mV. Below 10 nA they part
-slowly, to 0.27 mV at 1 nA, and above 10 uA to 0.14 mV at 100 uA. The cause of either was not looked
-into, because both lie outside the range that the parameters were fitted on.
+Inside 10 nA to 10 uA the model and the transistors agree within 0.05 mV. Below 10 nA they part, to 1.09 mV at
+1 nA, where the transistors read about 1 % low in current, and above 10 uA to 0.66 mV at 100 uA. The part at
+1 nA grew tenfold when each transdiode became eight instances, which points to leakage at ``sum`` from Q1's
+larger collector that the model does not carry; that was not checked further, because both lie outside the
+range that the parameters were fitted on.

@@ -4,7 +4,7 @@ NODESET_RUN := build/signoff/twilog-nodeset.sim
 SETTLE := $(NODESET_RUN)/spec/settle
 OVERLOAD := $(NODESET_RUN)/spec/settle_overload
 
-.PHONY: all setup ctrl layout extracted nodeset model model_temperature model_sweep test signoff chain law curves blocks crossings mismatch clean
+.PHONY: all setup ctrl layout extracted nodeset model model_temperature model_sweep test signoff chain law curves blocks crossings mismatch flat_process clean
 
 all: ctrl
 
@@ -95,6 +95,10 @@ crossings: setup ctrl
 # the law and the output buffer over 24 mismatch samples at typical, and the trim range they need
 mismatch: setup ctrl
 	python3 tools/mismatch.py
+
+# the flat mode over 24 seeded lots of the kit's statistical resistor model at typical, each trimmed as on the prober
+flat_process: setup ctrl extracted
+	python3 tools/flat_process.py
 
 clean:
 	rm -rf build

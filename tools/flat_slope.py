@@ -86,7 +86,7 @@ def prober_slope(folder, env, code):
     return slope
 
 
-def law_deck(env, code):
+def law_deck(env, code, temperatures=TEMPERATURES, stem="law"):
     lines = [bench.header("Twilog flat mode, law over temperature", env)]
     lines.append(
         f""".include {ROOT}/benches/dut.inc
@@ -107,11 +107,65 @@ alterparam strim_in={code}
 reset
 """
     )
-    for temp in TEMPERATURES:
+    for temp in temperatures:
         lines.append(f"option temp={temp}\n")
-        lines.append(bench.sweep_lines("vdecade", (f"law_{temp}_up.txt", f"law_{temp}_down.txt"), "v(vout)-v(vcm)"))
+        lines.append(bench.sweep_lines("vdecade", (f"{stem}_{temp}_up.txt", f"{stem}_{temp}_down.txt"),
+                                       "v(vout)-v(vcm)"))
     lines.append(".endc\n.end\n")
     return "".join(lines)
+
+
+def prober_procedure(folder, env):
+    """Read at code 0, trim from the nominal table, read again and correct once."""
+    code = 0
+    slope = prober_slope(folder, env, code)
+    readings = {code: slope}
+    for _ in range(2):
+        chosen = next_code(code, slope)
+        if chosen == code:
+            break
+        code = chosen
+        slope = prober_slope(folder, env, code)
+        readings[code] = slope
+    print(f"prober: strim {code:+d} picked, {100 * (slope / TARGET_V_PER_DECADE - 1):+.2f} % at the test pin",
+          flush=True)
+    return code, readings
+
+
+def law(folder, env, code, temperatures=TEMPERATURES, stem="law"):
+    """Slope, conformance and level at 1 uA of vout - vcm at each temperature, flat mode at `code`."""
+    bench.run_deck(folder, stem, law_deck(env, code, temperatures, stem))
+    figures = {}
+    for temp in temperatures:
+        table = bench.read_sweep(folder, f"{stem}_{temp}", 3)
+        current, volts = table[:, 1], table[:, 2]
+        fitted, _ = measure.fit_log_line(current, volts)
+        figures[temp] = {
+            "slope": -fitted,
+            "conformance": measure.conformance_pct(current, volts),
+            "level": measure.level_at(current, volts, 1e-6),
+        }
+        print(f"{stem} at {temp} C: {1e3 * figures[temp]['slope']:.2f} mV/decade, "
+              f"conformance {figures[temp]['conformance']:.3f} %, "
+              f"vout - vcm at 1 uA {1e3 * figures[temp]['level']:.2f} mV", flush=True)
+    return figures
+
+
+def trimmed_law(folder, env):
+    """The prober's code at 27 C and the law with that code at 0, 27 and 70 C."""
+    code, readings = prober_procedure(folder, env)
+    figures = law(folder, env, code)
+    slopes = {temp: figures[temp]["slope"] for temp in TEMPERATURES}
+    errors = {temp: measure.slope_error_pct(-slopes[temp], PROBER_TEMP) for temp in TEMPERATURES}
+    return {
+        "code": code,
+        "readings": readings,
+        "slopes": slopes,
+        "errors": errors,
+        "span_pct": 100 * (max(slopes.values()) - min(slopes.values())) / TARGET_V_PER_DECADE,
+        "conformance_pct": max(figures[temp]["conformance"] for temp in TEMPERATURES),
+        "drift_v": figures[70]["level"] - figures[0]["level"],
+    }
 
 
 def main():
@@ -121,41 +175,15 @@ def main():
     bench.prepare(folder)
     print(f"flat slope bench at {env['corner']}, {env['vdd']} V, prober at {PROBER_TEMP} C", flush=True)
 
-    # prober: read at code 0, trim from the nominal table, read again and correct once
-    code = 0
-    slope = prober_slope(folder, env, code)
-    for _ in range(2):
-        chosen = next_code(code, slope)
-        if chosen == code:
-            break
-        code = chosen
-        slope = prober_slope(folder, env, code)
-    print(f"prober: strim {code:+d} picked, {100 * (slope / TARGET_V_PER_DECADE - 1):+.2f} % at the test pin",
-          flush=True)
-
-    # law with that code at each temperature
-    bench.run_deck(folder, "law", law_deck(env, code))
-    slopes, conformances, levels = {}, {}, {}
+    result = trimmed_law(folder, env)
+    print(f"strim_code = {result['code']}")
     for temp in TEMPERATURES:
-        table = bench.read_sweep(folder, f"law_{temp}", 3)
-        current, volts = table[:, 1], table[:, 2]
-        fitted, _ = measure.fit_log_line(current, volts)
-        slopes[temp] = -fitted
-        conformances[temp] = measure.conformance_pct(current, volts)
-        levels[temp] = measure.level_at(current, volts, 1e-6)
-        print(f"law at {temp} C: {1e3 * slopes[temp]:.2f} mV/decade, conformance {conformances[temp]:.3f} %, "
-              f"vout - vcm at 1 uA {1e3 * levels[temp]:.2f} mV", flush=True)
-
-    errors = [measure.slope_error_pct(-slopes[temp], PROBER_TEMP) for temp in TEMPERATURES]
-    span = 100 * (max(slopes.values()) - min(slopes.values())) / TARGET_V_PER_DECADE
-    print(f"strim_code = {code}")
-    for temp in TEMPERATURES:
-        print(f"slope_{temp}c_mv = {1e3 * slopes[temp]:.3f}")
-    print(f"slope_error_pct = {measure.largest_magnitude(errors):.4f}")
-    print(f"trimmed_error_27c_pct = {errors[TEMPERATURES.index(27)]:.4f}")
-    print(f"span_pct = {span:.4f}")
-    print(f"conformance_pct = {max(conformances.values()):.4f}")
-    print(f"intercept_drift_mv = {1e3 * (levels[70] - levels[0]):.3f}")
+        print(f"slope_{temp}c_mv = {1e3 * result['slopes'][temp]:.3f}")
+    print(f"slope_error_pct = {measure.largest_magnitude(list(result['errors'].values())):.4f}")
+    print(f"trimmed_error_27c_pct = {result['errors'][PROBER_TEMP]:.4f}")
+    print(f"span_pct = {result['span_pct']:.4f}")
+    print(f"conformance_pct = {result['conformance_pct']:.4f}")
+    print(f"intercept_drift_mv = {1e3 * result['drift_v']:.3f}")
 
 
 if __name__ == "__main__":

@@ -270,3 +270,23 @@ The step fell short of the trim's reach
 A loop variable named temp stopped the flat gain testbench
    ``foreach temp ...`` in .control makes ngspice read the loop variable as the option temp and fail with "bad
    type given for option temp". The testbench names its loop variable ``celsius``.
+
+Flat mode over resistor lots and at the crossings
+-------------------------------------------------
+
+The flat law at mismatch sample 2 found no operating point
+   With the whole circuit at tt, the extracted core and mismatch sample 2, every DC sweep of the flat law in
+   ``flat_slope`` stopped with "timestep too small" at xbias.xq1, at 0 C and at 27 C, with or without
+   ``benches/nodeset.inc``, and ngspice spent over ten minutes in its fallbacks before the run was stopped.
+   The plain law at the same sample converges, and the prober's transient with the flat mode on runs. The
+   guesses were taken in the plain mode, so the flat mode needs its own set, taken from a transient that
+   powers the circuit up with ``flat`` high. Until then the samples of the flat slope spread cannot all run.
+
+A bench run by name also ran its mismatch samples
+   ``signoff sim signoff/twilog.toml flat_slope --corner tt`` runs the 24 samples of the flat slope spread row
+   after the nominal run, because the row has samples. Add ``--samples 0`` to run the nominal case alone.
+
+The crossings read the level shifter's run as failed
+   signoff shows the first 30 figures of a run on its result line and ends the line with "and 6 more", which
+   the crossings script took for a failure message. The script now drops that tail, notes the count in the
+   run's cell and fails the run only when a figure with a row was left off.

@@ -34,6 +34,7 @@ BORROWED = {
 }
 
 FIGURE = re.compile(r"^\w+=\S+$")
+HIDDEN = re.compile(r" and (\d+) more$")
 
 
 def load_crossings():
@@ -54,14 +55,18 @@ def load_limits():
 
 
 def parse_line(text):
-    """Split a result line into figures, or return None when it is a failure message."""
+    """Split a result line into figures and the count that signoff left off, or None for a failure message."""
+    # signoff shows the first figures of a long line and ends it with "and N more"
+    hidden = HIDDEN.search(text)
+    if hidden:
+        text = text[:hidden.start()]
     figures = {}
     for item in text.split(", "):
         if not FIGURE.match(item):
             return None
         name, value = item.split("=", 1)
         figures[name] = value
-    return figures
+    return figures, int(hidden.group(1)) if hidden else 0
 
 
 def run_one(bench, corner):
@@ -79,13 +84,14 @@ def run_one(bench, corner):
     lines = [line[len(prefix):] for line in log.splitlines() if line.startswith(prefix)]
     if not lines:
         tail = " ".join(log.strip().splitlines()[-2:]) or "no output"
-        return {}, f"no result from signoff (exit {result.returncode}): {tail}", seconds
-    figures = parse_line(lines[0])
-    if figures is None:
-        return {}, lines[0], seconds
+        return {}, 0, f"no result from signoff (exit {result.returncode}): {tail}", seconds
+    parsed = parse_line(lines[0])
+    if parsed is None:
+        return {}, 0, lines[0], seconds
+    figures, hidden = parsed
     if result.returncode != 0:
-        return figures, f"signoff exited {result.returncode}", seconds
-    return figures, None, seconds
+        return figures, hidden, f"signoff exited {result.returncode}", seconds
+    return figures, hidden, None, seconds
 
 
 def judge(figure, value, corner, limits):
@@ -203,10 +209,18 @@ def write_table(crossings, results, limits):
         status = []
         for name in names:
             entry = results[bench][name]
+            # a judged figure that signoff left off the line cannot be judged
+            unread = [figure for figure in limits if figure.startswith(f"{bench}.")
+                      and figure.split(".", 1)[1] not in entry["figures"]]
+            if entry["hidden"] and unread:
+                failures.append(f"{bench} at {name}: {', '.join(unread)} left off signoff's line")
             if entry["error"]:
                 failures.append(f"{bench} at {name}: {entry['error']}")
                 csv_rows.append([bench, "", name, "", "", f"failed: {entry['error']}"])
-            status.append("failed" if entry["error"] else f"ran in {entry['seconds']:.0f} s")
+            state = "failed" if entry["error"] else f"ran in {entry['seconds']:.0f} s"
+            if entry["hidden"]:
+                state += f", {entry['hidden']} more figures not shown by signoff"
+            status.append(state)
         rows.append(["run", "none"] + status)
         text += list_table(["Figure", "Limit"] + names, rows)
 
@@ -236,8 +250,9 @@ def main():
         results[bench] = {}
         for corner in crossings:
             count += 1
-            figures, error, seconds = run_one(bench, corner["name"])
-            results[bench][corner["name"]] = {"figures": figures, "error": error, "seconds": seconds}
+            figures, hidden, error, seconds = run_one(bench, corner["name"])
+            results[bench][corner["name"]] = {"figures": figures, "hidden": hidden, "error": error,
+                                              "seconds": seconds}
             state = f"failed: {error}" if error else f"{len(figures)} figures"
             print(f"crossings: [{count}/{total}] {bench} at {corner['name']}: {state} ({seconds:.0f} s)",
                   flush=True)

@@ -135,4 +135,4 @@ The schematic figures come from `signoff sim signoff/twilog.toml BENCH --schemat
 | `tools/` | gm/ID tables, nodeset generation, logic build and bench, the model testbench and records, plots, datasheet curves and tables |
 | `doc/` | Datasheet, design review, design notes, gm/ID tables and plots |
 
-`make nodeset` regenerates `benches/nodeset.inc` and `benches/nodeset_blocks.inc` from one transient at each corner that powers the circuit up and steps the trim code (000, -4, +3) at 1 uA and 10 uA. A testbench picks its guess through `trim_in` and `level`. Rerun it after a change that moves internal nets. `make model_temperature` and `make model_sweep` run the model over temperature and trim and from 1 nA to 100 uA, each beside the transistors at a few points (`doc/model_records.rst`). `make curves` redraws the datasheet's curves and its characteristics table, and the results table above, from the last whole sign-off run. `make blocks` runs the block testbenches at every corner, `make crossings` the block, loop and law testbenches at the corner crossings (`doc/crossings.rst`), `make mismatch` the law over 24 mismatch samples (`doc/mismatch.rst`), and `make signoff` the whole sign-off of both configurations.
+`make nodeset` regenerates `benches/nodeset.inc` and `benches/nodeset_blocks.inc` from one transient at each corner that powers the circuit up and steps the trim code (000, -4, +3) at 1 uA and 10 uA. A testbench picks its guess through `trim_in` and `level`. Rerun it after a change that moves internal nets. `make model_temperature` and `make model_sweep` run the model over temperature and trim and from 1 nA to 100 uA, each beside the transistors at a few points (`doc/model_records.rst`). `make curves` redraws the datasheet's curves and its characteristics table, and the results table above, from the last whole sign-off run. `make blocks` runs the block testbenches at every corner, `make crossings` the block, loop, law and flat-mode testbenches at the corner crossings (`doc/crossings.rst`), `make mismatch` the law over 24 mismatch samples (`doc/mismatch.rst`), `make flat_process` the flat mode over 24 lots of the kit's statistical resistor model, each trimmed as on the prober (see Resistor lots in the flat mode), and `make signoff` the whole sign-off of both configurations.

@@ -276,7 +276,7 @@ Flat mode over resistor lots and at the crossings
 
 The flat law at mismatch sample 2 found no operating point
    With the whole circuit at tt, the extracted core and mismatch sample 2, every DC sweep of the flat law in
-   ``flat_slope`` stopped with "timestep too small" at xbias.xq1, at 0 C and at 27 C, with or without
+   ``flat_slope`` stopped with "timestep too small" at xbias.xq1, at 0 C and at 27 C, and at 27 C also without
    ``benches/nodeset.inc``, and ngspice spent over ten minutes in its fallbacks before the run was stopped.
    The plain law at the same sample converges, and the prober's transient with the flat mode on runs. The
    guesses were taken in the plain mode, so the flat mode needs its own set, taken from a transient that

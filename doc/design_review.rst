@@ -206,8 +206,12 @@ Review of the first cut on transistors and of the drawn core
        plus the rppd corner's 0.045 decade lies beyond trim code +3, because the kit draws one area factor for
        each npn13G2 instance whatever its Nx.
      - moderate
-     - INTERCEPT_FIX
-     - INTERCEPT_RUN
+     - Each transdiode is eight Nx=1 instances (IS1/IS2 5 %), the bias pair two against sixteen (Iref 3.6 %), and
+       the trim step is widened to 1.155, so codes -4 and +3 scale Iref by 0.56 and 1.54. The core is redrawn.
+     - ``intercept_spread`` over the 24 samples at tt: mean - 3 sigma -39.3 mV against -34.5 mV and mean + 3 sigma
+       +36.3 mV against +49.8 mV (``signoff sim``, extracted core), so the low side is still short and the row is
+       open. ``make mismatch`` (schematic core): three sigma of Iref -23.4 % to +29.4 %. ``signoff/logcore.toml``
+       PASS with the new row of transdiodes.
    * - R26
      - Q1's Vce after a step down from 100 uA at slow is 0.983 V against the 1.0 V row.
      - minor
@@ -262,7 +266,9 @@ Review of the first cut on transistors and of the drawn core
        kind move Rf''s coefficient.
      - serious
      - 32 codes of 1.61 % of Rf'/Rg', each made of whole units of Rf''s mix, reaching -25.9 % to +24.1 %.
-     - PROCESS_RUN
+     - ``make flat_process`` over 24 lots of the kit's statistical resistor model at tt, extracted core: untrimmed
+       slope -7.1 % to +9.8 %, codes -7 to +7, trimmed slopes within -0.60 % and +0.68 % at 0, 27 and 70 C, spans
+       up to 0.39 %, no failures (``doc/flat_process.rst``). ``flat_slope`` at every corner.
    * - R35
      - The flat network loads A3 and A4 in the plain mode.
      - moderate

@@ -13,6 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import flat_slope  # noqa: E402
 import model_bench as bench  # noqa: E402
+from mismatch import list_table  # noqa: E402
 from model_bench import BenchError, NUMBER, ROOT, measure  # noqa: E402
 
 CONFIG = "tools/flat_process.toml"
@@ -87,11 +88,8 @@ def lot_main():
     print(f"reading_0_mv = {1e3 * result['readings'][0]:.3f}")
     print(f"code = {result['code']}")
     for temp in TEMPERATURES:
-        print(f"slope_{temp}c_mv = {1e3 * result['slopes'][temp]:.3f}")
         print(f"error_{temp}c_pct = {result['errors'][temp]:.4f}")
-    print(f"span_pct = {result['span_pct']:.4f}")
-    print(f"conformance_pct = {result['conformance_pct']:.4f}")
-    print(f"intercept_drift_mv = {1e3 * result['drift_v']:.3f}")
+    flat_slope.print_law(result)
 
 
 def judge(row):
@@ -198,14 +196,6 @@ def read_table():
                 row[name] = float(entry[name]) if entry[name] else None
             rows.append(row)
     return rows
-
-
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
-    return lines + [""]
 
 
 def spread(values):

@@ -87,32 +87,8 @@ def prober_slope(folder, env, code):
 
 
 def law_deck(env, code, temperatures=TEMPERATURES, stem="law"):
-    lines = [bench.header("Twilog flat mode, law over temperature", env)]
-    lines.append(
-        f""".include {ROOT}/benches/dut.inc
-.include {ROOT}/benches/supplies.inc
-.include {ROOT}/benches/pins.inc
-.include {ROOT}/benches/trim_pins.inc
-.include {ROOT}/benches/flat_pins.inc
-.include {ROOT}/benches/nodeset.inc
-
-.param level=1u
-vdecade decade 0 0
-binput 0 iin i='1e-8*pow(10, v(decade))'
-
-.control
-save v(decade) v(vout) v(vcm)
-alterparam flat_in=1
-alterparam strim_in={code}
-reset
-"""
-    )
-    for temp in temperatures:
-        lines.append(f"option temp={temp}\n")
-        lines.append(bench.sweep_lines("vdecade", (f"{stem}_{temp}_up.txt", f"{stem}_{temp}_down.txt"),
-                                       "v(vout)-v(vcm)"))
-    lines.append(".endc\n.end\n")
-    return "".join(lines)
+    return bench.chain_deck(env, stem=stem, temp=temperatures, flat=True, code=code).replace(
+        "model bench, whole chain on transistors", "flat mode, law over temperature", 1)
 
 
 def prober_procedure(folder, env):
@@ -168,6 +144,14 @@ def trimmed_law(folder, env):
     }
 
 
+def print_law(result):
+    for temp in TEMPERATURES:
+        print(f"slope_{temp}c_mv = {1e3 * result['slopes'][temp]:.3f}")
+    print(f"span_pct = {result['span_pct']:.4f}")
+    print(f"conformance_pct = {result['conformance_pct']:.4f}")
+    print(f"intercept_drift_mv = {1e3 * result['drift_v']:.3f}")
+
+
 def main():
     env = bench.environment()
     folder = env["dir"]
@@ -177,13 +161,9 @@ def main():
 
     result = trimmed_law(folder, env)
     print(f"strim_code = {result['code']}")
-    for temp in TEMPERATURES:
-        print(f"slope_{temp}c_mv = {1e3 * result['slopes'][temp]:.3f}")
     print(f"slope_error_pct = {measure.largest_magnitude(list(result['errors'].values())):.4f}")
     print(f"trimmed_error_27c_pct = {result['errors'][PROBER_TEMP]:.4f}")
-    print(f"span_pct = {result['span_pct']:.4f}")
-    print(f"conformance_pct = {result['conformance_pct']:.4f}")
-    print(f"intercept_drift_mv = {1e3 * result['drift_v']:.3f}")
+    print_law(result)
 
 
 if __name__ == "__main__":

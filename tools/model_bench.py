@@ -383,10 +383,19 @@ wrdata model.txt current v(vout)-v(vcm)
     )
 
 
-def chain_deck(env, low=FIT_LOW, high=FIT_HIGH, stem="chain", temp=None, flat=False):
-    setting = "" if temp is None else f"option temp={temp}\n"
-    if flat:
-        setting = "alterparam flat_in=1\nreset\n" + setting
+def chain_deck(env, low=FIT_LOW, high=FIT_HIGH, stem="chain", temp=None, flat=False, code=0):
+    # one sweep at the corner's temperature, or one for each temperature given, named stem_TEMP
+    mode = f"alterparam flat_in=1\nalterparam strim_in={code}\nreset\n" if flat else ""
+    if temp is None or not isinstance(temp, (tuple, list)):
+        setting = mode + ("" if temp is None else f"option temp={temp}\n")
+        sweeps = sweep_lines("vdecade", (f"{stem}_up.txt", f"{stem}_down.txt"), "v(vout)-v(vcm)", low, high)
+    else:
+        setting = mode
+        sweeps = "".join(
+            f"option temp={each}\n"
+            + sweep_lines("vdecade", (f"{stem}_{each}_up.txt", f"{stem}_{each}_down.txt"), "v(vout)-v(vcm)", low, high)
+            for each in temp
+        )
     return header("Twilog model bench, whole chain on transistors", env) + (
         f""".include {ROOT}/benches/dut.inc
 .include {ROOT}/benches/supplies.inc
@@ -403,7 +412,7 @@ binput 0 iin i='1e-8*pow(10, v(decade))'
 save v(decade) v(vout) v(vcm)
 """
         + setting
-        + sweep_lines("vdecade", (f"{stem}_up.txt", f"{stem}_down.txt"), "v(vout)-v(vcm)", low, high)
+        + sweeps
         + ".endc\n.end\n"
     )
 

@@ -349,7 +349,9 @@ The flat law at mismatch sample 2 found no operating point
    ``benches/nodeset.inc``, and ngspice spent over ten minutes in its fallbacks before the run was stopped.
    The plain law at the same sample converges, and the prober's transient with the flat mode on runs. The
    guesses were taken in the plain mode, so the flat mode needs its own set, taken from a transient that
-   powers the circuit up with ``flat`` high. Until then the samples of the flat slope spread cannot all run.
+   powers the circuit up with ``flat`` high. After the guesses were regenerated for the flat network and the
+   core's eight transdiodes a side, samples 1 and 2 converged in ``signoff sim ... flat_slope --samples 2``, so
+   no separate set was made.
 
 A bench run by name also ran its mismatch samples
    ``signoff sim signoff/twilog.toml flat_slope --corner tt`` runs the 24 samples of the flat slope spread row

@@ -1,6 +1,6 @@
 # Twilog
 
-Twilog is a logarithmic current-input front end, delivered as hard IP for a microcontroller on IHP SG13G2. It converts a sensor current from 10 nA to 10 uA into one voltage for the MCU's ADC, falling 238 mV for each decade of current (4 kT/q ln10 at 27 C). The law comes from an npn13G2 transdiode in the feedback loop of an op-amp, and a matched transdiode fed with the intercept current cancels the saturation current. A gain-of-4 buffer scales the difference to the output, which equals the common-mode reference `vcm` at 1 uA. A 5-bit test DAC and a test pin let a wafer prober check the law without precision current sources.
+Twilog is a logarithmic current-input front end, delivered as hard IP for a microcontroller on IHP SG13G2. It converts a sensor current from 10 nA to 10 uA into one voltage for the MCU's ADC, falling 238 mV for each decade of current (4 kT/q ln10 at 27 C). The law comes from an npn13G2 transdiode in the feedback loop of an op-amp, and a matched transdiode fed with the intercept current cancels the saturation current. A gain-of-4 buffer scales the difference to the output, which equals the common-mode reference `vcm` at 1 uA. A 5-bit test DAC and a test pin let a wafer prober check the law without precision current sources. With `flat` high the buffer switches to a second feedback network of rhigh, rppd and rsil whose gain falls with temperature, so that the slope stays at 238.2 mV per decade from 0 C to 70 C, and a 5-bit slope trim `strim[4:0]`, set on the prober, takes out the lot-to-lot spread of the resistor kinds.
 
 ```
  vddd ── trim[2:0] test range code[4:0] flat strim[4:0] ─> ctrl ──> lvlshift x21 (vddd detector)
@@ -10,7 +10,7 @@ Twilog is a logarithmic current-input front end, delivered as hard IP for a micr
         │        iref ─────────┐    vcm ──────────┬──> vcm pin             │              │
         │        idac ───────┐ │                  │                        │              │
         │                    │ v                  v                        v              │
-        │                    │ refleg (A2, RC) ── vlog ──> outbuf (A3, gain 4) ──> vout ──┤ tgate ──> vtest
+        │                    │ refleg (A2, RC) ── vlog ──> outbuf (A3, 4/flat) ──> vout ──┤ tgate ──> vtest
         │                    │   ^ ref      │ Q2 base                                    │
         │                    v   │          v                                            │
  iin ───┴──────── sum ─── logcore (Q1, Q2, A1, Cf, RE, overload NMOS, emitter clamp)    │
@@ -103,7 +103,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 9a5ac69 (sig
 
 Both configurations end `SIGNOFF PASS`. One item of the project's own stays open in `signoff/pending`: the control logic's layout from the stock flow carries no metal fill, and the flow's KLayout deck reports 13 density errors over its 100 um die (`doc/design_notes.rst`).
 
-The drawn core barely moves the figures that depend on it most:
+With its earlier drawing (two transdiodes a side), the drawn core barely moved the figures that depend on it most. The table was not rerun after the core became eight transdiodes a side.
 
 | Row | Schematic | Extracted core | Testbench |
 |---|---|---|---|
@@ -113,7 +113,7 @@ The drawn core barely moves the figures that depend on it most:
 | -3 dB bandwidth at 10 nA | 4.78 kHz (fast) | 4.77 kHz (fast) | `bandwidth` |
 | Log loop phase margin at 10 uA | 65.8 deg (fast) | 64.6 deg (fast) | `loop_log` |
 
-The schematic figures come from `signoff sim signoff/twilog.toml BENCH --schematic --corner C` at each corner, the extracted ones from the whole sign-off run.
+The schematic figures came from `signoff sim signoff/twilog.toml BENCH --schematic --corner C` at each corner, the extracted ones from the whole sign-off run of 9a5ac69.
 
 ![Whole chain at tt](doc/chain_tt.png)
 

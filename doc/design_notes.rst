@@ -274,13 +274,17 @@ A loop variable named temp stopped the flat gain testbench
 Flat mode over resistor lots and at the crossings
 -------------------------------------------------
 
-The flat law at mismatch sample 2 found no operating point
+The flat law found no operating point at mismatch sample 2 and at slow_cold
    With the whole circuit at tt, the extracted core and mismatch sample 2, every DC sweep of the flat law in
-   ``flat_slope`` stopped with "timestep too small" at xbias.xq1, at 0 C and at 27 C, and at 27 C also without
-   ``benches/nodeset.inc``, and ngspice spent over ten minutes in its fallbacks before the run was stopped.
-   The plain law at the same sample converges, and the prober's transient with the flat mode on runs. The
-   guesses were taken in the plain mode, so the flat mode needs its own set, taken from a transient that
-   powers the circuit up with ``flat`` high. Until then the samples of the flat slope spread cannot all run.
+   ``flat_slope`` stopped with "timestep too small" at xbias.xq1, at 0 C and at 27 C, and ngspice spent over
+   ten minutes in its fallbacks before the run was stopped. The crossing slow_cold failed the same way at 27 C
+   and 70 C. The plain law at the same sample converges, and the prober's transient runs because it starts
+   from uic. ``benches/nodeset.inc`` was generated before the flat mode and the slope trim were brought through
+   the logic and the level shifters, so it has no guess for fen, fl, flb, sl0 to sl4, st0 to st4 and st0b to
+   st4b, and its guesses for the logic's inner nets were taken from the netlist before those lines. With guesses for
+   the flat lines added (fl at vdd, flb at 0, the strim lines at their code), sample 2 converges at 27 C at
+   once. The flat benches need those guesses, from ``make nodeset`` rerun with the flat lines or from
+   ``benches/flat_pins.inc`` written in terms of flat_in and strim_in.
 
 A bench run by name also ran its mismatch samples
    ``signoff sim signoff/twilog.toml flat_slope --corner tt`` runs the 24 samples of the flat slope spread row
@@ -290,3 +294,21 @@ The crossings read the level shifter's run as failed
    signoff shows the first 30 figures of a run on its result line and ends the line with "and 6 more", which
    the crossings script took for a failure message. The script now drops that tail, notes the count in the
    run's cell and fails the run only when a figure with a row was left off.
+
+The prober's power-up stopped at the fast and ff_wcs crossings
+   In ``make crossings`` the prober's transient of ``flat_slope`` stopped with "timestep too small" during the
+   supply ramp (about 4 us, uic) at fast_hot_3v0 with strim +5, at xbias.xq1, and at ff_wcs with strim 0, at
+   xcore.xq1a. The same decks ran at tt and, at fast_hot_3v0, with strim 0. The cause is not found. The ramp
+   runs the flat lines from 0 with every latch of the level shifters unset, so a ramp that releases the
+   logic supply first, or a slower ramp, is the first thing to try.
+
+The plain loop benches lost their operating point at fast_hot_3v0
+   ``loop_reference`` and ``loop_buffer`` found no operating point at the crossing fast_hot_3v0 (trouble at
+   xbias.xq1), where the crossings before the flat mode gave 77.1 deg and 85 deg. Both take their guesses
+   from ``benches/nodeset_blocks.inc``, which has none for the buffer's flat network and switches, so the
+   fix is the same as for the flat law: guesses taken with the new buffer.
+
+A crossing run was ended from outside
+   ``flat_slope`` at ss_bcs in ``make crossings`` ended when its ngspice received SIGTERM 68 s into the run,
+   with no error in its log. Run again alone, it passed (code +5, slopes 237.18, 237.63 and 238.46 mV per
+   decade at 0, 27 and 70 C, span 0.54 %, schematic).

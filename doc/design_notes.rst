@@ -305,8 +305,8 @@ The prober's power-up stopped at the fast and ff_wcs crossings
 The plain loop benches lost their operating point at fast_hot_3v0
    ``loop_reference`` and ``loop_buffer`` found no operating point at the crossing fast_hot_3v0 (trouble at
    xbias.xq1), where the crossings before the flat mode gave 77.1 deg and 85 deg. Both take their guesses
-   from ``benches/nodeset_blocks.inc``, which has none for the buffer's flat network and switches, so the
-   fix is the same as for the flat law: guesses taken with the new buffer.
+   from ``benches/nodeset_blocks.inc``, which was taken before the flat mode and has no guess for the
+   buffer's flat network and switches, so guesses taken with the new buffer are the first fix to try.
 
 A crossing run was ended from outside
    ``flat_slope`` at ss_bcs in ``make crossings`` ended when its ngspice received SIGTERM 68 s into the run,

@@ -129,39 +129,39 @@ core extracted, at 0 C, 27 C and 70 C: the slopes agree within 0.01 mV per decad
      - Against 4 kT/q ln10
      - vout - vcm at 1 uA (mV)
    * - 0 C
-     - 220.87
-     - +1.88 %
+     - 220.84
+     - +1.86 %
      - -10.2
    * - 10 C
-     - 229.33
-     - +2.05 %
+     - 229.30
+     - +2.03 %
      - -7.0
    * - 20 C
-     - 237.82
-     - +2.22 %
-     - -3.6
+     - 237.80
+     - +2.20 %
+     - -3.7
    * - 27 C
-     - 243.79
-     - +2.33 %
+     - 243.76
+     - +2.32 %
      - -1.2
    * - 30 C
-     - 246.34
-     - +2.38 %
-     - -0.1
+     - 246.32
+     - +2.37 %
+     - -0.2
    * - 40 C
-     - 254.89
-     - +2.55 %
-     - +3.5
+     - 254.87
+     - +2.54 %
+     - +3.4
    * - 50 C
-     - 263.47
+     - 263.44
      - +2.72 %
-     - +7.2
+     - +7.1
    * - 60 C
-     - 272.07
+     - 272.05
      - +2.89 %
      - +11.0
    * - 70 C
-     - 280.70
+     - 280.68
      - +3.06 %
      - +14.9
 
@@ -262,45 +262,45 @@ temperature, and the flatness over temperature comes from the design. After ``fl
      - vout - vcm at 1 uA, model (mV)
      - vout - vcm at 1 uA, transistors (mV)
    * - 0 C
-     - 238.39
-     - 238.35
+     - 238.36
+     - 238.32
      - -11.0
      - -10.9
    * - 10 C
-     - 238.37
-     -
-     - -7.2
-     -
-   * - 20 C
      - 238.34
      -
-     - -3.6
+     - -7.3
+     -
+   * - 20 C
+     - 238.32
+     -
+     - -3.7
      -
    * - 27 C
-     - 238.33
-     - 238.33
-     - -1.1
-     - -1.1
-   * - 40 C
      - 238.31
+     - 238.30
+     - -1.2
+     - -1.2
+   * - 40 C
+     - 238.29
      -
-     - +3.3
+     - +3.2
      -
    * - 50 C
-     - 238.31
+     - 238.29
      -
      - +6.5
      -
    * - 60 C
-     - 238.33
+     - 238.31
      -
-     - +9.7
+     - +9.6
      -
    * - 70 C
-     - 238.37
-     - 238.45
-     - +12.7
-     - +12.5
+     - 238.35
+     - 238.43
+     - +12.6
+     - +12.4
 
 The model figures come from ``make model_temperature`` with the parameters taken at tt, and the transistor
 figures (log core extracted) from the same run. At every corner the prober's procedure, run at 27 C, left the

@@ -6,6 +6,9 @@ Twilog flat-mode bandwidth testbench
 .include benches/flat_pins.inc
 .include benches/nodeset.inc
 
+* the shared guesses hold the flat line low, so its shifter is guessed in the flat mode here
+.nodeset v(xdut.fen)={vddd} v(xdut.xls.inb15)=0 v(xdut.xls.x15)={vdd} v(xdut.xls.xb15)=0 v(xdut.fl)={vdd} v(xdut.flb)=0
+
 * 10 nA with a small-signal current on top, through the 5 pF source, flat mode at strim 0
 * The operating point is found at 1 uA, where the guess was taken, and the input then steps to 10 nA.
 .param level=1u

@@ -21,7 +21,7 @@ iinput 0 iin pwl(0 1u 100u 1u 101u 10u 150u 10u 151u 20u 200u 20u 201u 100u 250u
 .control
 save v(iin) v(vout) v(vcm) v(xdut.vlog) v(xdut.xcore.ve) v(xdut.ref) v(xdut.xbias.q1c) v(xdut.xbias.q2c)
 + v(xdut.xbias.q2e) v(xdut.xbias.vcm_raw) v(xdut.xbias.qvm)
-tran 0.2u 1700u uic
+tran 0.5u 1700u uic
 let vce_q1 = v(iin) - v(xdut.xcore.ve)
 let vce_q2 = v(xdut.ref) - v(xdut.xcore.ve)
 let vce_bias1 = v(xdut.xbias.q1c)

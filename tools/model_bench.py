@@ -383,6 +383,19 @@ wrdata model.txt current v(vout)-v(vcm)
     )
 
 
+def flat_guesses(code):
+    # The shared guesses hold the flat lines in the plain mode, so the flat mode's lines are guessed here:
+    # shifter 15 carries flat, shifters 16 to 20 the strim bits, each high with x at vdd and xb low.
+    lines = []
+    bits = [1] + [(code % 32) >> bit & 1 for bit in range(5)]
+    names = [("fen", "fl", "flb")] + [(f"sl{bit}", f"st{bit}", f"st{bit}b") for bit in range(5)]
+    for index, (high, (logic, out, outb)) in enumerate(zip(bits, names), start=15):
+        if high:
+            lines.append(f".nodeset v(xdut.{logic})={{vddd}} v(xdut.xls.inb{index})=0 v(xdut.xls.x{index})={{vdd}} "
+                         f"v(xdut.xls.xb{index})=0 v(xdut.{out})={{vdd}} v(xdut.{outb})=0\n")
+    return "".join(lines)
+
+
 def chain_deck(env, low=FIT_LOW, high=FIT_HIGH, stem="chain", temp=None, flat=False, code=0):
     # one sweep at the corner's temperature, or one for each temperature given, named stem_TEMP
     mode = f"alterparam flat_in=1\nalterparam strim_in={code}\nreset\n" if flat else ""
@@ -403,7 +416,7 @@ def chain_deck(env, low=FIT_LOW, high=FIT_HIGH, stem="chain", temp=None, flat=Fa
 .include {ROOT}/benches/trim_pins.inc
 .include {ROOT}/benches/flat_pins.inc
 .include {ROOT}/benches/nodeset.inc
-
+{flat_guesses(code) if flat else ""}
 .param level=1u
 vdecade decade 0 0
 binput 0 iin i='1e-8*pow(10, v(decade))'

@@ -4,7 +4,6 @@ import math
 import sys
 from pathlib import Path
 
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_bench as bench  # noqa: E402
 from model_bench import BenchError, ROOT, measure  # noqa: E402

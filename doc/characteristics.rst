@@ -1,6 +1,6 @@
 .. This table is written by tools/datasheet.py from a sign-off run's spec/values.csv. Do not edit it.
 
-Figures from the whole sign-off runs of .ci/run on a clean clone of 9a5ac69 (signoff/twilog.toml and signoff/logcore.toml, both SIGNOFF PASS).
+Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (signoff/twilog.toml SIGNOFF FAIL, its flat_slope bench timed out at fast; signoff/logcore.toml SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -15,160 +15,160 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 9a5ac69 (sig
      - Testbench, netlist
    * - Log conformance, input-referred
      - 10 nA to 10 uA, trim 000
-     - 0.1267 %
-     - 0.178 %
-     - 0.2362 %
+     - 0.0476 %
+     - 0.0752 %
+     - 0.1036 %
      - 3 % max
      - fast, slow, tt
      - ``law``, extracted core
    * - Slope error against 4 kT/q ln10
      - 27 C at each process and supply
-     - 2.333 %
-     - 2.343 %
-     - 2.353 %
+     - 2.325 %
+     - 2.331 %
+     - 2.337 %
      - -3 to 3 %
      - fast, slow, tt
      - ``law``, extracted core
    * - Slope error at the part's temperature
      - 0, 27 and 70 C corners
-     - 1.903 %
-     - 2.348 %
-     - 3.07 %
+     - 1.883 %
+     - 2.334 %
+     - 3.064 %
      - -10 to 10 %
      - fast, slow, tt
      - ``chain``, extracted core
    * - Conformance at 1 nA (stretch)
      - 27 C
-     - 0.0447 %
-     - 0.0741 %
-     - 0.0907 %
+     - 0.9249 %
+     - 0.9393 %
+     - 0.9393 %
      - 5 % max
      - fast, slow, tt
      - ``law``, extracted core
    * - Log conformance at trim -4
      - 10 nA to 10 uA
-     - 0.1287 %
-     - 0.1797 %
-     - 0.2379 %
+     - 0.0506 %
+     - 0.0777 %
+     - 0.1061 %
      - 3 % max
      - fast, slow, tt
      - ``law_trim``, extracted core
    * - Log conformance at trim +3
      - 10 nA to 10 uA
-     - 0.126 %
-     - 0.1774 %
-     - 0.2356 %
+     - 0.0466 %
+     - 0.0742 %
+     - 0.1027 %
      - 3 % max
      - fast, slow, tt
      - ``law_trim``, extracted core
    * - Whole chain, settled levels
      - 10 nA to 10 uA through 5 pF
-     - 0.1056 %
-     - 0.1488 %
-     - 0.1975 %
+     - 0.0356 %
+     - 0.0591 %
+     - 0.0828 %
      - 3 % max
      - fast, slow, tt
      - ``chain``, extracted core
    * - vout - vcm at 1 uA, untrimmed
      - trim 000
-     - -19.27 mV
-     - -1.173 mV
-     - 27.59 mV
+     - -19.32 mV
+     - -1.226 mV
+     - 27.53 mV
      - -60 to 60 mV
      - fast, slow, tt
      - ``chain``, extracted core
    * - -3 dB bandwidth
      - 10 nA, 5 pF source
-     - 4.766 kHz
-     - 4.941 kHz
-     - 4.958 kHz
+     - 4.76 kHz
+     - 4.935 kHz
+     - 4.951 kHz
      - 2 kHz min
      - fast, slow, tt
      - ``bandwidth``, extracted core
    * - vlog overshoot after a 10 % step
      - 10 nA up, 10 uA down
-     - 3.69 %
-     - 3.817 %
-     - 4.041 %
+     - 3.701 %
+     - 3.827 %
+     - 4.045 %
      - 10 % max
      - fast, slow, tt
      - ``ringing``, extracted core
    * - Log loop phase margin
      - 10 uA, trim -4, 000, +3
-     - 64.58 deg
-     - 65.92 deg
-     - 66.89 deg
+     - 62.97 deg
+     - 64.27 deg
+     - 65.24 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_log``, extracted core
    * - Log loop phase margin above the range
      - 20, 50 and 100 uA
-     - 62.95 deg
-     - 65.63 deg
-     - 65.63 deg
+     - 63.01 deg
+     - 65.66 deg
+     - 65.66 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_overload``, extracted core
    * - Overload sink gate overshoot
      - 10 % step at 50 and 100 uA
-     - 8.872 %
-     - 8.872 %
-     - 19.13 %
+     - 8.736 %
+     - 8.736 %
+     - 18.64 %
      - 23 % max
      - fast, slow, tt
      - ``sink_step``, extracted core
    * - Reference loop phase margin
      - 10 nA and 10 uA
-     - 78.44 deg
-     - 78.64 deg
-     - 78.66 deg
+     - 76.29 deg
+     - 76.48 deg
+     - 76.48 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_reference``, extracted core
    * - Output buffer phase margin
      - 10 pF load
-     - 85.28 deg
-     - 85.96 deg
-     - 86.49 deg
+     - 85.02 deg
+     - 85.7 deg
+     - 86.24 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_buffer``, extracted core
    * - vcm buffer phase margin
      - 10 pF on the pin
-     - 72.62 deg
-     - 74.8 deg
-     - 76.58 deg
+     - 71.36 deg
+     - 73.24 deg
+     - 74.7 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_vcm``, extracted core
    * - Clamp sense over sink current
      - 10 nA, trim -4, 000, +3
-     - 0.02206
-     - 0.02771
-     - 0.03308
+     - 0.02512
+     - 0.03042
+     - 0.03555
      - 0.1 max
      - fast, slow, tt
      - ``clamp``, extracted core
    * - Clamp ratio, 3 sigma
      - 24 mismatch samples
-     - -0.002963
+     - -0.00703
      - 
-     - 0.0607
+     - 0.07126
      - 0.1 max
      - tt, mean ± 3 sigma
      - ``clamp``, extracted core
    * - Largest npn Vce
      - ramp, overload, reversed input, mode changes
-     - 0.742 V
-     - 0.8171 V
-     - 0.9833 V
+     - 0.7192 V
+     - 0.7913 V
+     - 0.9642 V
      - 1 V max
      - fast, slow, tt
      - ``stress``, extracted core
    * - Bias start-up
      - 10 us supply ramp
      - 
-     - 9.229 us
+     - 9.282 us
      - 
      - 50 us max
      - slow
@@ -184,24 +184,24 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 9a5ac69 (sig
    * - Iref during the supply current reading
      - cold ramp, 1 uA in
      - 
-     - 1 uA
+     - 0.9995 uA
      - 
      - 0.5 to 2 uA
      - tt
      - ``idle``, extracted core
    * - Smallest trim step at vout - vcm
      - 1 uA forced
-     - 11.6 mV
-     - 12.78 mV
-     - 14.68 mV
+     - 13.75 mV
+     - 15.17 mV
+     - 17.45 mV
      - 6.3 mV min
      - fast, slow, tt
      - ``trim``, extracted core
    * - Largest trim step at vout - vcm
      - 1 uA forced
-     - 11.76 mV
-     - 12.97 mV
-     - 14.92 mV
+     - 13.78 mV
+     - 15.2 mV
+     - 17.48 mV
      - 19 mV max
      - fast, slow, tt
      - ``trim``, extracted core
@@ -216,7 +216,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 9a5ac69 (sig
    * - Whole chain in test mode, conformance
      - both DAC ranges, trim -4, 000, +3
      - 
-     - 0.8046 %
+     - 0.9159 %
      - 
      - 3 % max
      - tt
@@ -224,7 +224,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 9a5ac69 (sig
    * - Test mode slope error
      - against the nominal DAC currents
      - 
-     - 2.291 %
+     - 2.276 %
      - 
      - -10 to 10 %
      - tt
@@ -239,25 +239,137 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 9a5ac69 (sig
      - ``selftest``, extracted core
    * - DAC DNL, 10 nA range
      - 24 mismatch samples
-     - 0.0059 LSB
-     - 0.048 LSB (mean)
-     - 0.1026 LSB
+     - 0.0254 LSB
+     - 0.0567 LSB (mean)
+     - 0.1224 LSB
      - 0.5 LSB max
      - tt
      - ``dac``, extracted core
    * - DAC DNL, 320 nA range
      - 24 mismatch samples
-     - 0.0049 LSB
-     - 0.01494 LSB (mean)
-     - 0.0286 LSB
+     - 0.0056 LSB
+     - 0.01535 LSB (mean)
+     - 0.0438 LSB
      - 0.5 LSB max
      - tt
      - ``dac``, extracted core
    * - Model against transistors
      - vout - vcm, 10 nA to 10 uA
-     - 0.0169 mV
-     - 0.0169 mV
-     - 0.0199 mV
+     - 0.0459 mV
+     - 0.0481 mV
+     - 0.063 mV
+     - 1 mV max
+     - fast, slow, tt
+     - ``model``, model against extracted core
+   * - Flat mode, slope error against 238.22 mV/decade
+     - 0, 27 and 70 C, prober's code
+     - 
+     - not measured
+     - 
+     - -3 to 3 %
+     - 
+     - ``flat_slope``, extracted core
+   * - Flat mode, slope span over 0 to 70 C
+     - prober's code
+     - 
+     - not measured
+     - 
+     - 1 % max
+     - 
+     - ``flat_slope``, extracted core
+   * - Flat mode, log conformance
+     - 10 nA to 10 uA, 0, 27 and 70 C
+     - 
+     - not measured
+     - 
+     - 3 % max
+     - 
+     - ``flat_slope``, extracted core
+   * - Flat mode, trimmed slope, 3 sigma
+     - 24 mismatch samples, 27 C
+     - 0.09519 %
+     - 
+     - 0.4525 %
+     - 1 % max
+     - tt, mean ± 3 sigma
+     - ``flat_slope``, extracted core
+   * - Flat mode, vout - vcm drift at 1 uA (stretch)
+     - 70 C less 0 C
+     - 
+     - 23.35 mV
+     - 
+     - 10 to 35 mV
+     - tt
+     - ``flat_slope``, extracted core
+   * - Flat gain against G(T)
+     - code found at 27 C, read at 0 and 70 C
+     - 0.0459 %
+     - 0.0459 %
+     - 0.6808 %
+     - 1 % max
+     - fast, slow, tt
+     - ``flat_gain``, outbuf schematic alone
+   * - Flat mode, -3 dB bandwidth
+     - 10 nA, 5 pF source
+     - 4.76 kHz
+     - 4.935 kHz
+     - 4.951 kHz
+     - 2 kHz min
+     - fast, slow, tt
+     - ``bandwidth_flat``, extracted core
+   * - Flat mode, output buffer phase margin
+     - strim -16 and +15, 10 pF
+     - 74 deg
+     - 80.89 deg
+     - 86.62 deg
+     - 45 deg min
+     - fast, slow, tt
+     - ``loop_buffer_flat``, extracted core
+   * - Flat mode, settling after a mode or trim change
+     - 10 nA and 10 uA
+     - 1.454 us
+     - 2.069 us
+     - 3.118 us
+     - 50 us max
+     - fast, slow, tt
+     - ``flat_settle``, extracted core
+   * - Flat mode, supply current
+     - test mode off, 1 uA in
+     - 
+     - 0.1834 mA
+     - 
+     - 0.35 mA max
+     - tt
+     - ``idle_flat``, extracted core
+   * - Flat mode, largest npn Vce
+     - ramp, stepped overload, zero and -1 uA
+     - 0.7193 V
+     - 0.7915 V
+     - 0.9646 V
+     - 1 V max
+     - fast, slow, tt
+     - ``stress_flat``, extracted core
+   * - Largest npn Vce after a fast overload
+     - 1 uA to 100 uA in 1 us
+     - 0.8281 V
+     - 1.132 V
+     - 1.729 V
+     - 1 V max
+     - fast, slow, tt
+     - ``stress_flat``, extracted core
+   * - Flat mode, buffer gain with the core clamped
+     - zero and -1 uA
+     - -0.1476 %
+     - -0.1293 %
+     - -0.0363 %
+     - -1 to 1 %
+     - fast, slow, tt
+     - ``stress_flat``, extracted core
+   * - Flat mode, model against transistors
+     - strim 0, 10 nA to 10 uA
+     - 0.0538 mV
+     - 0.0604 mV
+     - 0.0907 mV
      - 1 mV max
      - fast, slow, tt
      - ``model``, model against extracted core
@@ -288,7 +400,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 9a5ac69 (sig
    * - Logic setup slack
      - slow corner, 5 % derate
      - 
-     - 15.16 ns
+     - 15.18 ns
      - 
      - 0 ns min
      - tt
@@ -296,7 +408,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 9a5ac69 (sig
    * - Logic hold slack
      - fast corner, 5 % derate
      - 
-     - 1.175 ns
+     - 1.105 ns
      - 
      - 0 ns min
      - tt

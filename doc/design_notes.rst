@@ -379,3 +379,10 @@ A crossing run was ended from outside
    ``flat_slope`` at ss_bcs in ``make crossings`` ended when its ngspice received SIGTERM 68 s into the run,
    with no error in its log. Run again alone, it passed (code +5, slopes 237.18, 237.63 and 238.46 mV per
    decade at 0, 27 and 70 C, span 0.54 %, schematic).
+
+The flat law found no operating point at 0 C at the fast corner
+   In the clean-clone sign-off run the ``flat_slope`` bench timed out at the fast corner: the prober's
+   procedure picked strim +5, and the DC sweep of the flat law at 0 C spent its time in gmin and source
+   stepping. The shared guesses at that corner are taken at 70 C, about 140 mV of Vbe away from 0 C. Sweeping
+   70 C first, then 27 C and 0 C in the same deck did not help (ngspice stopped). Guesses taken at 0 C for the
+   fast process, or a temperature sweep from 70 C to 0 C at 1 uA before the law, are the next things to try.

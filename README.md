@@ -57,51 +57,67 @@ The log core (Q1, Q2, A1, Cf, RE, the clamp and the overload path) is drawn in K
 
 <!-- results: written by tools/datasheet.py, do not edit by hand -->
 
-Figures from the whole sign-off runs of .ci/run on a clean clone of 9a5ac69 (signoff/twilog.toml and signoff/logcore.toml, both SIGNOFF PASS). The worst value over the corners and samples is shown, with where it occurs.
+Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (signoff/twilog.toml SIGNOFF FAIL, its flat_slope bench timed out at fast; signoff/logcore.toml SIGNOFF PASS). The worst value over the corners and samples is shown, with where it occurs.
 
 | Row | Limit | Worst | Where | Testbench | Netlist |
 |---|---|---|---|---|---|
-| `conformance` | 3 % max | 0.2362 % | slow | `law` | extracted core |
-| `slope` | -3 to 3 % | 2.353 % | slow temp=27 | `law` | extracted core |
-| `conformance_1na` (stretch) | 5 % max | 0.0907 % | fast temp=27 | `law` | extracted core |
-| `bandwidth` | 2 kHz min | 4.766 kHz | fast | `bandwidth` | extracted core |
-| `pm_log` | 45 deg min | 64.58 deg | fast | `loop_log` | extracted core |
-| `pm_reference` | 45 deg min | 78.44 deg | fast | `loop_reference` | extracted core |
-| `pm_buffer` | 45 deg min | 85.28 deg | fast | `loop_buffer` | extracted core |
-| `pm_vcm` | 45 deg min | 72.62 deg | fast | `loop_vcm` | extracted core |
-| `startup` | 50 us max | 9.229 us | slow | `startup` | extracted core |
-| `dnl_low` | 0.5 LSB max | 0.1026 LSB | tt sample 11 | `dac` | extracted core |
-| `dnl_high` | 0.5 LSB max | 0.0286 LSB | tt sample 11 | `dac` | extracted core |
+| `conformance` | 3 % max | 0.1036 % | slow | `law` | extracted core |
+| `slope` | -3 to 3 % | 2.337 % | slow temp=27 | `law` | extracted core |
+| `conformance_1na` (stretch) | 5 % max | 0.9393 % | tt temp=27 | `law` | extracted core |
+| `bandwidth` | 2 kHz min | 4.76 kHz | fast | `bandwidth` | extracted core |
+| `pm_log` | 45 deg min | 62.97 deg | fast | `loop_log` | extracted core |
+| `pm_reference` | 45 deg min | 76.29 deg | fast | `loop_reference` | extracted core |
+| `pm_buffer` | 45 deg min | 85.02 deg | fast | `loop_buffer` | extracted core |
+| `pm_vcm` | 45 deg min | 71.36 deg | fast | `loop_vcm` | extracted core |
+| `startup` | 50 us max | 9.282 us | slow | `startup` | extracted core |
+| `dnl_low` | 0.5 LSB max | 0.1224 LSB | tt sample 12 | `dac` | extracted core |
+| `dnl_high` | 0.5 LSB max | 0.0438 LSB | tt sample 12 | `dac` | extracted core |
 | `supply_current` | 0.35 mA max | 0.1834 mA | tt | `idle` | extracted core |
-| `npn_vce` | 1 V max | 0.9833 V | slow | `stress` | extracted core |
-| `function_typical` | 3 % max | 0.8046 % | tt | `selftest` | extracted core |
-| `function_corners` | 3 % max | 0.1975 % | slow | `chain` | extracted core |
-| `model_agreement` | 1 mV max | 0.0199 mV | slow | `model` | model against extracted core |
+| `npn_vce` | 1 V max | 0.9642 V | slow | `stress` | extracted core |
+| `function_typical` | 3 % max | 0.9159 % | tt | `selftest` | extracted core |
+| `function_corners` | 3 % max | 0.0828 % | slow | `chain` | extracted core |
+| `model_agreement` | 1 mV max | 0.063 mV | fast | `model` | model against extracted core |
 | `logic_bench` | 0 max | 0 | tt | `logic` | RTL and gate netlist in Icarus |
 | `logic_unknown` | 0 max | 0 | tt | `logic` | RTL and gate netlist in Icarus |
 | `flow_violations` | 0 max | 0 | tt | `flow` | routed layout in OpenROAD |
-| `flow_slack_slow` | 0 ns min | 15.16 ns | tt | `flow` | routed layout in OpenSTA |
-| `flow_slack_fast` | 0 ns min | 1.175 ns | tt | `flow` | routed layout in OpenSTA |
-| `trim_step_min` | 6.3 mV min | 11.6 mV | slow | `trim` | extracted core |
-| `trim_step_max` | 19 mV max | 14.92 mV | fast | `trim` | extracted core |
+| `flow_slack_slow` | 0 ns min | 15.18 ns | tt | `flow` | routed layout in OpenSTA |
+| `flow_slack_fast` | 0 ns min | 1.105 ns | tt | `flow` | routed layout in OpenSTA |
+| `trim_step_min` | 6.3 mV min | 13.75 mV | slow | `trim` | extracted core |
+| `trim_step_max` | 19 mV max | 17.48 mV | fast | `trim` | extracted core |
 | `trimmable` (stretch) | 1 min | 1 | tt sample 1 | `trim` | extracted core |
-| `idle_live` | 0.5 to 2 uA | 1 uA | tt | `idle` | extracted core |
-| `chain_slope` | -10 to 10 % | 3.07 % | fast | `chain` | extracted core |
-| `chain_intercept` | -60 to 60 mV | 27.59 mV | fast | `chain` | extracted core |
-| `selftest_slope` | -10 to 10 % | 2.291 % | tt | `selftest` | extracted core |
+| `idle_live` | 0.5 to 2 uA | 0.9995 uA | tt | `idle` | extracted core |
+| `chain_slope` | -10 to 10 % | 3.064 % | fast | `chain` | extracted core |
+| `chain_intercept` | -60 to 60 mV | 27.53 mV | fast | `chain` | extracted core |
+| `selftest_slope` | -10 to 10 % | 2.276 % | tt | `selftest` | extracted core |
 | `selftest_intercept` | -60 to 60 mV | -1.234 mV | tt | `selftest` | extracted core |
-| `conformance_trim_m4` | 3 % max | 0.2379 % | slow | `law_trim` | extracted core |
-| `conformance_trim_p3` | 3 % max | 0.2356 % | slow | `law_trim` | extracted core |
-| `clamp_ratio` | 0.1 max | 0.03308 | fast | `clamp` | extracted core |
-| `clamp_ratio_spread` | 0.1 max | 0.0607 | tt, 3sigma of 24 samples | `clamp` | extracted core |
-| `pm_overload` | 45 deg min | 62.95 deg | fast | `loop_overload` | extracted core |
-| `sink_overshoot` | 23 % max | 19.13 % | fast | `sink_step` | extracted core |
-| `ringing_vlog` | 10 % max | 4.041 % | fast | `ringing` | extracted core |
-| `conformance_extracted` | 3 % max | 0.2362 % | slow | `law` | extracted core |
+| `conformance_trim_m4` | 3 % max | 0.1061 % | slow | `law_trim` | extracted core |
+| `conformance_trim_p3` | 3 % max | 0.1027 % | slow | `law_trim` | extracted core |
+| `clamp_ratio` | 0.1 max | 0.03555 | fast | `clamp` | extracted core |
+| `clamp_ratio_spread` | 0.1 max | 0.07126 | tt, 3sigma of 24 samples | `clamp` | extracted core |
+| `pm_overload` | 45 deg min | 63.01 deg | fast | `loop_overload` | extracted core |
+| `sink_overshoot` | 23 % max | 18.64 % | fast | `sink_step` | extracted core |
+| `ringing_vlog` | 10 % max | 4.045 % | fast | `ringing` | extracted core |
+| `flat_gain_span` | 1 % max | 0.6808 % | slow | `flat_gain` | outbuf schematic alone |
+| `pm_buffer_flat` | 45 deg min | 74 deg | fast | `loop_buffer_flat` | extracted core |
+| `flat_slope` | -3 to 3 % | not measured |  | `flat_slope` | extracted core |
+| `flat_span` | 1 % max | not measured |  | `flat_slope` | extracted core |
+| `flat_conformance` | 3 % max | not measured |  | `flat_slope` | extracted core |
+| `flat_slope_spread` | 1 % max | 0.4525 % | tt, 3sigma of 24 samples | `flat_slope` | extracted core |
+| `flat_intercept_drift` (stretch) | 10 to 35 mV | 23.35 mV | tt | `flat_slope` | extracted core |
+| `flat_bandwidth` | 2 kHz min | 4.76 kHz | fast | `bandwidth_flat` | extracted core |
+| `flat_settle` | 50 us max | 3.118 us | slow | `flat_settle` | extracted core |
+| `supply_current_flat` | 0.35 mA max | 0.1834 mA | tt | `idle_flat` | extracted core |
+| `idle_flat_live` | 0.5 to 2 uA | 0.9995 uA | tt | `idle_flat` | extracted core |
+| `npn_vce_flat` | 1 V max | 0.9646 V | slow | `stress_flat` | extracted core |
+| `npn_vce_fast_step` | 1 V max | 1.729 V | slow | `stress_flat` | extracted core |
+| `flat_swing` | -1 to 1 % | -0.1476 % | slow | `stress_flat` | extracted core |
+| `model_agreement_flat` | 1 mV max | 0.0907 mV | slow | `model` | model against extracted core |
+| `intercept_spread` | -34.5 to 49.8 mV | -33.78 mV | tt, 3sigma of 24 samples | `trim` | extracted core |
+| `conformance_extracted` | 3 % max | 0.1036 % | slow | `law` | extracted core |
 
 <!-- end of results -->
 
-Both configurations end `SIGNOFF PASS`. One item of the project's own stays open in `signoff/pending`: the control logic's layout from the stock flow carries no metal fill, and the flow's KLayout deck reports 13 density errors over its 100 um die (`doc/design_notes.rst`).
+In the last clean-clone run `signoff/logcore.toml` ended `SIGNOFF PASS` and `signoff/twilog.toml` `SIGNOFF FAIL`, because the `flat_slope` bench timed out at the fast corner; its rows are now listed in `signoff/pending`. Open in `signoff/pending`: the flat slope rows at fast, `npn_vce_fast_step` (a step from 1 uA straight to 100 uA in 1 us), `intercept_spread` (the untrimmed intercept over mismatch, 4.8 mV short of the trim's reach on the low side) and `flow_density` (no metal fill in the logic's layout until the macro is assembled). That run took 2532 s for `signoff/twilog.toml`, over the 30 minutes that CI is meant to take on 8 cores.
 
 With its earlier drawing (two transdiodes a side), the drawn core barely moved the figures that depend on it most. The table was not rerun after the core became eight transdiodes a side.
 

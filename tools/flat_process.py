@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import flat_slope  # noqa: E402
 import model_bench as bench  # noqa: E402
-from mismatch import list_table  # noqa: E402
+from mismatch import list_table, run_logged  # noqa: E402
 from model_bench import BenchError, NUMBER, ROOT, measure  # noqa: E402
 
 CONFIG = "tools/flat_process.toml"
@@ -295,16 +295,10 @@ def main():
 
     # run every lot through signoff
     command = ["signoff", "sim", "-j", "1", CONFIG, "flat_process", "--corner", "tt", "--out", str(OUT / "run")]
-    print(f"flat process: {' '.join(command)}", flush=True)
-    start = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    seconds = time.monotonic() - start
-    log = result.stdout + result.stderr
-    (OUT / "signoff.log").write_text(log)
-    print(log, end="", flush=True)
+    status, log, seconds = run_logged("flat process", command, OUT)
 
     # write the page and list the failures
-    problems = write_page(read_table(), log, result.returncode, seconds)
+    problems = write_page(read_table(), log, status, seconds)
     print(f"flat process: wrote {PAGE.relative_to(ROOT)}")
     for problem in problems:
         print(f"flat process: {problem}")

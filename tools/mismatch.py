@@ -30,17 +30,22 @@ def load_rows():
     return [row for row in rows if row.get("samples")]
 
 
-def run():
-    command = ["signoff", "sim", "-j", str(JOBS), CONFIG, *BENCHES, "--corner", "tt",
-               "--samples", str(SAMPLES), "--out", str(OUT)]
-    print(f"mismatch: {' '.join(command)}", flush=True)
+def run_logged(name, command, out):
+    """Run a signoff command, keep its output in out/signoff.log, and return its status, output and time."""
+    print(f"{name}: {' '.join(command)}", flush=True)
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - start
     log = result.stdout + result.stderr
-    (OUT / "signoff.log").write_text(log)
+    (out / "signoff.log").write_text(log)
     print(log, end="", flush=True)
     return result.returncode, log, seconds
+
+
+def run():
+    command = ["signoff", "sim", "-j", str(JOBS), CONFIG, *BENCHES, "--corner", "tt",
+               "--samples", str(SAMPLES), "--out", str(OUT)]
+    return run_logged("mismatch", command, OUT)
 
 
 def read_values(rows):

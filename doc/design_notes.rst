@@ -340,6 +340,16 @@ The 24 sign-off samples drew wide
    those seeds are large rather than a path that the harness lacks. The low end of ``intercept_spread`` misses
    by 4.8 mV on those seeds.
 
+The intercept spread was met once the flat mode was merged
+   In the clean-clone sign-off run of 53e4232, with the flat network, its switches and the wider level shifter
+   bank in the netlist, the 24 samples of ``trim`` gave a mean of -0.41 mV and a sigma of 11.1 mV, so mean -
+   3 sigma is -33.8 mV against -34.5 mV and mean + 3 sigma is 33.0 mV against 49.8 mV (extracted core). The
+   same seeds gave -39.3 mV before the merge. The netlists differ in instances outside the core and at A3's
+   input, so each seed draws a different set, and the change was not traced further. A sigma taken from 24
+   samples is uncertain by about 15 %, so the margin of 0.7 mV is thin. Raising Iref at code 000 by about 7 %
+   would centre the untrimmed intercept between the trim's two reaches and is the next step if the row is
+   missed again.
+
 Flat mode over resistor lots and at the crossings
 -------------------------------------------------
 
@@ -386,3 +396,13 @@ The flat law found no operating point at 0 C at the fast corner
    stepping. The shared guesses at that corner are taken at 70 C, about 140 mV of Vbe away from 0 C. Sweeping
    70 C first, then 27 C and 0 C in the same deck did not help (ngspice stopped). Guesses taken at 0 C for the
    fast process, or a temperature sweep from 70 C to 0 C at 1 uA before the law, are the next things to try.
+
+A walk in temperature gives the flat law its guesses
+   Even the exact node voltages at 0 C did not help while they were taken at the wrong input: a first walk left
+   the input at its DC value (10 nA), and the law's first point at 1 uA from those guesses spent over ten
+   minutes in its fallbacks, with a singular matrix at the flat network's rsil segments. A DC sweep of
+   temperature from the corner's own to the law's, in steps of at most 5 C at 1 uA, converges in about 5 s,
+   each point from the last. The law now runs one deck a temperature, each with the walk's last point written
+   as guesses after the shared ones (``walked_guesses`` in ``tools/model_bench.py``). At the fast corner
+   ``flat_slope`` then picked strim +5 and gave 237.06, 237.51 and 238.35 mV per decade at 0, 27 and 70 C,
+   a span of 0.54 % (``signoff sim`` of ``flat_slope`` at fast, extracted core, 2.5 minutes).

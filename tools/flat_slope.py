@@ -84,8 +84,8 @@ def prober_slope(folder, env, code):
     return slope
 
 
-def law_deck(env, code, temperatures=TEMPERATURES, stem="law"):
-    return bench.chain_deck(env, stem=stem, temp=temperatures, flat=True, code=code).replace(
+def law_deck(env, code, temp, stem, guesses):
+    return bench.chain_deck(env, stem=stem, temp=[temp], flat=True, code=code, guesses=guesses).replace(
         "model bench, whole chain on transistors", "flat mode, law over temperature", 1)
 
 
@@ -108,9 +108,11 @@ def prober_procedure(folder, env):
 
 def law(folder, env, code, temperatures=TEMPERATURES, stem="law"):
     """Slope, conformance and level at 1 uA of vout - vcm at each temperature, flat mode at `code`."""
-    bench.run_deck(folder, stem, law_deck(env, code, temperatures, stem))
     figures = {}
     for temp in temperatures:
+        # one deck a temperature, each from its own guesses walked from the corner's temperature
+        guesses = bench.walked_guesses(folder, env, temp, flat=True, code=code)
+        bench.run_deck(folder, f"{stem}_{temp}", law_deck(env, code, temp, stem, guesses))
         table = bench.read_sweep(folder, f"{stem}_{temp}", 3)
         current, volts = table[:, 1], table[:, 2]
         fitted, _ = measure.fit_log_line(current, volts)

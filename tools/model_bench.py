@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Twilog model bench"""
+import math
 import os
 import re
 import subprocess
@@ -18,6 +19,7 @@ SOURCE = ROOT / "model" / "twilog.va"
 # input sweep in decades above 10 nA, 8 points a decade, up and down from 1 uA where the guesses were taken
 STEP = 0.125
 FIT_LOW, FIT_HIGH = 0.0, 3.0
+WALK_STEP_C = 5.0
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -396,7 +398,20 @@ def flat_guesses(code):
     return "".join(lines)
 
 
-def chain_deck(env, low=FIT_LOW, high=FIT_HIGH, stem="chain", temp=None, flat=False, code=0):
+def chain_circuit(flat=False, code=0, guesses=""):
+    # the whole chain with its pins, the shared guesses, the flat lines' guesses and any walked guesses after them
+    return f""".include {ROOT}/benches/dut.inc
+.include {ROOT}/benches/supplies.inc
+.include {ROOT}/benches/pins.inc
+.include {ROOT}/benches/trim_pins.inc
+.include {ROOT}/benches/flat_pins.inc
+.include {ROOT}/benches/nodeset.inc
+{flat_guesses(code) if flat else ""}{guesses}
+.param level=1u
+"""
+
+
+def chain_deck(env, low=FIT_LOW, high=FIT_HIGH, stem="chain", temp=None, flat=False, code=0, guesses=""):
     # one sweep at the corner's temperature, or one for each temperature given, named stem_TEMP
     mode = f"alterparam flat_in=1\nalterparam strim_in={code}\nreset\n" if flat else ""
     if temp is None or not isinstance(temp, (tuple, list)):
@@ -409,16 +424,8 @@ def chain_deck(env, low=FIT_LOW, high=FIT_HIGH, stem="chain", temp=None, flat=Fa
             + sweep_lines("vdecade", (f"{stem}_{each}_up.txt", f"{stem}_{each}_down.txt"), "v(vout)-v(vcm)", low, high)
             for each in temp
         )
-    return header("Twilog model bench, whole chain on transistors", env) + (
-        f""".include {ROOT}/benches/dut.inc
-.include {ROOT}/benches/supplies.inc
-.include {ROOT}/benches/pins.inc
-.include {ROOT}/benches/trim_pins.inc
-.include {ROOT}/benches/flat_pins.inc
-.include {ROOT}/benches/nodeset.inc
-{flat_guesses(code) if flat else ""}
-.param level=1u
-vdecade decade 0 0
+    return header("Twilog model bench, whole chain on transistors", env) + chain_circuit(flat, code, guesses) + (
+        """vdecade decade 0 0
 binput 0 iin i='1e-8*pow(10, v(decade))'
 
 .control
@@ -428,6 +435,60 @@ save v(decade) v(vout) v(vcm)
         + sweeps
         + ".endc\n.end\n"
     )
+
+
+def walk_deck(env, temp, stem, flat=False, code=0):
+    # 1 uA, where the shared guesses were taken, from the corner's temperature to temp in steps of at most 5 C
+    steps = max(1, math.ceil(abs(temp - env["temp"]) / WALK_STEP_C))
+    mode = f"alterparam flat_in=1\nalterparam strim_in={code}\nreset\n" if flat else ""
+    return header("Twilog model bench, whole chain walked in temperature", env) + chain_circuit(flat, code) + (
+        f"""vdecade decade 0 2
+binput 0 iin i='1e-8*pow(10, v(decade))'
+
+.control
+save all
+{mode}dc temp {env['temp']:g} {temp:g} {(temp - env['temp']) / steps!r}
+set filetype=ascii
+write {stem}.raw
+.endc
+.end
+"""
+    )
+
+
+def raw_last_point(path):
+    # names and values of the last point of an ASCII raw file of one real plot
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split("\t")[2] for index in range(count)]
+        numbers = [float(line.split("\t")[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: not an ASCII raw file that can be read ({error})") from error
+    if not numbers or len(numbers) % count:
+        raise BenchError(f"{path}: {len(numbers)} values for {count} variables")
+    return dict(zip(names, numbers[-count:]))
+
+
+def walked_guesses(folder, env, temp, flat=False, code=0):
+    """Guesses at temp from a DC walk in temperature that starts at the corner's own, converged, point.
+
+    An operating point far from the corner's temperature does not converge from the shared guesses (at the
+    fast corner's 70 C guesses, the flat law's first point at 0 C ran for over 10 minutes), while a walk in
+    5 C steps takes each point from the last.
+    """
+    if temp == env["temp"]:
+        return ""
+    stem = f"walk_{'flat_' if flat else ''}{code_name(code)}_{temp:g}"
+    run_deck(folder, stem, walk_deck(env, temp, stem, flat, code))
+    point = raw_last_point(folder / f"{stem}.raw")
+    if abs(point.get("temp-sweep", float("nan")) - temp) > 1e-6:
+        raise BenchError(f"{stem}: the walk ended at {point.get('temp-sweep')} C, not {temp} C")
+    # node voltages only: the kit's device-internal nodes (with #) and currents take no guess
+    lines = [f".nodeset {name}={value:.6g}\n" for name, value in point.items()
+             if name.startswith("v(") and "#" not in name]
+    return f"* walked from {env['temp']:g} C to {temp:g} C at 1 uA ({stem})\n" + "".join(lines)
 
 
 def read_sweep(folder, stem, columns, low=FIT_LOW, high=FIT_HIGH):

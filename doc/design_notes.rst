@@ -346,7 +346,7 @@ The intercept spread was met once the flat mode was merged
    3 sigma is -33.8 mV against -34.5 mV and mean + 3 sigma is 33.0 mV against 49.8 mV (extracted core). The
    same seeds gave -39.3 mV before the merge. The netlists differ in instances outside the core and at A3's
    input, so each seed draws a different set, and the change was not traced further. A sigma taken from 24
-   samples is uncertain by about 15 %, so the margin of 0.7 mV is thin. Raising Iref at code 000 by about 7 %
+   samples is uncertain by about 15 %, so the margin of 0.7 mV is thin. Raising Iref at code 000 by about 8 %
    would centre the untrimmed intercept between the trim's two reaches and is the next step if the row is
    missed again.
 

@@ -406,3 +406,12 @@ A walk in temperature gives the flat law its guesses
    as guesses after the shared ones (``walked_guesses`` in ``tools/model_bench.py``). At the fast corner
    ``flat_slope`` then picked strim +5 and gave 237.06, 237.51 and 238.35 mV per decade at 0, 27 and 70 C,
    a span of 0.54 % (``signoff sim`` of ``flat_slope`` at fast, extracted core, 2.5 minutes).
+
+The loop benches at the crossings lacked guesses for A1's inner nets
+   After the flat-law fix, ``make crossings`` still failed four runs: ``loop_log``, ``loop_reference`` and
+   ``loop_vcm`` at slow_cold and ``loop_buffer`` at fast_hot_3v0, each with no operating point (trouble at
+   xbias.xq1a). The crossings simulate the log core from its schematic, and the guesses named A1's inner nets
+   only as the extraction does (``xa1_x``), so the schematic's ``xa1.x``, ``xa1.d``, ``xa1.tail`` and
+   ``xa1.comp`` had none. ``signoff sim`` of ``loop_log`` at slow with ``--schematic`` failed the same way at
+   trim -4, and passed once those four guesses were added by hand. ``tools/nodeset.py`` now writes both names,
+   and with the regenerated guesses ``loop_log`` at slow on the schematic gave 66.2 deg.

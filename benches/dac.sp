@@ -5,7 +5,7 @@ Twilog test DAC testbench
 
 * pins through the logic and the level shifters, trim 000, in the range dac_range
 * Test mode turns on at 20 us, code 0 holds until 120 us for the DAC reference to settle, and the code
-* then counts through all 32 values, 10 us each.
+* then visits the other 31 values in Gray-code order, 10 us each, so that one bit switches at each step.
 .param dac_range=0
 vwave_test w_test 0 pwl(0 0 20u 0 20.001u 1)
 vwave_range w_range 0 {dac_range}
@@ -13,13 +13,13 @@ vwave_trim w_trim 0 0
 vwave_flat w_flat 0 0
 vwave_strim w_strim 0 0
 .param trim_in=0
-vwave_code w_code 0 pwl(0 0 120u 0 120.001u 1 130u 1 130.001u 2 140u 2 140.001u 3 150u 3 150.001u 4 160u 4
-+ 160.001u 5 170u 5 170.001u 6 180u 6 180.001u 7 190u 7 190.001u 8 200u 8 200.001u 9 210u 9 210.001u 10
-+ 220u 10 220.001u 11 230u 11 230.001u 12 240u 12 240.001u 13 250u 13 250.001u 14 260u 14 260.001u 15 270u 15
-+ 270.001u 16 280u 16 280.001u 17 290u 17 290.001u 18 300u 18 300.001u 19 310u 19 310.001u 20 320u 20
-+ 320.001u 21 330u 21 330.001u 22 340u 22 340.001u 23 350u 23 350.001u 24 360u 24 360.001u 25 370u 25
-+ 370.001u 26 380u 26 380.001u 27 390u 27 390.001u 28 400u 28 400.001u 29 410u 29 410.001u 30 420u 30
-+ 420.001u 31)
+vwave_code w_code 0 pwl(0 0 120u 0 120.001u 1 130u 1 130.001u 3 140u 3 140.001u 2 150u 2 150.001u 6 160u 6
++ 160.001u 7 170u 7 170.001u 5 180u 5 180.001u 4 190u 4 190.001u 12 200u 12 200.001u 13 210u 13 210.001u 15
++ 220u 15 220.001u 14 230u 14 230.001u 10 240u 10 240.001u 11 250u 11 250.001u 9 260u 9 260.001u 8 270u 8
++ 270.001u 24 280u 24 280.001u 25 290u 25 290.001u 27 300u 27 300.001u 26 310u 26 310.001u 30 320u 30
++ 320.001u 31 330u 31 330.001u 29 340u 29 340.001u 28 350u 28 350.001u 20 360u 20 360.001u 21 370u 21
++ 370.001u 23 380u 23 380.001u 22 390u 22 390.001u 18 400u 18 400.001u 19 410u 19 410.001u 17 420u 17
++ 420.001u 16)
 .include benches/pin_drive.inc
 
 * 10 nA keeps the log loop in its range at code 0
@@ -36,10 +36,10 @@ foreach range 0 1
   alterparam dac_range = $range
   reset
   option reltol=1e-3
-  save @n.xdut.xdac.xt2.nsg13_hv_pmos[ids]
+  save @n.xdut.xdac.xt2.nsg13_hv_pmos[ids] v(w_code)
   tran 0.5u 430u
   let current = @n.xdut.xdac.xt2.nsg13_hv_pmos[ids]
-  wrdata dac_{$range}.txt current
+  wrdata dac_{$range}.txt current v(w_code)
   destroy
 end
 .endc

@@ -200,6 +200,31 @@ def test_dnl_rejects_bad_transfer(currents):
         measure.dnl_lsb(currents)
 
 
+def test_gray_order_changes_one_bit_a_step():
+    order = measure.gray_order(5)
+    assert sorted(order) == list(range(32))
+    assert all(bin(int(a) ^ int(b)).count("1") == 1 for a, b in zip(order[:-1], order[1:]))
+    np.testing.assert_array_equal(measure.gray_order(3), [0, 1, 3, 2, 6, 7, 5, 4])
+
+
+def test_codes_in_order_undoes_gray_order():
+    transfer = dac([1, 1, 1.3, 1, 1, 0.9, 1])
+    order = measure.gray_order(3)
+    restored = measure.codes_in_order(order + 0.002, transfer[order], 3)
+    np.testing.assert_array_equal(restored, transfer)
+    assert measure.max_abs_dnl(restored) == pytest.approx(measure.max_abs_dnl(transfer), abs=1e-12)
+
+
+@pytest.mark.parametrize(
+    "codes",
+    [[0, 1, 2, 3, 4, 5, 6, 7], [0, 1, 3, 2, 6, 7, 4, 5], [0, 1, 3, 2, 6, 7, 5], [0, 1, 3, 2.5, 6, 7, 5, 4]],
+    ids=["binary", "swapped", "short", "between_codes"],
+)
+def test_codes_in_order_rejects_garbled_slots(codes):
+    with pytest.raises(ValueError):
+        measure.codes_in_order(codes, np.arange(len(codes)) * 1e-8, 3)
+
+
 # bandwidth
 
 def test_f3db_of_first_order_low_pass():

@@ -205,6 +205,37 @@ def dnl_lsb(currents):
     return np.diff(current) / lsb - 1.0
 
 
+def gray_order(bits):
+    """Codes 0 to 2**bits - 1 in reflected Gray-code order, so that one bit changes at each step."""
+    if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits < 1:
+        raise ValueError(f"bits must be a positive integer, got {bits!r}")
+    index = np.arange(2 ** int(bits))
+    return index ^ (index >> 1)
+
+
+def codes_in_order(slot_codes, slot_values, bits):
+    """Readings taken one slot a code in Gray-code order, put back into code order.
+
+    slot_codes are the codes that the stimulus held in each slot, read back from the simulation. They must
+    be whole numbers and follow gray_order(bits) exactly, so that a stimulus out of step with the reading
+    raises ValueError instead of giving a transfer in the wrong order.
+    """
+    expected = gray_order(bits)
+    codes, values = _pair("slot_codes", slot_codes, "slot_values", slot_values, expected.size)
+    if codes.size != expected.size:
+        raise ValueError(f"{codes.size} slots for {expected.size} codes")
+    whole = np.rint(codes)
+    if np.any(np.abs(codes - whole) > 0.01):
+        raise ValueError(f"slot codes are not whole numbers: {codes[np.abs(codes - whole) > 0.01]}")
+    wrong = np.nonzero(whole != expected)[0]
+    if wrong.size:
+        slot = int(wrong[0])
+        raise ValueError(f"slot {slot} held code {int(whole[slot])}, Gray-code order expects {int(expected[slot])}")
+    transfer = np.empty_like(values)
+    transfer[expected] = values
+    return transfer
+
+
 def max_abs_dnl(currents):
     """Largest DNL magnitude of a DAC transfer, in LSB."""
     return float(np.max(np.abs(dnl_lsb(currents))))

@@ -9,13 +9,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from twilog import measure  # noqa: E402
 
-# read each code over the last 2 us of its 10 us step
+# read each slot over the last 2 us of its 10 us, and put the slots back into code order
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 step_end = 120e-6 + 10e-6 * np.arange(32)
 for index, name, unit, scale in ((0, "low", "na", 1e9), (1, "high", "ua", 1e6)):
-    table = measure.read_table(run / f"dac_{index}.txt", 2)
+    table = measure.read_table(run / f"dac_{index}.txt", 3)
     off = measure.settled_value(table[:, 0], table[:, 1], 15e-6, 20e-6)
-    transfer = measure.settled_values(table[:, 0], table[:, 1], step_end, 2e-6)
+    readings = measure.settled_values(table[:, 0], table[:, 1], step_end, 2e-6)
+    held = measure.settled_values(table[:, 0], table[:, 2], step_end, 2e-6)
+    transfer = measure.codes_in_order(held, readings, 5)
     print(f"dac: {name} range: {1e12 * off:.3f} pA into sum with test mode off", flush=True)
     np.savetxt(run / f"dac_levels_{index}.txt", transfer, header="current_a at codes 0 to 31")
 

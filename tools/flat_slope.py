@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Twilog flat-mode slope trim and slope over temperature"""
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -127,21 +128,20 @@ def law(folder, env, code, temperatures=TEMPERATURES, stem="law"):
     return figures
 
 
-def trimmed_law(folder, env):
-    """The prober's code at 27 C and the law with that code at 0, 27 and 70 C."""
+def trimmed_law(folder, env, temperatures=TEMPERATURES):
+    """The prober's code at 27 C and the law with that code at each temperature."""
     code, readings = prober_procedure(folder, env)
-    figures = law(folder, env, code)
-    slopes = {temp: figures[temp]["slope"] for temp in TEMPERATURES}
-    errors = {temp: measure.slope_error_pct(-slopes[temp], PROBER_TEMP) for temp in TEMPERATURES}
-    return {
-        "code": code,
-        "readings": readings,
-        "slopes": slopes,
-        "errors": errors,
-        "span_pct": 100 * (max(slopes.values()) - min(slopes.values())) / TARGET_V_PER_DECADE,
-        "conformance_pct": max(figures[temp]["conformance"] for temp in TEMPERATURES),
-        "drift_v": figures[70]["level"] - figures[0]["level"],
-    }
+    figures = law(folder, env, code, temperatures)
+    slopes = {temp: figures[temp]["slope"] for temp in temperatures}
+    errors = {temp: measure.slope_error_pct(-slopes[temp], PROBER_TEMP) for temp in temperatures}
+    result = {"code": code, "readings": readings, "slopes": slopes, "errors": errors}
+    if set(temperatures) == set(TEMPERATURES):
+        result.update({
+            "span_pct": 100 * (max(slopes.values()) - min(slopes.values())) / TARGET_V_PER_DECADE,
+            "conformance_pct": max(figures[temp]["conformance"] for temp in TEMPERATURES),
+            "drift_v": figures[70]["level"] - figures[0]["level"],
+        })
+    return result
 
 
 def print_law(result):
@@ -157,12 +157,22 @@ def main():
     folder = env["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     bench.prepare(folder)
-    print(f"flat slope bench at {env['corner']}, {env['vdd']} V, prober at {PROBER_TEMP} C", flush=True)
 
-    result = trimmed_law(folder, env)
+    # A mismatch sample feeds only the spread row, which reads the trimmed error at 27 C, so a sample skips the
+    # law at 0 C and 70 C and the walks to them. signoff sets SIGNOFF_SEED in a sample run and leaves it empty
+    # in a corner run.
+    seed = os.environ.get("SIGNOFF_SEED", "").strip()
+    temperatures = (PROBER_TEMP,) if seed else TEMPERATURES
+    kind = f"mismatch sample {seed}, law at {PROBER_TEMP} C only" if seed else "law at 0, 27 and 70 C"
+    print(f"flat slope bench at {env['corner']}, {env['vdd']} V, prober at {PROBER_TEMP} C, {kind}", flush=True)
+
+    result = trimmed_law(folder, env, temperatures)
     print(f"strim_code = {result['code']}")
-    print(f"slope_error_pct = {measure.largest_magnitude(list(result['errors'].values())):.4f}")
     print(f"trimmed_error_27c_pct = {result['errors'][PROBER_TEMP]:.4f}")
+    if seed:
+        print(f"slope_{PROBER_TEMP}c_mv = {1e3 * result['slopes'][PROBER_TEMP]:.3f}")
+        return
+    print(f"slope_error_pct = {measure.largest_magnitude(list(result['errors'].values())):.4f}")
     print_law(result)
 
 

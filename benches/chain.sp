@@ -19,7 +19,7 @@ iinput 0 iin pwl(0 10n 700u 10n 701u 31.6n 850u 31.6n 851u 100n 910u 100n 911u 3
 
 .control
 save v(vout) v(vcm)
-tran 0.2u 1010u uic
+tran 1u 1010u uic
 wrdata chain.txt v(vout)
 wrdata chain_vcm.txt v(vcm)
 .endc

@@ -27,7 +27,7 @@ iinput 0 iin dc 0
 
 .control
 save v(vtest) v(vcm)
-tran 0.2u 2200u uic
+tran 1u 2200u uic
 wrdata selftest.txt v(vtest)
 wrdata selftest_vcm.txt v(vcm)
 .endc

@@ -23,7 +23,7 @@ iinput 0 iin pwl(0 10n 300u 10n 301u 10u 350u 10u 351u 20u 400u 20u 401u 100u 45
 .control
 save v(iin) v(vout) v(xdut.xcore.ve) v(xdut.ref) v(xdut.xbias.q1c) v(xdut.xbias.q2c) v(xdut.xbias.q2e)
 + v(xdut.xbias.vcm_raw) v(xdut.xbias.qvm) v(vtest) v(vdda) v(vddd)
-tran 0.2u 2200u uic
+tran 1u 2200u uic
 let vce_q1 = v(iin) - v(xdut.xcore.ve)
 let vce_q2 = v(xdut.ref) - v(xdut.xcore.ve)
 let vce_bias1 = v(xdut.xbias.q1c)
@@ -36,7 +36,7 @@ destroy
 alterparam vdda_delay = 100u
 alterparam vddd_delay = 0
 reset
-tran 0.2u 300u uic
+tran 1u 300u uic
 let vce_q1 = v(iin) - v(xdut.xcore.ve)
 let vce_q2 = v(xdut.ref) - v(xdut.xcore.ve)
 let vce_bias1 = v(xdut.xbias.q1c)

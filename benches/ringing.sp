@@ -18,7 +18,7 @@ save v(xdut.vlog) v(vout) v(vcm)
 alterparam level = 10n
 alterparam ratio = 1.1
 reset
-tran 0.05u 200u
+tran 0.2u 200u
 wrdata ringing_10n.txt v(xdut.vlog) v(vout) v(vcm)
 destroy
 
@@ -26,7 +26,7 @@ destroy
 alterparam level = 10u
 alterparam ratio = 0.9
 reset
-tran 0.02u 200u
+tran 0.02u 100u
 wrdata ringing_10u.txt v(xdut.vlog) v(vout) v(vcm)
 .endc
 .end

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from twilog import measure  # noqa: E402
 
-STEP_S = 150e-6
+STEP_S = 80e-6
 WINDOW_S = 10e-6
 # the sink must carry the overload before the step, or the step does not test its loop
 SINK_ON_V = 0.4

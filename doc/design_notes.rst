@@ -100,8 +100,8 @@ The start-up ramp began from a transient operating point
 Trim codes and DAC codes as separate operating points failed
    An operating point per code, started from the trim 000 guess, fell back to a transient operating point and
    took minutes a point. A DC sweep of the DAC code failed where several bits flip at once. The trim and DAC
-   testbenches are now transients: the trim code steps every 20 us through the real logic and level shifters,
-   and each DAC range counts through its codes at 10 us a code from pulse sources, one per bit.
+   testbenches are now transients, in which the trim code steps through the real logic and level shifters and
+   each DAC range steps through its codes, one slot a code.
 
 DAC reference settling after a range change
    The DAC's unit gates take about 60 us to settle after the range changes, so the first high-range codes read
@@ -126,6 +126,119 @@ The DAC testbench outgrew the CI time
    24 samples made the whole sign-off run take 36 minutes. The testbench now sets a relative tolerance of 1e-3
    for its own transients, which holds each code's current to 10 pA (a thousandth of the LSB) and halves the
    number of time points. The nominal DNL at tt was unchanged (0.0001 LSB and 0.0006 LSB).
+
+The sign-off run outgrew the CI time again
+   The whole sign-off run took about 42 minutes on the 8 CI workers, against an aim of 30, and about 15 800 CPU
+   seconds of testbenches, most of them in the 24 mismatch samples of ``dac``, ``trim`` and ``flat_slope``. Copies
+   of sample 1's decks, run directly in ngspice at tt with the extracted core, show where the time goes. In
+   ``trim`` the 10 us supply ramp took 44 s of 110 s, and in the prober's transient of ``flat_slope`` it took
+   42 s. In ``dac`` each code step took about 2.3 s (about 90 time points within 5 ns while the logic and the level
+   shifters switch), against 10 s for the first 120 us of a range. A hold at a settled level costs little, while a
+   time step capped at 0.2 us or less over a long record costs a lot. The entries below shorten only those parts.
+   The table gives the time of each run at tt before and after, with the extracted core. The two runs of a pair
+   ran at the same time on the shared machine, because the load of other runs moves a single run's time by up to a
+   third, except the pairs at fast, which ran one after the other. A time marked "direct" comes from the deck that
+   ``signoff sim`` wrote, run directly in ngspice with the new setting beside the ``signoff sim`` run of the old
+   one.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Testbench
+        - Before
+        - After
+        - Figures before and after
+      * - ``dac``, sample 1
+        - 193 s (direct)
+        - 181 s (direct)
+        - ``dnl_low_lsb`` 0.0321 and 0.0322, ``dnl_high_lsb`` 0.0056 and 0.0103 (sample 2: 0.0376 and 0.0376,
+          0.0173 and 0.0164)
+      * - ``trim``, tt and samples 1 and 2
+        - 124 s, 139 s, 129 s
+        - 110 s, 102 s, 109 s
+        - every code's level within 0.01 uV, ``step_min_mv`` 15.170, ``step_max_mv`` 15.195, ``intercept_mv``
+          -1.226 at tt in both
+      * - ``flat_slope``, tt and samples 1 and 2
+        - 133 s, 132 s, 118 s
+        - 122 s, 100 s, 104 s
+        - the same to the printed digit: ``trimmed_error_27c_pct`` 0.3141 and 0.3280 in the samples, and every
+          figure of the corner run
+      * - ``selftest``
+        - 303 s
+        - 229 s (direct), 307 s in a later ``signoff sim`` run beside three other runs
+        - ``conformance_pct`` 0.9159 and 0.8787, ``slope_error_pct`` 2.2764 and 2.2787, ``vout_vcm_1ua_mv``
+          -1.234 in both
+      * - ``chain``
+        - 94 s
+        - 47 s (direct, just after), 68 s in a later ``signoff sim`` run
+        - ``conformance_pct`` 0.0591 and 0.0592, ``slope_error_pct`` 2.3345 and ``vout_vcm_1ua_mv`` -1.226 in
+          both
+      * - ``stress``
+        - 305 s (slow: 308 s)
+        - 220 s (slow: 194 s direct)
+        - ``vce_max_v`` 0.7913 and 0.7914 (slow: 0.9642 in both, 0.96423 V and 0.96422 V)
+      * - ``ringing``
+        - 158 s (fast: 157 s)
+        - 75 s (fast: 70 s)
+        - ``overshoot_10n_pct`` 0.044 and 0.043, ``overshoot_10u_pct`` 3.827 in both (fast: 0.052 and 0.051,
+          4.045 in both)
+      * - ``sink_step``
+        - 116 s (fast: 107 s, slow: 109 s)
+        - 78 s (fast: 79 s, slow: 82 s)
+        - ``overshoot_pct`` 8.736 in both (fast: 18.635, slow: 10.232, in both)
+
+   Scaled to the CI run, these changes save about 2 100 CPU seconds, about 13 %, so the quarter that was aimed at
+   is not reached. The rest of the time lies in the supply ramps and the logic edges, which none of these
+   changes touch. Starting ``trim`` from an operating point at code 000, with the guesses of
+   ``benches/nodeset.inc``, instead of from a supply ramp gave the same eight levels within 0.06 uV in 86 s
+   against about 105 s (sample 1's deck, direct), but it changes how the testbench starts and was not
+   adopted.
+
+The trim testbench stepped at 0.1 us through settled codes
+   ``trim`` capped its time step at 0.1 us for 220 us. It now runs at 0.5 us and holds each code after the
+   first for 15 us instead of 20 us. A code settles to within 10 uV 5.2 us after its step (sample 1 at tt), so
+   the window over the last 5 us of a slot starts 10 us after the step. The levels of all eight codes moved by
+   0.01 uV or less at tt and at samples 1 and 2, against a margin of 0.7 mV in ``intercept_spread``, and by
+   0.02 uV at fast and 0.08 uV at slow, where ``trim_step_max`` has 1.5 mV of margin. The runs at fast and slow
+   took 84 s and 94 s against 106 s and 109 s.
+
+A flat slope sample ran the law at 0 C and 70 C
+   A mismatch sample of ``flat_slope`` feeds only ``flat_slope_spread``, which reads the trimmed slope at 27 C.
+   signoff sets ``SIGNOFF_SEED`` to the sample's number in a sample run and leaves it empty in a corner run (the
+   environment printed from a run of a command testbench), so a sample now runs the prober's procedure and the
+   law at 27 C and skips the walks to 0 C and 70 C and the laws there. It prints ``strim_code``,
+   ``trimmed_error_27c_pct`` and ``slope_27c_mv``. A corner run is unchanged. Samples 1 and 2 gave the same
+   codes (0) and trimmed errors (0.3141 % and 0.3280 %) as before, and the corner run at tt the same figures.
+
+DAC codes in Gray-code order
+   ``dac`` now visits the codes of each range in Gray-code order, so that one bit and one level shifter switch
+   at each step instead of up to five. The post script reads back the code that ``w_code`` held in each slot and
+   refuses a record whose slots do not follow the order (``codes_in_order`` in ``twilog/measure.py``). The
+   steps are larger in current (up to 16 LSB), and on the 320 nA range they leave a slow tail, so the readings
+   of sample 1 differ from the counting order by up to 0.0068 LSB and its DNL by up to 0.0073 LSB (0.0056 to
+   0.0103 LSB), against a margin of 0.45 LSB. The 10 nA range moved by 0.00004 LSB.
+
+The self-test, chain and stress testbenches stepped at 0.2 us
+   ``selftest``, ``chain`` and ``stress`` capped the time step at 0.2 us over records of 1 ms to 2.2 ms. They now
+   cap it at 1 us. The cap matters only where the circuit is quiet, because elsewhere the truncation error sets
+   the step. ``chain`` moved by 0.0001 % in conformance and not at all in slope and intercept. The largest Vce of
+   any device in ``stress`` moved by 0.06 mV or less at slow and by 0.1 mV at tt, against 36 mV of margin.
+   ``selftest`` moved by 0.037 % in conformance (0.9159 % to 0.8787 %) because its first reading after a trim
+   change has not settled. At trim 000 the reading at code 31 of the 320 nA range (850 us, 50 us after the trim
+   and range change) still moves 1.4 mV in its last 10 us, and that reading moved by 72 uV.
+
+Ringing stepped at 20 ns for 180 us at 10 uA
+   At 10 uA the step of ``ringing`` settles to within 0.001 % of its size 20 us after the step at fast, so that
+   record now ends at 100 us instead of 200 us, still at 20 ns. The 10 nA record keeps its 200 us and caps the
+   step at 0.2 us instead of 50 ns. The overshoot at fast stayed at 4.045 % at 10 uA and moved from 0.052 % to
+   0.051 % at 10 nA. A cap of 0.1 us at 10 uA was tried and read 4.724 %, so the cap stays there.
+
+The overload sink waited 130 us before its step
+   ``sink_step`` held its level from 20 us to the step at 150 us and ran to 200 us, all at a cap of 50 ns.
+   The sink's gate settles to within 0.04 % of the step's size by 40 us at slow and fast, and to within 0.0001 %
+   15 us after the step, so the step now comes at 80 us and the record ends at 140 us, with the cap unchanged.
+   The overshoot stayed at 18.635 % at fast and 10.232 % at slow. A cap of 0.2 us was tried first and read
+   18.689 % at fast.
 
 Emitter clamp, overload path and the drawn core
 -----------------------------------------------

@@ -92,6 +92,24 @@ xmlim release iauxp vss vss sg13_hv_nmos w=4.5u l=2u
 xmsat trip sum vcm vcm sg13_hv_pmos w=10u l=1u
 xmtl trip iauxp vss vss sg13_hv_nmos w=0.5u l=20u
 
+* fast overload path, a comparator on sum against vcm that sinks from ve
+* A1 slews a1out at about Itail/Cc and the sink follows Cs, so a step of two decades in 1 us lifted sum
+* 0.9 V above vcm before Mov took the current. This path takes the first microsecond. Its current leaves ve,
+* not sum, so the law does not see it, and it is off (under 1 nA at fast) while sum sits at vcm.
+* tail, 2*ib from twice xmb at the same gm/ID
+xmft ftail ib vdda vdda sg13_hv_pmos w=20u l=1u ng=10
+* 1:2 pair at L 1u, gm/ID about 12 and 15 at the trip
+* Against a threshold of half the tail it would trip at n Vt ln 2 in weak inversion. In moderate inversion
+* Mfast reaches 10 uA at 60 mV to 75 mV and 100 uA at 135 mV to 150 mV above vcm over the corners.
+xmfa fgate vcm ftail ftail sg13_hv_pmos w=20u l=1u ng=4
+xmfb vss sum ftail ftail sg13_hv_pmos w=40u l=1u ng=8
+* threshold, 5*Iaux from five times xmg, half the tail
+xmfth fgate iauxp vss vss sg13_hv_nmos w=5u l=4u
+* 1:60 mirror at Mov's L, Mfast near gm/ID 14 at 100 uA and saturated down to ve at 0.5 V
+* By hand, a 1:80 mirror puts the diode's pole near the path's own crossover (about 20 MHz with 17 pF on sum).
+xmfd fgate fgate vss vss sg13_hv_nmos w=1u l=0.5u
+xmfast ve fgate vss vss sg13_hv_nmos w=60u l=0.5u ng=6
+
 * emitter clamp threshold, a replica of Q1 at Iaux, two Nx=1 devices for a quarter of Q1's area
 * The replica's Vbe tracks Q1's over process and temperature. Its Vbe at Iaux is 0.15 V to 0.18 V
 * above Q1's at 10 nA, so the sense side is shifted down by a PTAT drop to meet it (below).

@@ -16,6 +16,7 @@ PORTS = "sum sense vcm vlog ref ib iauxp iauxn up1 up2 up3 dn1b dn2b dn3b dn4b v
 # in series, which LVS merges back. The kit's PCell draws every part at the full l, so each asks for its share.
 # xm7 is split so that no part of it lies over 20 um from a well tie (LU.a).
 NPN = {"Nx": 1}
+# xmfb is drawn as two halves on either side of xmfa, between dummies, as A1's pair is.
 # Q1 and Q2 alternate in pairs (A B B A) four times, so both transdiodes share the row's centroid.
 TRANSDIODES = [f"xq{side}{letter}" for pair in ("ab", "cd", "ef", "gh") for side, letter in
                (("1", pair[0]), ("2", pair[0]), ("2", pair[1]), ("1", pair[1]))]
@@ -59,6 +60,15 @@ DEVICES = {
     "xmsat": ("pmosHV", {"w": "10u", "l": "1u", "ng": 1}, "trip sum vcm"),
     "xmi": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "cmp iauxp vss"),
     "xmo": ("nmosHV", {"w": "60u", "l": "0.5u", "ng": 6}, "a1out cmp vss"),
+    "xmft": ("pmosHV", {"w": "20u", "l": "1u", "ng": 10}, "ftail ib vdda"),
+    "xmfba": ("pmosHV", {"w": "20u", "l": "1u", "ng": 4}, "vss sum ftail"),
+    "xmfa": ("pmosHV", {"w": "20u", "l": "1u", "ng": 4}, "fgate vcm ftail"),
+    "xmfbb": ("pmosHV", {"w": "20u", "l": "1u", "ng": 4}, "vss sum ftail"),
+    "dmf1": ("pmosHV", {"w": "5u", "l": "1u", "ng": 1}, "ftail ftail ftail"),
+    "dmf2": ("pmosHV", {"w": "5u", "l": "1u", "ng": 1}, "ftail ftail ftail"),
+    "xmfth": ("nmosHV", {"w": "5u", "l": "4u", "ng": 1}, "fgate iauxp vss"),
+    "xmfd": ("nmosHV", {"w": "1u", "l": "0.5u", "ng": 1}, "fgate fgate vss"),
+    "xmfast": ("nmosHV", {"w": "60u", "l": "0.5u", "ng": 6}, "ve fgate vss"),
     "xmhn": ("nmosHV", {"w": "20u", "l": "0.5u", "ng": 2}, "holdb cmp vss"),
     **{name: ("nmosHV", {"w": "10u", "l": "0.45u", "ng": 1}, f"{tap} {gate} vs") for name, tap, gate in (
         ("xssu3", "rs3", "up3"), ("xssu2", "rs2", "up2"), ("xssu1", "rs1", "up1"), ("xssd0", "rs0", "dn1b"),
@@ -81,9 +91,9 @@ DEVICES = {
 # A number is a gap in um, ptap a substrate tie, ntap:NET a well tie and | a break before the next well.
 ROWS = [
     "ptap 1 dq1 " + " ".join(TRANSDIODES) + " dq2 1 xqra xqrb 1 ptap",
-    "ptap 1 xm3 xm4 1 ptap 1 xm6 1 ptap 1 xmov xmo 1 ptap 1 xmg 1 ptap 1 xms xmi xmhn 1 ptap | "
-    "ntap:xclamp 1 xmr 1 ntap:xclamp | ntap:vs 1 xmc 1 ntap:vs",
-    "ntap:tail 1 dm1 xm1a xm2a xm2b xm1b dm2 1 ntap:tail | ntap:vdda 1 xmb xm5 1 ntap:vdda 1 xm7a 1 ntap:vdda 1 xm7b 1 ntap:vdda "
+    "ptap 1 xm3 xm4 1 ptap 1 xm6 1 ptap 1 xmov xmo 1 ptap 1 xmfd xmfast 1 ptap 1 xmfth 1 ptap 1 xmg 1 ptap 1 xms xmi xmhn 1 ptap | "
+    "ntap:xclamp 1 xmr 1 ntap:xclamp | ntap:vs 1 xmc 1 ntap:vs | ntap:ftail 1 dmf1 xmfba xmfa xmfbb dmf2 1 ntap:ftail",
+    "ntap:tail 1 dm1 xm1a xm2a xm2b xm1b dm2 1 ntap:tail | ntap:vdda 1 xmb xm5 1 ntap:vdda 1 xmft 1 ntap:vdda 1 xm7a 1 ntap:vdda 1 xm7b 1 ntap:vdda "
     "1 xmhp 1 ntap:vdda | ntap:vcm 1 xmh 1 ntap:vcm",
     "ptap 2 xre 4 xrz 4 xrsb 2 ptap",
     "ptap 2 xrsu3 2 xrsu2 2 xrsu1 2 xrsd1 2 xrsd2 2 xrsd3 2 xrsd4 2 ptap",

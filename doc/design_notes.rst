@@ -212,6 +212,59 @@ Q1's collector-emitter voltage is its own Vbe
    and the 1.4 V BVceo. Lowering it would take a collector below vcm, which would need a second reference and
    leave Q1 nearer saturation at 10 uA and 70 C, so it is kept.
 
+A fast overload step outran A1 and the overload sink
+   With the input stepped from 1 uA straight to 100 uA in 1 us, Q1's Vce peaked at 1.729 V at slow, 1.132 V at
+   tt and 0.828 V at fast (``stress_flat``, extracted core, before the fix). A short deck with the same step
+   after 150 us at 1 uA showed why (slow, schematic core, 1.689 V). A1 slews a1out at about Itail/Cc, so a1out
+   took 0.9 us to fall from 0.81 V to where Mov conducts, and meanwhile ve fell only 0.1 V while the input
+   charged sum to 0.92 V above vcm. The sink then overshot as its gate caught up, Q1 saturated (Vce 0.14 V),
+   and Vce rebounded to 1.19 V.
+
+A comparator on sum takes the first microsecond of the step
+   A PMOS pair at twice A1's bias compares sum with vcm. Its vcm side, less a threshold of half the tail, feeds
+   an NMOS diode, and Mfast, a 1:60 copy from ve to ground, pulls ve down, so that Q1 itself takes the input
+   until A1 has brought a1out down to Mov. The current leaves ve, so it does not pass through Q1's collector
+   and the law does not see it. The pair's gates draw no current from sum in the kit's model, and Mfast
+   leaks 7 pA at tt and 0.7 nA at fast from ve while sum sits at vcm. The path was sized in the short deck at
+   slow on the schematic core. A 1:4 pair sits in moderate inversion and tripped only about 100 mV above vcm,
+   so the pair became 1:2.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pair, tail, mirror
+        - Q1's largest Vce after the step
+        - Result
+      * - 1:4 (5 um, 20 um), ib, 1:60 on 30 um
+        - 0.926 V
+        - Mfast peaked at 39 uA, its limit
+      * - 1:4 (15 um, 60 um), 2*ib, 1:40 on 40 um
+        - 0.908 V
+        - Mfast peaked at 42 uA
+      * - 1:2 (20 um, 40 um), 2*ib, 1:80 on 80 um
+        - 0.858 V (0.801 V at tt, 0.726 V at fast)
+        - by hand, the diode's pole lies near the path's own crossover
+      * - as above, 1:80 on 40 um with a 0.5 um diode
+        - none
+        - the transient had not finished after 11 minutes of CPU time and was stopped
+      * - 1:2, 2*ib, 1:40 on 40 um
+        - 0.883 V
+        - 16 mV above the 1:60 mirror
+      * - 1:2, 2*ib, 1:60 on 60 um
+        - 0.867 V (0.806 V at tt, 0.728 V at fast)
+        - kept
+
+   With the kept size drawn, Q1's largest Vce after the step is 0.863 V at slow, 0.802 V at tt and 0.725 V at
+   fast (``stress_flat``), and the stepped overload in the same testbench gives 0.845 V at slow instead of
+   0.965 V. ``stress`` gives 0.846 V at slow and 0.721 V at fast. The path costs its 10 uA tail, and the supply
+   current at tt is 0.193 mA (``idle``). These runs are ``signoff sim signoff/twilog.toml BENCH --corner C
+   --samples 0`` with the extracted core.
+
+   The pair's gates on sum move the sink's loop a little. ``sink_step`` at fast reads 18.88 % on the extracted
+   core, against 18.64 % in the last whole sign-off run. In the testbench's own deck at fast with the schematic
+   core it reads 15.01 % against 14.85 % without the path, 15.00 % with only Mfast left out and 14.86 % with
+   only Mfast's drain on ve.
+
 Shorted npn dummies stopped the extracted core at fast
    The drawn transdiode row has an npn dummy at each end with every terminal on vss. LVS drops them, but in the
    extracted netlist they stopped every operating point at the fast corner. ``make extracted`` drops them from
@@ -308,7 +361,8 @@ A fast overload step drives Q1 past its Vce row
    path, so the plain mode is expected to behave the same, but that was not run. A fix needs a fast path beside
    the integrator, for example a clamp of ``sum`` to ``vcm`` that acts on Q1's Vce. The testbench now runs the
    plain testbench's stepped overload for ``npn_vce_flat`` and keeps the fast step at its end under its own
-   row, ``npn_vce_fast_step``, which stays open until the fix is built.
+   row, ``npn_vce_fast_step``. The fix, a fast path from ve beside the integrator, is described under
+   Emitter clamp, overload path and the drawn core.
 
 Intercept trim over mismatch
 ----------------------------

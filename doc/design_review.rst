@@ -7,7 +7,8 @@ C4. The table gives each failing case, its severity, the fix and the run that co
 showed on the schematic. Runs named ``signoff run`` are the whole sign-off run of ``signoff/twilog.toml``.
 Cases R25 to R28 come from a later review of the drawn core, the model and the flow, and R29 to R38 from two
 readings of the plan for the temperature-flat mode, the first of a translinear gain cell and the second of the
-resistor network that replaced it. Their runs simulate the log core as extracted.
+resistor network that replaced it. Case R39 was found by the flat-mode stress testbench, not by a review. The runs
+of R25 to R39 simulate the log core as extracted.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +219,8 @@ Review of the first cut on transistors and of the drawn core
      - None. A second reference for the collector would lower it.
      - ``stress`` at every corner, and ``stress_flat`` with the same overload steps: 0.984 V at slow
        (``signoff sim``, extracted core). A step from 1 uA straight to 100 uA in 1 us, which neither the plan nor
-       the review ran, gives 1.713 V at slow and is open under ``npn_vce_fast_step``.
+       the review ran, gave 1.713 V at slow (case R39). With the fast overload path of R39, ``stress`` gives
+       0.846 V at slow.
    * - R27
      - ``model.agreement_mv`` compares model and transistors on the 25 points that the core's transfer was fitted
        on.
@@ -297,3 +299,15 @@ Review of the first cut on transistors and of the drawn core
      - minor
      - One shifter a control line, 21 in all.
      - ``lvlshift_tran`` drives and checks all 21 lines; ``twilog.spice``.
+   * - R39
+     - A step from 1 uA straight to 100 uA in 1 us outruns A1's slew and the overload sink's integrator. sum rises
+       0.9 V above vcm, and Q1's Vce peaks at 1.729 V at slow, above the 1.4 V BVceo.
+     - serious
+     - A fast overload path in the core: a 1:2 PMOS pair at 2*ib compares sum with vcm and, above a threshold of
+       half its tail, drives a 1:60 NMOS mirror that sinks from ve, so that Q1 takes the input until A1 and the
+       sink catch up. It draws no current from sum, and Mfast is off while sum sits at vcm. The sizing steps are
+       in the design notes.
+     - ``stress_flat`` (``npn_vce_fast_step``): 0.863 V at slow, 0.802 V at tt, 0.725 V at fast, and 0.845 V at slow
+       for the stepped overload (``npn_vce_flat``). ``loop_log`` at every corner: 62.9 deg at fast.
+       ``loop_overload`` at every corner: 63.2 deg at fast. ``sink_step`` at fast: 18.9 %. ``signoff sim``,
+       extracted core.

@@ -117,7 +117,9 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (sig
 
 <!-- end of results -->
 
-In the last clean-clone run `signoff/logcore.toml` ended `SIGNOFF PASS` and `signoff/twilog.toml` `SIGNOFF FAIL`, because the `flat_slope` bench timed out at the fast corner; its rows are now listed in `signoff/pending`. Open in `signoff/pending`: the flat slope rows at fast, `npn_vce_fast_step` (a step from 1 uA straight to 100 uA in 1 us), `intercept_spread` (the untrimmed intercept over mismatch, 4.8 mV short of the trim's reach on the low side) and `flow_density` (no metal fill in the logic's layout until the macro is assembled). That run took 2532 s for `signoff/twilog.toml`, over the 30 minutes that CI is meant to take on 8 cores.
+In the last clean-clone run `signoff/logcore.toml` ended `SIGNOFF PASS` and `signoff/twilog.toml` `SIGNOFF FAIL`, because the `flat_slope` bench timed out at the fast corner; its rows are now listed in `signoff/pending`. Open in `signoff/pending` after that run: the flat slope rows at fast, `npn_vce_fast_step` (a step from 1 uA straight to 100 uA in 1 us), `intercept_spread` (the untrimmed intercept over mismatch, 4.8 mV short of the trim's reach on the low side) and `flow_density` (no metal fill in the logic's layout until the macro is assembled). That run took 2532 s for `signoff/twilog.toml`, over the 30 minutes that CI is meant to take on 8 cores.
+
+Since that run the log core carries a fast overload path (a comparator on `sum` that sinks from `ve`), and `npn_vce_fast_step` is met: 0.863 V at slow, 0.802 V at tt and 0.725 V at fast (`signoff sim signoff/twilog.toml stress_flat` at each corner, extracted core). The results table above does not include it yet.
 
 With its earlier drawing (two transdiodes a side), the drawn core barely moved the figures that depend on it most. The table was not rerun after the core became eight transdiodes a side.
 

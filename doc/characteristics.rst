@@ -1,6 +1,6 @@
 .. This table is written by tools/datasheet.py from a sign-off run's spec/values.csv. Do not edit it.
 
-Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (signoff/twilog.toml SIGNOFF FAIL, its flat_slope bench timed out at fast; signoff/logcore.toml SIGNOFF PASS).
+Figures from the whole sign-off runs of .ci/run on a clean clone of 106e0ad (signoff/twilog.toml and signoff/logcore.toml both SIGNOFF PASS, 27 min 11 s in all).
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (sig
    * - Log conformance, input-referred
      - 10 nA to 10 uA, trim 000
      - 0.0476 %
-     - 0.0752 %
+     - 0.0751 %
      - 0.1036 %
      - 3 % max
      - fast, slow, tt
@@ -39,23 +39,23 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (sig
      - ``chain``, extracted core
    * - Conformance at 1 nA (stretch)
      - 27 C
-     - 0.9249 %
-     - 0.9393 %
-     - 0.9393 %
+     - 0.9281 %
+     - 0.9425 %
+     - 0.9425 %
      - 5 % max
      - fast, slow, tt
      - ``law``, extracted core
    * - Log conformance at trim -4
      - 10 nA to 10 uA
-     - 0.0506 %
+     - 0.0505 %
      - 0.0777 %
-     - 0.1061 %
+     - 0.106 %
      - 3 % max
      - fast, slow, tt
      - ``law_trim``, extracted core
    * - Log conformance at trim +3
      - 10 nA to 10 uA
-     - 0.0466 %
+     - 0.0465 %
      - 0.0742 %
      - 0.1027 %
      - 3 % max
@@ -63,9 +63,9 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (sig
      - ``law_trim``, extracted core
    * - Whole chain, settled levels
      - 10 nA to 10 uA through 5 pF
-     - 0.0356 %
-     - 0.0591 %
-     - 0.0828 %
+     - 0.0357 %
+     - 0.0592 %
+     - 0.0829 %
      - 3 % max
      - fast, slow, tt
      - ``chain``, extracted core
@@ -87,41 +87,41 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (sig
      - ``bandwidth``, extracted core
    * - vlog overshoot after a 10 % step
      - 10 nA up, 10 uA down
-     - 3.701 %
-     - 3.827 %
-     - 4.045 %
+     - 3.725 %
+     - 3.849 %
+     - 4.06 %
      - 10 % max
      - fast, slow, tt
      - ``ringing``, extracted core
    * - Log loop phase margin
      - 10 uA, trim -4, 000, +3
-     - 62.97 deg
-     - 64.27 deg
-     - 65.24 deg
+     - 62.85 deg
+     - 64.19 deg
+     - 65.18 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_log``, extracted core
    * - Log loop phase margin above the range
      - 20, 50 and 100 uA
-     - 63.01 deg
-     - 65.66 deg
-     - 65.66 deg
+     - 63.22 deg
+     - 65.91 deg
+     - 65.91 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_overload``, extracted core
    * - Overload sink gate overshoot
      - 10 % step at 50 and 100 uA
-     - 8.736 %
-     - 8.736 %
-     - 18.64 %
+     - 8.745 %
+     - 8.745 %
+     - 18.88 %
      - 23 % max
      - fast, slow, tt
      - ``sink_step``, extracted core
    * - Reference loop phase margin
      - 10 nA and 10 uA
-     - 76.29 deg
-     - 76.48 deg
-     - 76.48 deg
+     - 76.26 deg
+     - 76.45 deg
+     - 76.45 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_reference``, extracted core
@@ -135,9 +135,9 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (sig
      - ``loop_buffer``, extracted core
    * - vcm buffer phase margin
      - 10 pF on the pin
-     - 71.36 deg
-     - 73.24 deg
-     - 74.7 deg
+     - 71.26 deg
+     - 73.15 deg
+     - 74.63 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_vcm``, extracted core
@@ -151,24 +151,24 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (sig
      - ``clamp``, extracted core
    * - Clamp ratio, 3 sigma
      - 24 mismatch samples
-     - -0.00703
+     - 0.00186
      - 
-     - 0.07126
+     - 0.06338
      - 0.1 max
      - tt, mean ± 3 sigma
      - ``clamp``, extracted core
    * - Largest npn Vce
      - ramp, overload, reversed input, mode changes
-     - 0.7192 V
-     - 0.7913 V
-     - 0.9642 V
+     - 0.7204 V
+     - 0.792 V
+     - 0.8459 V
      - 1 V max
      - fast, slow, tt
      - ``stress``, extracted core
    * - Bias start-up
      - 10 us supply ramp
      - 
-     - 9.282 us
+     - 9.285 us
      - 
      - 50 us max
      - slow
@@ -176,7 +176,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (sig
    * - Supply current
      - test mode off
      - 
-     - 0.1834 mA
+     - 0.1934 mA
      - 
      - 0.35 mA max
      - tt
@@ -216,7 +216,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (sig
    * - Whole chain in test mode, conformance
      - both DAC ranges, trim -4, 000, +3
      - 
-     - 0.9159 %
+     - 0.8606 %
      - 
      - 3 % max
      - tt
@@ -224,7 +224,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (sig
    * - Test mode slope error
      - against the nominal DAC currents
      - 
-     - 2.276 %
+     - 2.278 %
      - 
      - -10 to 10 %
      - tt
@@ -239,57 +239,57 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (sig
      - ``selftest``, extracted core
    * - DAC DNL, 10 nA range
      - 24 mismatch samples
-     - 0.0254 LSB
-     - 0.0567 LSB (mean)
-     - 0.1224 LSB
+     - 0.0074 LSB
+     - 0.06116 LSB (mean)
+     - 0.1204 LSB
      - 0.5 LSB max
      - tt
      - ``dac``, extracted core
    * - DAC DNL, 320 nA range
      - 24 mismatch samples
-     - 0.0056 LSB
-     - 0.01535 LSB (mean)
-     - 0.0438 LSB
+     - 0.0119 LSB
+     - 0.02054 LSB (mean)
+     - 0.0392 LSB
      - 0.5 LSB max
      - tt
      - ``dac``, extracted core
    * - Model against transistors
      - vout - vcm, 10 nA to 10 uA
-     - 0.0459 mV
-     - 0.0481 mV
-     - 0.063 mV
+     - 0.046 mV
+     - 0.0483 mV
+     - 0.0632 mV
      - 1 mV max
      - fast, slow, tt
      - ``model``, model against extracted core
    * - Flat mode, slope error against 238.22 mV/decade
      - 0, 27 and 70 C, prober's code
-     - 
-     - not measured
-     - 
+     - -0.4889 %
+     - 0.085 %
+     - 0.7316 %
      - -3 to 3 %
-     - 
+     - fast, slow, tt
      - ``flat_slope``, extracted core
    * - Flat mode, slope span over 0 to 70 C
      - prober's code
-     - 
-     - not measured
-     - 
+     - 0.0517 %
+     - 0.0517 %
+     - 0.5402 %
      - 1 % max
-     - 
+     - fast, slow, tt
      - ``flat_slope``, extracted core
    * - Flat mode, log conformance
      - 10 nA to 10 uA, 0, 27 and 70 C
-     - 
-     - not measured
-     - 
+     - 0.0695 %
+     - 0.079 %
+     - 0.079 %
      - 3 % max
-     - 
+     - fast, slow, tt
      - ``flat_slope``, extracted core
    * - Flat mode, trimmed slope, 3 sigma
      - 24 mismatch samples, 27 C
-     - 0.09519 %
+     - 0.07918 %
      - 
-     - 0.4525 %
+     - 0.4228 %
      - 1 % max
      - tt, mean ± 3 sigma
      - ``flat_slope``, extracted core
@@ -327,49 +327,49 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (sig
      - ``loop_buffer_flat``, extracted core
    * - Flat mode, settling after a mode or trim change
      - 10 nA and 10 uA
-     - 1.454 us
-     - 2.069 us
-     - 3.118 us
+     - 1.458 us
+     - 2.076 us
+     - 3.108 us
      - 50 us max
      - fast, slow, tt
      - ``flat_settle``, extracted core
    * - Flat mode, supply current
      - test mode off, 1 uA in
      - 
-     - 0.1834 mA
+     - 0.1934 mA
      - 
      - 0.35 mA max
      - tt
      - ``idle_flat``, extracted core
    * - Flat mode, largest npn Vce
      - ramp, stepped overload, zero and -1 uA
-     - 0.7193 V
-     - 0.7915 V
-     - 0.9646 V
+     - 0.7204 V
+     - 0.7919 V
+     - 0.8449 V
      - 1 V max
      - fast, slow, tt
      - ``stress_flat``, extracted core
    * - Largest npn Vce after a fast overload
      - 1 uA to 100 uA in 1 us
-     - 0.8281 V
-     - 1.132 V
-     - 1.729 V
+     - 0.7247 V
+     - 0.8022 V
+     - 0.8632 V
      - 1 V max
      - fast, slow, tt
      - ``stress_flat``, extracted core
    * - Flat mode, buffer gain with the core clamped
      - zero and -1 uA
-     - -0.1476 %
-     - -0.1293 %
-     - -0.0363 %
+     - -0.1516 %
+     - -0.1472 %
+     - -0.1472 %
      - -1 to 1 %
      - fast, slow, tt
      - ``stress_flat``, extracted core
    * - Flat mode, model against transistors
      - strim 0, 10 nA to 10 uA
-     - 0.0538 mV
-     - 0.0604 mV
-     - 0.0907 mV
+     - 0.0539 mV
+     - 0.0605 mV
+     - 0.0909 mV
      - 1 mV max
      - fast, slow, tt
      - ``model``, model against extracted core

@@ -313,13 +313,17 @@ Overload and reversed input
 ---------------------------
 
 Above the range, up to 100 uA, the log loop keeps at least 63 deg of phase margin (``loop_overload``), and the
-output is back within 3 % of its 10 nA value 116 us to 120 us after the input returns there (``stress``).
+output is back within 3 % of its 10 nA value 116 us to 120 us after the input returns there (``stress``, clean-clone sign-off run of 106e0ad).
+A step from 1 uA straight to 100 uA in 1 us is taken first by a fast path in the core, which sinks current from
+the emitter node while the input pin rises above ``vcm``, until the loop and the overload sink catch up. Q1's
+collector-emitter voltage then peaks at 0.863 V at slow, 0.802 V at tt and 0.725 V at fast, against the 1.4 V
+BVceo (``stress_flat``, extracted core, clean-clone sign-off run of 106e0ad).
 
 With no input or a reversed input (sensor open or leaking the wrong way), an emitter clamp holds the log core in
 range and a hold device keeps the input pin at ``vcm``. The clamp trips once the emitter has risen 0.14 V to
 0.19 V above its 10 nA level, so it stays off over the specified range at every corner and trim code
 (``clamp``). The output then sits above its 10 nA level. Recovery to within 3 % at 10 nA took 149 us to 154 us
-after zero input, and 351 us to 364 us after -1 uA, over the three corners (``stress``).
+after zero input, and 349 us to 359 us after -1 uA, over the three corners (``stress``, same run).
 
 Test mode on the prober
 -----------------------
@@ -366,12 +370,13 @@ and the output buffer. Each transdiode is eight npn13G2 instances and the bias c
 because the kit draws one area factor for each instance. Over 24 mismatch samples at tt on the block harness,
 with the core as schematic (``make mismatch``, see Mismatch), the intercept had a sigma of 9.1 % of Iref,
 -23.4 % to +29.4 % at three sigma, and codes -2 to +2 trim both ends. Through the logic with the core extracted
-(``trim``, 24 samples at tt) the sigma was 12.6 mV at the output, or 12.6 % of Iref. About 7.5 mV of it (one
-sigma) is the offset of the output buffer, four times A3's input offset.
+(``trim``, 24 samples at tt, clean-clone sign-off run of 106e0ad) the mean was +2.9 mV and the sigma 9.1 mV at
+the output, or about 9 % of Iref. About 7.5 mV of it (one sigma, block harness) is the offset of the output
+buffer, four times A3's input offset.
 
 The corner crossings at 27 C move the intercept by a further 11 mV (0.045 decade) either way (see Corner
 crossings). At tt code +3 raises ``vout - vcm`` by 45.5 mV and code -4 lowers it by 60.8 mV, so the row
 ``intercept_spread`` holds the mean and three sigma of the untrimmed intercept between -34.5 mV and 49.8 mV. The
-24 samples of the extracted core reach -39.3 mV and +36.3 mV, so the low end misses by 4.8 mV. A die that far
-low on worst-case resistors is trimmed to code +3 and keeps up to about 5 mV (0.02 decade) of intercept error
-that you calibrate in software.
+24 samples of the extracted core reach -24.4 mV and +30.1 mV, so a die at three sigma on either rppd corner
+still lies inside codes -4 to +3. The same seeds gave -39.3 mV and -33.8 mV in earlier runs whose netlists
+had other instances, so each draw set differs, and a sigma from 24 samples is itself uncertain by about 15 %.

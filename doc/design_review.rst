@@ -209,9 +209,10 @@ Review of the first cut on transistors and of the drawn core
      - moderate
      - Each transdiode is eight Nx=1 instances (IS1/IS2 5 %), the bias pair two against sixteen (Iref 3.6 %), and
        the trim step is widened to 1.155, so codes -4 and +3 scale Iref by 0.56 and 1.54. The core is redrawn.
-     - ``intercept_spread`` over the 24 samples at tt: mean - 3 sigma -39.3 mV against -34.5 mV and mean + 3 sigma
-       +36.3 mV against +49.8 mV (``signoff sim``, extracted core), so the low side is still short and the row is
-       open. ``make mismatch`` (schematic core): three sigma of Iref -23.4 % to +29.4 %. ``signoff/logcore.toml``
+     - ``intercept_spread`` over the 24 samples at tt: mean - 3 sigma -24.4 mV against -34.5 mV and mean + 3 sigma
+       +30.1 mV against +49.8 mV (clean-clone sign-off run of 106e0ad, extracted core). Before the flat network and
+       the fast overload path were merged, the same seeds drew -39.3 mV on the low side (``signoff sim``), so the
+       margin depends on the draw set. ``make mismatch`` (schematic core): three sigma of Iref -23.4 % to +29.4 %. ``signoff/logcore.toml``
        PASS with the new row of transdiodes.
    * - R26
      - Q1's Vce after a step down from 100 uA at slow is 0.983 V against the 1.0 V row.

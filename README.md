@@ -57,26 +57,26 @@ The log core (Q1, Q2, A1, Cf, RE, the clamp and the overload path) is drawn in K
 
 <!-- results: written by tools/datasheet.py, do not edit by hand -->
 
-Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (signoff/twilog.toml SIGNOFF FAIL, its flat_slope bench timed out at fast; signoff/logcore.toml SIGNOFF PASS). The worst value over the corners and samples is shown, with where it occurs.
+Figures from the whole sign-off runs of .ci/run on a clean clone of 106e0ad (signoff/twilog.toml and signoff/logcore.toml both SIGNOFF PASS, 27 min 11 s in all). The worst value over the corners and samples is shown, with where it occurs.
 
 | Row | Limit | Worst | Where | Testbench | Netlist |
 |---|---|---|---|---|---|
 | `conformance` | 3 % max | 0.1036 % | slow | `law` | extracted core |
 | `slope` | -3 to 3 % | 2.337 % | slow temp=27 | `law` | extracted core |
-| `conformance_1na` (stretch) | 5 % max | 0.9393 % | tt temp=27 | `law` | extracted core |
+| `conformance_1na` (stretch) | 5 % max | 0.9425 % | tt temp=27 | `law` | extracted core |
 | `bandwidth` | 2 kHz min | 4.76 kHz | fast | `bandwidth` | extracted core |
-| `pm_log` | 45 deg min | 62.97 deg | fast | `loop_log` | extracted core |
-| `pm_reference` | 45 deg min | 76.29 deg | fast | `loop_reference` | extracted core |
+| `pm_log` | 45 deg min | 62.85 deg | fast | `loop_log` | extracted core |
+| `pm_reference` | 45 deg min | 76.26 deg | fast | `loop_reference` | extracted core |
 | `pm_buffer` | 45 deg min | 85.02 deg | fast | `loop_buffer` | extracted core |
-| `pm_vcm` | 45 deg min | 71.36 deg | fast | `loop_vcm` | extracted core |
-| `startup` | 50 us max | 9.282 us | slow | `startup` | extracted core |
-| `dnl_low` | 0.5 LSB max | 0.1224 LSB | tt sample 12 | `dac` | extracted core |
-| `dnl_high` | 0.5 LSB max | 0.0438 LSB | tt sample 12 | `dac` | extracted core |
-| `supply_current` | 0.35 mA max | 0.1834 mA | tt | `idle` | extracted core |
-| `npn_vce` | 1 V max | 0.9642 V | slow | `stress` | extracted core |
-| `function_typical` | 3 % max | 0.9159 % | tt | `selftest` | extracted core |
-| `function_corners` | 3 % max | 0.0828 % | slow | `chain` | extracted core |
-| `model_agreement` | 1 mV max | 0.063 mV | fast | `model` | model against extracted core |
+| `pm_vcm` | 45 deg min | 71.26 deg | fast | `loop_vcm` | extracted core |
+| `startup` | 50 us max | 9.285 us | slow | `startup` | extracted core |
+| `dnl_low` | 0.5 LSB max | 0.1204 LSB | tt sample 4 | `dac` | extracted core |
+| `dnl_high` | 0.5 LSB max | 0.0392 LSB | tt sample 21 | `dac` | extracted core |
+| `supply_current` | 0.35 mA max | 0.1934 mA | tt | `idle` | extracted core |
+| `npn_vce` | 1 V max | 0.8459 V | slow | `stress` | extracted core |
+| `function_typical` | 3 % max | 0.8606 % | tt | `selftest` | extracted core |
+| `function_corners` | 3 % max | 0.0829 % | slow | `chain` | extracted core |
+| `model_agreement` | 1 mV max | 0.0632 mV | fast | `model` | model against extracted core |
 | `logic_bench` | 0 max | 0 | tt | `logic` | RTL and gate netlist in Icarus |
 | `logic_unknown` | 0 max | 0 | tt | `logic` | RTL and gate netlist in Icarus |
 | `flow_violations` | 0 max | 0 | tt | `flow` | routed layout in OpenROAD |
@@ -88,38 +88,36 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 53e4232 (sig
 | `idle_live` | 0.5 to 2 uA | 0.9995 uA | tt | `idle` | extracted core |
 | `chain_slope` | -10 to 10 % | 3.064 % | fast | `chain` | extracted core |
 | `chain_intercept` | -60 to 60 mV | 27.53 mV | fast | `chain` | extracted core |
-| `selftest_slope` | -10 to 10 % | 2.276 % | tt | `selftest` | extracted core |
+| `selftest_slope` | -10 to 10 % | 2.278 % | tt | `selftest` | extracted core |
 | `selftest_intercept` | -60 to 60 mV | -1.234 mV | tt | `selftest` | extracted core |
-| `conformance_trim_m4` | 3 % max | 0.1061 % | slow | `law_trim` | extracted core |
+| `conformance_trim_m4` | 3 % max | 0.106 % | slow | `law_trim` | extracted core |
 | `conformance_trim_p3` | 3 % max | 0.1027 % | slow | `law_trim` | extracted core |
 | `clamp_ratio` | 0.1 max | 0.03555 | fast | `clamp` | extracted core |
-| `clamp_ratio_spread` | 0.1 max | 0.07126 | tt, 3sigma of 24 samples | `clamp` | extracted core |
-| `pm_overload` | 45 deg min | 63.01 deg | fast | `loop_overload` | extracted core |
-| `sink_overshoot` | 23 % max | 18.64 % | fast | `sink_step` | extracted core |
-| `ringing_vlog` | 10 % max | 4.045 % | fast | `ringing` | extracted core |
+| `clamp_ratio_spread` | 0.1 max | 0.06338 | tt, 3sigma of 24 samples | `clamp` | extracted core |
+| `pm_overload` | 45 deg min | 63.22 deg | fast | `loop_overload` | extracted core |
+| `sink_overshoot` | 23 % max | 18.88 % | fast | `sink_step` | extracted core |
+| `ringing_vlog` | 10 % max | 4.06 % | fast | `ringing` | extracted core |
 | `flat_gain_span` | 1 % max | 0.6808 % | slow | `flat_gain` | outbuf schematic alone |
 | `pm_buffer_flat` | 45 deg min | 74 deg | fast | `loop_buffer_flat` | extracted core |
-| `flat_slope` | -3 to 3 % | not measured |  | `flat_slope` | extracted core |
-| `flat_span` | 1 % max | not measured |  | `flat_slope` | extracted core |
-| `flat_conformance` | 3 % max | not measured |  | `flat_slope` | extracted core |
-| `flat_slope_spread` | 1 % max | 0.4525 % | tt, 3sigma of 24 samples | `flat_slope` | extracted core |
+| `flat_slope` | -3 to 3 % | 0.7316 % | slow | `flat_slope` | extracted core |
+| `flat_span` | 1 % max | 0.5402 % | fast | `flat_slope` | extracted core |
+| `flat_conformance` | 3 % max | 0.079 % | tt | `flat_slope` | extracted core |
+| `flat_slope_spread` | 1 % max | 0.4228 % | tt, 3sigma of 24 samples | `flat_slope` | extracted core |
 | `flat_intercept_drift` (stretch) | 10 to 35 mV | 23.35 mV | tt | `flat_slope` | extracted core |
 | `flat_bandwidth` | 2 kHz min | 4.76 kHz | fast | `bandwidth_flat` | extracted core |
-| `flat_settle` | 50 us max | 3.118 us | slow | `flat_settle` | extracted core |
-| `supply_current_flat` | 0.35 mA max | 0.1834 mA | tt | `idle_flat` | extracted core |
+| `flat_settle` | 50 us max | 3.108 us | slow | `flat_settle` | extracted core |
+| `supply_current_flat` | 0.35 mA max | 0.1934 mA | tt | `idle_flat` | extracted core |
 | `idle_flat_live` | 0.5 to 2 uA | 0.9995 uA | tt | `idle_flat` | extracted core |
-| `npn_vce_flat` | 1 V max | 0.9646 V | slow | `stress_flat` | extracted core |
-| `npn_vce_fast_step` | 1 V max | 1.729 V | slow | `stress_flat` | extracted core |
-| `flat_swing` | -1 to 1 % | -0.1476 % | slow | `stress_flat` | extracted core |
-| `model_agreement_flat` | 1 mV max | 0.0907 mV | slow | `model` | model against extracted core |
-| `intercept_spread` | -34.5 to 49.8 mV | -33.78 mV | tt, 3sigma of 24 samples | `trim` | extracted core |
+| `npn_vce_flat` | 1 V max | 0.8449 V | slow | `stress_flat` | extracted core |
+| `npn_vce_fast_step` | 1 V max | 0.8632 V | slow | `stress_flat` | extracted core |
+| `flat_swing` | -1 to 1 % | -0.1516 % | fast | `stress_flat` | extracted core |
+| `model_agreement_flat` | 1 mV max | 0.0909 mV | slow | `model` | model against extracted core |
+| `intercept_spread` | -34.5 to 49.8 mV | -24.4 mV | tt, 3sigma of 24 samples | `trim` | extracted core |
 | `conformance_extracted` | 3 % max | 0.1036 % | slow | `law` | extracted core |
 
 <!-- end of results -->
 
-In the last clean-clone run `signoff/logcore.toml` ended `SIGNOFF PASS` and `signoff/twilog.toml` `SIGNOFF FAIL`, because the `flat_slope` bench timed out at the fast corner; its rows are now listed in `signoff/pending`. Open in `signoff/pending` after that run: the flat slope rows at fast, `npn_vce_fast_step` (a step from 1 uA straight to 100 uA in 1 us), `intercept_spread` (the untrimmed intercept over mismatch, 4.8 mV short of the trim's reach on the low side) and `flow_density` (no metal fill in the logic's layout until the macro is assembled). That run took 2532 s for `signoff/twilog.toml`, over the 30 minutes that CI is meant to take on 8 cores.
-
-Since that run the log core carries a fast overload path (a comparator on `sum` that sinks from `ve`), and `npn_vce_fast_step` is met: 0.863 V at slow, 0.802 V at tt and 0.725 V at fast (`signoff sim signoff/twilog.toml stress_flat` at each corner, extracted core). The results table above does not include it yet.
+In that run both configurations ended `SIGNOFF PASS`. The only item in `signoff/pending` is `flow_density`, the logic's layout without metal fill, which stays open until the macro is assembled with the kit's fill. `signoff/twilog.toml` took 1603 s and the whole of `.ci/run` 27 min 11 s on 8 cores. The log core carries a fast overload path (a comparator on `sum` that sinks from `ve`), which holds Q1's Vce under a step from 1 uA straight to 100 uA in 1 us (`npn_vce_fast_step`).
 
 With its earlier drawing (two transdiodes a side), the drawn core barely moved the figures that depend on it most. The table was not rerun after the core became eight transdiodes a side.
 

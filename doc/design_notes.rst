@@ -193,6 +193,8 @@ The sign-off run outgrew the CI time again
    ``benches/nodeset.inc``, instead of from a supply ramp gave the same eight levels within 0.06 uV in 86 s
    against about 105 s (sample 1's deck, direct), but it changes how the testbench starts and was not
    adopted.
+   With these changes and the flat law's walked guesses (which ended the fast corner's time-out), the clean-clone
+   run of ``.ci/run`` at 106e0ad took 27 min 11 s, of which ``signoff/twilog.toml`` took 1603 s.
 
 The trim testbench stepped at 0.1 us through settled codes
    ``trim`` capped its time step at 0.1 us for 220 us. It now runs at 0.5 us and holds each code after the
@@ -516,6 +518,8 @@ The intercept spread was met once the flat mode was merged
    samples is uncertain by about 15 %, so the margin of 0.7 mV is thin. Raising Iref at code 000 by about 8 %
    would centre the untrimmed intercept between the trim's two reaches and is the next step if the row is
    missed again.
+   With the fast overload path in the core the clean-clone run of 106e0ad drew yet another set, with a mean of
+   +2.9 mV and a sigma of 9.1 mV (-24.4 mV and +30.1 mV at three sigma).
 
 Flat mode over resistor lots and at the crossings
 -------------------------------------------------

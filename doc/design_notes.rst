@@ -586,3 +586,12 @@ The loop benches at the crossings lacked guesses for A1's inner nets
    ``xa1.comp`` had none. ``signoff sim`` of ``loop_log`` at slow with ``--schematic`` failed the same way at
    trim -4, and passed once those four guesses were added by hand. ``tools/nodeset.py`` now writes both names,
    and with the regenerated guesses ``loop_log`` at slow on the schematic gave 66.2 deg.
+
+The prober's power-up stopped again at ff_wcs
+   With the fast overload path in the core, ``make crossings`` failed one run, ``flat_slope`` at ff_wcs: the
+   prober's transient at strim 0 stopped 3.6 us into its 10 us supply ramp with a time step too small at
+   xbias.na. The same deck ran through with the logic supply ramped in 5 us, with both supplies ramped in
+   20 us, or with the time step capped at 0.1 us. The prober's supplies now ramp together in 20 us, which
+   took 71 s against 61 s for the logic-first ramp. ``flat_slope`` at ff_wcs then picked strim -3 and gave a
+   span of 0.34 % (``signoff sim`` of the crossings' configuration), and the sign-off runs at tt, slow and fast
+   gave the same codes and figures as the clean-clone run of 106e0ad.

@@ -41,8 +41,9 @@ def prober_deck(env, code):
         f""".include {ROOT}/benches/dut.inc
 
 * supplies ramp with test mode and the flat mode on, as on the prober
-vsupply vdda 0 pwl(0 0 10u {{vdd}})
-vlogic vddd 0 pwl(0 0 10u {{vddd}})
+* A 10 us ramp stopped with a time step too small in the bias core at the ff_wcs crossing, and 20 us runs.
+vsupply vdda 0 pwl(0 0 20u {{vdd}})
+vlogic vddd 0 pwl(0 0 20u {{vddd}})
 vwave_test w_test 0 1
 vwave_flat w_flat 0 1
 vwave_strim w_strim 0 {code}

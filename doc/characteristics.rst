@@ -1,6 +1,6 @@
 .. This table is written by tools/datasheet.py from a sign-off run's spec/values.csv. Do not edit it.
 
-Figures from the whole sign-off runs of .ci/run on a clean clone of 106e0ad (signoff/twilog.toml and signoff/logcore.toml both SIGNOFF PASS, 27 min 11 s in all).
+Figures from the whole sign-off runs of .ci/run on a clean clone of 64cd3fa (signoff/twilog.toml and signoff/logcore.toml both SIGNOFF PASS, 34 min 14 s in all).
 
 .. list-table::
    :header-rows: 1

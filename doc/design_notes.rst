@@ -194,7 +194,12 @@ The sign-off run outgrew the CI time again
    against about 105 s (sample 1's deck, direct), but it changes how the testbench starts and was not
    adopted.
    With these changes and the flat law's walked guesses (which ended the fast corner's time-out), the clean-clone
-   run of ``.ci/run`` at 106e0ad took 27 min 11 s, of which ``signoff/twilog.toml`` took 1603 s.
+   run of ``.ci/run`` at 106e0ad took 27 min 11 s, of which ``signoff/twilog.toml`` took 1603 s. The next
+   clean-clone run, at 64cd3fa with the prober's supplies ramped in 20 us, took 34 min 14 s (2027 s for
+   ``signoff/twilog.toml``). Its testbenches used 14 900 CPU seconds in all, 4 700 in ``dac``, 3 300 in
+   ``trim`` and 3 000 in ``flat_slope``, and the last to finish were the three ``flat_settle`` runs of about
+   370 s each, started 1 600 s into the run. So the aim of 30 minutes is not held with margin, and the supply
+   ramps of ``trim`` and of the prober and the two transients of ``flat_settle`` are the next to shorten.
 
 The trim testbench stepped at 0.1 us through settled codes
    ``trim`` capped its time step at 0.1 us for 220 us. It now runs at 0.5 us and holds each code after the

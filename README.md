@@ -57,7 +57,7 @@ The log core (Q1, Q2, A1, Cf, RE, the clamp and the overload path) is drawn in K
 
 <!-- results: written by tools/datasheet.py, do not edit by hand -->
 
-Figures from the whole sign-off runs of .ci/run on a clean clone of 106e0ad (signoff/twilog.toml and signoff/logcore.toml both SIGNOFF PASS, 27 min 11 s in all). The worst value over the corners and samples is shown, with where it occurs.
+Figures from the whole sign-off runs of .ci/run on a clean clone of 64cd3fa (signoff/twilog.toml and signoff/logcore.toml both SIGNOFF PASS, 34 min 14 s in all). The worst value over the corners and samples is shown, with where it occurs.
 
 | Row | Limit | Worst | Where | Testbench | Netlist |
 |---|---|---|---|---|---|
@@ -117,7 +117,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 106e0ad (sig
 
 <!-- end of results -->
 
-In that run both configurations ended `SIGNOFF PASS`. The only item in `signoff/pending` is `flow_density`, the logic's layout without metal fill, which stays open until the macro is assembled with the kit's fill. `signoff/twilog.toml` took 1603 s and the whole of `.ci/run` 27 min 11 s on 8 cores. The log core carries a fast overload path (a comparator on `sum` that sinks from `ve`), which holds Q1's Vce under a step from 1 uA straight to 100 uA in 1 us (`npn_vce_fast_step`).
+In that run both configurations ended `SIGNOFF PASS`. The only item in `signoff/pending` is `flow_density`, the logic's layout without metal fill, which stays open until the macro is assembled with the kit's fill. `signoff/twilog.toml` took 2027 s and the whole of `.ci/run` 34 min 14 s on 8 cores, over the 30 minutes that CI aims at. The run of 106e0ad before it, whose prober ramped its supplies in 10 us instead of 20 us, took 27 min 11 s. The log core carries a fast overload path (a comparator on `sum` that sinks from `ve`), which holds Q1's Vce under a step from 1 uA straight to 100 uA in 1 us (`npn_vce_fast_step`).
 
 With its earlier drawing (two transdiodes a side), the drawn core barely moved the figures that depend on it most. The table was not rerun after the core became eight transdiodes a side.
 

@@ -600,3 +600,11 @@ The prober's power-up stopped again at ff_wcs
    took 71 s against 61 s for the logic-first ramp. ``flat_slope`` at ff_wcs then picked strim -3 and gave a
    span of 0.34 % (``signoff sim`` of the crossings' configuration), and the sign-off runs at tt, slow and fast
    gave the same codes and figures as the clean-clone run of 106e0ad.
+
+The prober's power-up then stopped at ss_bcs
+   In the ``make crossings`` run after the 20 us ramp, ``flat_slope`` ran at ff_wcs (strim -3) and at the two
+   other crossings, but the prober's transient at ss_bcs, strim 0, stopped 12 us into the ramp with a time step
+   too small at xbias.xq1a. The 10 us ramp had run there in the crossings run before it. The prober's power-up
+   from uic is therefore fragile at the crossings whichever ramp is used, while the sign-off corners ran with
+   both ramps (clean-clone runs of 106e0ad and 64cd3fa). The cause is not found. A cap on the time step during
+   the ramp alone, which ran at ff_wcs with a cap over the whole record, is the next thing to try.

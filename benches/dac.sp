@@ -31,11 +31,13 @@ iinput 0 iin dc {level}
 * The T-switch's output device is the DAC's only path into sum, so its channel current is the DAC's
 * output alone. Its drain junction adds under 1 pA. The save follows reset, which drops it.
 * A relative tolerance of 1e-3 holds each code's current to 10 pA, a thousandth of the 10 nA LSB, with half
-* the time points of the sign-off's 1e-4, so that the 24 samples fit the CI time.
+* the time points of the sign-off's 1e-4, so that the 24 samples fit the CI time. The sign-off's tight charge
+* and current tolerances are there for the supply ramps; with the supplies static, ngspice's own chgtol and an
+* abstol of 1 pA (a tenth of that 10 pA) serve, with 40 % fewer time points at the logic's edges.
 foreach range 0 1
   alterparam dac_range = $range
   reset
-  option reltol=1e-3
+  option reltol=1e-3 chgtol=1e-14 abstol=1e-12
   save @n.xdut.xdac.xt2.nsg13_hv_pmos[ids] v(w_code)
   tran 0.5u 430u
   let current = @n.xdut.xdac.xt2.nsg13_hv_pmos[ids]

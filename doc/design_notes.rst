@@ -247,6 +247,35 @@ The overload sink waited 130 us before its step
    The overshoot stayed at 18.635 % at fast and 10.232 % at slow. A cap of 0.2 us was tried first and read
    18.689 % at fast.
 
+The sign-off run stayed over the CI time
+   The clean-clone run of 64cd3fa spent 4 700 CPU seconds in ``dac``, 3 300 in ``trim``, 3 000 in
+   ``flat_slope`` and 1 100 in ``flat_settle``, of 14 900 in all. Four changes shorten those runs; each was
+   checked against that run's figures (``signoff sim`` on this machine, beside other runs, unless marked
+   "direct").
+
+   * ``flat_settle`` moved ``flat`` and ``strim`` over 0.1 us, so the strim wave walked the pins through all 31
+     codes between -16 and +15, and about 5 600 of the 6 200 time points of each record fell in those 20 us.
+     Each change now takes 1 ns, as in the other testbenches. A run took 63 s, 58 s and 62 s at tt, slow and
+     fast against 367 s, 365 s and 383 s, and ``settle_us`` read 1.992, 3.135 and 1.374 us against 2.076,
+     3.108 and 1.458 us.
+   * ``trim`` starts from the operating point at code -4 and 1 uA with the shared guesses instead of a 10 us
+     supply ramp with uic, holds -4 for 20 us instead of 80 us, and, its supplies being static, uses ngspice's
+     own charge tolerance and a current tolerance of 1 pA instead of the sign-off's 1e-16 C and 0.1 pA, which
+     are there for the supply ramps. A run took about 30 s at tt, slow and fast against 91 s, 92 s and 76 s.
+     The eight levels moved by under 0.01 uV at tt and at sample 1, and ``step_min_mv``, ``step_max_mv`` and
+     ``intercept_mv`` read the same to the printed digit at all three corners. With the sign-off's tolerances
+     the start from the operating point alone took 88 s at tt (these runs each ran beside eight to ten others).
+   * ``dac`` uses the same two tolerances in its own transients. Sample 1's deck, run directly beside a copy
+     with the old tolerances, took 112 s against 236 s with 2 281 against 3 952 time points in the first range;
+     the 64 levels moved by 0.00015 LSB or less, and ``dnl_low_lsb`` and ``dnl_high_lsb`` of samples 1 and 2
+     read 0.0835, 0.0556, 0.0259 and 0.0171 against 0.0835, 0.0556, 0.0259 and 0.0172.
+   * ``flat_slope``'s prober readings start from an operating point (see "The prober's readings start from an
+     operating point" below), about 25 s a reading against 60 s to 100 s. Samples 1 and 2 picked code 0 and
+     read 0.3208 % and 0.2741 % at 27 C, as before.
+
+   A looser tolerance was also tried in ``flat_settle`` and not kept: it took 39 s against 63 s at tt, but one
+   settling time moved from 0.92 us to 1.53 us with the coarser time points.
+
 Emitter clamp, overload path and the drawn core
 -----------------------------------------------
 
@@ -608,3 +637,26 @@ The prober's power-up then stopped at ss_bcs
    from uic is therefore fragile at the crossings whichever ramp is used, while the sign-off corners ran with
    both ramps (clean-clone runs of 106e0ad and 64cd3fa). The cause is not found. A cap on the time step during
    the ramp alone, which ran at ff_wcs with a cap over the whole record, is the next thing to try.
+
+The prober's readings start from an operating point
+   Copies of the failed deck at ss_bcs, run directly in ngspice, ran through with each ramp-side change tried:
+   the 20 us ramp cut into 100 straight pieces, whose corners hold the time step to 0.2 us (61 s); the logic
+   supply in 5 us and vdda in 10 us (41 s); both in 10 us (52 s); a time-step cap of 0.1 us (90 s) or 0.2 us
+   (69 s) over the whole record. The readings of all five agreed within 0.14 uV. But every ramp tried so far
+   had run at some crossings and stopped at another, so a ramp that runs at the five crossings of one run is
+   no evidence that it runs at the next set of guesses or netlist. The power-up was therefore taken out of the
+   reading: the prober's transient now starts from the operating point in the normal mode at 1 uA with the
+   flat mode and the slope trim code on, with guesses walked to 27 C from the corner's temperature at the
+   corners that are not at 27 C (``walked_guesses``, as for the flat law; from the shared guesses alone the
+   operating point at slow_cold failed, transient fallback included), and at 1 us test mode comes on and
+   the forced current goes, so that the sensor pin is open as on the prober. The supplies are static, so the
+   deck uses ngspice's own charge tolerance and a current tolerance of 1 pA, which halve its time points. At
+   ss_bcs and strim 0 the readings from the operating point lie within 0.2 uV of the five ramped copies'
+   (directly run copies, with the sign-off's tolerances), and at strim +5 the loose tolerances moved both
+   readings by under 0.005 uV (``signoff sim`` with each).
+   ``signoff sim`` of ``flat_slope`` at tt, slow and fast and at the crossings slow_cold, fast_hot_3v0, ss_bcs
+   and ff_wcs gave the same codes, slopes, spans, conformance and drift, to the printed digit, as runs of the
+   bench whose supplies ramped (the logic in 5 us, then vdda in 10 us, in pieces of 0.1 us), which had also
+   run at all seven, and a prober reading takes about 25 s instead of 60 s to 100 s. Start-up from a cold
+   supply keeps its own testbench (``startup``), and ``selftest``, ``stress`` and ``stress_flat`` still power
+   up from zero.

@@ -36,29 +36,30 @@ def next_code(code, slope):
     return int(min(max(chosen, CODES[0]), CODES[-1]))
 
 
-def prober_deck(env, code):
+def prober_deck(env, code, guesses):
     return bench.header("Twilog flat mode, prober reading", env) + (
         f""".include {ROOT}/benches/dut.inc
-
-* supplies ramp with test mode and the flat mode on, as on the prober
-* A 10 us ramp stopped with a time step too small in the bias core at the ff_wcs crossing, and 20 us runs.
-vsupply vdda 0 pwl(0 0 20u {{vdd}})
-vlogic vddd 0 pwl(0 0 20u {{vddd}})
-vwave_test w_test 0 1
+.include {ROOT}/benches/supplies.inc
+.include {ROOT}/benches/nodeset.inc
+{bench.flat_guesses(code)}{guesses}
+* The reading starts from the operating point in the normal mode at 1 uA with the flat mode on, where the
+* guesses were taken; test mode comes on and the forced current goes at 1 us, which leaves the sensor pin
+* open as on the prober. A power-up from zero with uic stopped with a time step too small in the bias core
+* at the crossings ss_bcs (20 us ramp) and ff_wcs (10 us ramp); start-up has its own testbench.
+.param level=1u trim_in=0
+vwave_test w_test 0 dc 0 pwl(0 0 1u 0 1.001u 1)
 vwave_flat w_flat 0 1
 vwave_strim w_strim 0 {code}
 vwave_trim w_trim 0 0
 vwave_range w_range 0 pwl(0 1 {HIGH_END:.9g} 1 {HIGH_END + 1e-9:.9g} 0)
 vwave_code w_code 0 pwl(0 31 {HIGH_END:.9g} 31 {HIGH_END + 1e-9:.9g} 10)
 .include {ROOT}/benches/pin_drive.inc
-
-* the sensor pin is open on the prober
-iinput 0 iin dc 0
+iinput 0 iin dc {{level}} pwl(0 {{level}} 1u {{level}} 1.001u 0)
 
 .control
-option temp={PROBER_TEMP}
+option temp={PROBER_TEMP} chgtol=1e-14 abstol=1e-12
 save v(vtest) v(vcm)
-tran 1u {LOW_END:.9g} uic
+tran 1u {LOW_END:.9g}
 let reading = v(vtest) - v(vcm)
 wrdata prober.txt reading
 .endc
@@ -68,7 +69,9 @@ wrdata prober.txt reading
 
 
 def prober_slope(folder, env, code):
-    bench.run_deck(folder, f"prober_{bench.code_name(code)}", prober_deck(env, code))
+    # the operating point's guesses at the prober's temperature, walked from the corner's where they differ
+    guesses = bench.walked_guesses(folder, env, PROBER_TEMP, flat=True, code=code)
+    bench.run_deck(folder, f"prober_{bench.code_name(code)}", prober_deck(env, code, guesses))
     table = measure.read_table(folder / "prober.txt", 2)
     time, reading = table[:, 0], table[:, 1]
 

@@ -9,9 +9,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from twilog import measure  # noqa: E402
 
-# code -4 until 80 us, then codes -3 to +3 in 15 us slots, read over each slot's last 5 us
+# code -4 until 20 us, then codes -3 to +3 in 15 us slots, read over each slot's last 5 us
 CODES = np.arange(-4, 4)
-SLOT_END_S = 80e-6 + 15e-6 * np.arange(8)
+SLOT_END_S = 20e-6 + 15e-6 * np.arange(8)
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 table = measure.read_table(run / "trim.txt", 2)

@@ -368,8 +368,8 @@ Trim range
 The intercept spreads with the rppd resistor and with the mismatch of the transdiodes, the bias core's npn pair
 and the output buffer. Each transdiode is eight npn13G2 instances and the bias core's pair two against sixteen,
 because the kit draws one area factor for each instance. Over 24 mismatch samples at tt on the block harness,
-with the core as schematic (``make mismatch``, see Mismatch), the intercept had a sigma of 9.1 % of Iref,
--23.4 % to +29.4 % at three sigma, and codes -2 to +2 trim both ends. Through the logic with the core extracted
+with the core as schematic (``make mismatch`` on commit 6c37fc2, see Mismatch), the intercept had a sigma of
+8.8 % of Iref, -23.7 % to +26.5 % at three sigma, and codes -2 to +2 trim both ends. Through the logic with the core extracted
 (``trim``, 24 samples at tt, clean-clone sign-off run of 106e0ad) the mean was +2.9 mV and the sigma 9.1 mV at
 the output, or about 9 % of Iref. About 7.5 mV of it (one sigma, block harness) is the offset of the output
 buffer, four times A3's input offset.

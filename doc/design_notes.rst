@@ -491,7 +491,9 @@ The prober's operating point in test mode did not converge
    stepping with a singular matrix at a net of the extracted core, even with guesses for the level shifters in
    their test-mode states. A DC point with other latch states (a trim code the guesses were not taken at)
    converged in 5 s, so the latches are not the cause; the cause was not found. The prober's readings in
-   ``flat_slope`` are therefore taken in a transient from a cold supply ramp, as in ``selftest``.
+   ``flat_slope`` are therefore taken in a transient from a cold supply ramp, as in ``selftest``. (They now
+   start from the operating point in the normal mode, with test mode switched on in the transient; see "The
+   prober's readings start from an operating point".)
 
 The prober's first reading had not settled
    At 100 us after the supply ramp the reading at code 31 of the 320 nA range still moved 0.12 mV in 10 us,

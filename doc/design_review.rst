@@ -212,8 +212,8 @@ Review of the first cut on transistors and of the drawn core
      - ``intercept_spread`` over the 24 samples at tt: mean - 3 sigma -24.4 mV against -34.5 mV and mean + 3 sigma
        +30.1 mV against +49.8 mV (clean-clone sign-off run of 106e0ad, extracted core). Before the flat network and
        the fast overload path were merged, the same seeds drew -39.3 mV on the low side (``signoff sim``), so the
-       margin depends on the draw set. ``make mismatch`` (schematic core): three sigma of Iref -23.4 % to +29.4 %. ``signoff/logcore.toml``
-       PASS with the new row of transdiodes.
+       margin depends on the draw set. ``make mismatch`` on commit 6c37fc2 (schematic core): three sigma of Iref -23.7 % to
+       +26.5 %. ``signoff/logcore.toml`` PASS with the new row of transdiodes.
    * - R26
      - Q1's Vce after a step down from 100 uA at slow is 0.983 V against the 1.0 V row.
      - minor

@@ -45,7 +45,8 @@ def prober_deck(env, code, guesses):
 * The reading starts from the operating point in the normal mode at 1 uA with the flat mode on, where the
 * guesses were taken; test mode comes on and the forced current goes at 1 us, which leaves the sensor pin
 * open as on the prober. A power-up from zero with uic stopped with a time step too small in the bias core
-* at the crossings ss_bcs (20 us ramp) and ff_wcs (10 us ramp); start-up has its own testbench.
+* at the crossings ss_bcs (20 us ramp) and ff_wcs (10 us ramp); start-up has its own testbench. With the
+* supplies static, ngspice's own charge tolerance and a current tolerance of 1 pA serve, as in trim and dac.
 .param level=1u trim_in=0
 vwave_test w_test 0 dc 0 pwl(0 0 1u 0 1.001u 1)
 vwave_flat w_flat 0 1

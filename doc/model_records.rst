@@ -193,7 +193,8 @@ modes, and writes the laws at those three temperatures to ``build/model/model_la
 transistors_flat), ``temp_c``, ``trim``, ``slope_mv_per_decade``, ``slope_error_pct`` (against 4 kT/q ln10 at
 the same temperature in the plain mode and at 27 C in the flat mode), ``vout_vcm_1ua_mv`` and
 ``conformance_pct``. The tables come from a run with eight transdiodes a side and the flat network in
-``outbuf``, the core extracted.
+``outbuf``, the core extracted. A rerun on commit 30ea871, with the core's fast overload path, gave the same
+figures to the digits shown.
 
 .. list-table:: Plain mode, trim 000
    :header-rows: 1

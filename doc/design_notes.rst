@@ -661,5 +661,6 @@ The prober's readings start from an operating point
    bench whose supplies ramped (the logic in 5 us, then vdda in 10 us, in pieces of 0.1 us), which had also
    run at all seven, and a prober reading takes about 25 s instead of 60 s to 100 s. Start-up from a cold
    supply keeps its own testbench (``startup``), and ``selftest``, ``stress`` and ``stress_flat`` still power
-   up from zero. ``make crossings`` on commit 30ea871 then ran all 64 runs with no miss and no failed run, and
+   up from zero. ``make crossings``, started on commit 6c37fc2 (30ea871, made during it, changed only docs and
+   a comment in the prober's deck), then ran all 64 runs with no miss and no failed run, and
    ``flat_slope`` took 59 s to 87 s a crossing against about 200 s before.

@@ -1,6 +1,6 @@
 .. This table is written by tools/datasheet.py from a sign-off run's spec/values.csv. Do not edit it.
 
-Figures from the whole sign-off runs of .ci/run on a clean clone of 64cd3fa (signoff/twilog.toml and signoff/logcore.toml both SIGNOFF PASS, 34 min 14 s in all).
+Figures from the whole sign-off runs of .ci/run on a clean clone of f4cbd32 (signoff/twilog.toml and signoff/logcore.toml both SIGNOFF PASS, 19 min 2 s in all).
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +248,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 64cd3fa (sig
    * - DAC DNL, 320 nA range
      - 24 mismatch samples
      - 0.0119 LSB
-     - 0.02054 LSB (mean)
+     - 0.02051 LSB (mean)
      - 0.0392 LSB
      - 0.5 LSB max
      - tt
@@ -327,9 +327,9 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 64cd3fa (sig
      - ``loop_buffer_flat``, extracted core
    * - Flat mode, settling after a mode or trim change
      - 10 nA and 10 uA
-     - 1.458 us
-     - 2.076 us
-     - 3.108 us
+     - 1.374 us
+     - 1.992 us
+     - 3.135 us
      - 50 us max
      - fast, slow, tt
      - ``flat_settle``, extracted core

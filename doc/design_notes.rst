@@ -276,6 +276,12 @@ The sign-off run stayed over the CI time
    A looser tolerance was also tried in ``flat_settle`` and not kept: it took 39 s against 63 s at tt, but one
    settling time moved from 0.92 us to 1.53 us with the coarser time points.
 
+   The clean-clone run of ``.ci/run`` at f4cbd32 then took 19 min 2 s, of which ``signoff/twilog.toml`` took
+   1109 s, and its testbenches used about 8 300 CPU seconds (``dac`` 3 100, ``trim`` 940, ``flat_slope`` 940).
+   Every worst figure of the README's results table matched the run of 64cd3fa except ``flat_settle``
+   (above). Of the 48 DNL figures of the 24 ``dac`` samples, six of the 320 nA range moved by 0.0001 LSB, and
+   none of the 10 nA range moved.
+
 Emitter clamp, overload path and the drawn core
 -----------------------------------------------
 

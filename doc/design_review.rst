@@ -82,12 +82,15 @@ of R25 to R39 simulate the log core as extracted.
    * - R10
      - A whole-circuit DAC transient over 24 samples would take hours of CI time.
      - serious
-     - ``dac`` runs the DAC into the log input in the block harness, 10 us a code. ``chain`` steps only as
-       long as settling needs.
-     - Whole sign-off run on 8 cores: the spec check took 583 s. The longest single runs, from the times of
-       their run folders, were ``selftest`` 269 s, ``stress`` 200 s, ``trim`` 91 s, ``dac`` 70 s (one sample),
-       ``chain`` 57 s and ``startup`` 55 s. ``dac`` and ``trim`` take 1228 s and 2082 s of CPU over their
-       24 samples.
+     - ``dac`` runs the DAC into the log input on the whole circuit, through the logic and the level shifters,
+       10 us a code in Gray-code order, with a relative tolerance of 1e-3 and ngspice's own charge tolerance.
+       ``trim`` and the prober's readings start from an operating point, not a supply ramp. ``chain`` steps
+       only as long as settling needs.
+     - Clean-clone run of ``.ci/run`` at f4cbd32 on 8 cores: 19 min 2 s in all, 1109 s for
+       ``signoff/twilog.toml``. From the times of their run folders, the testbenches used about 8 300 CPU
+       seconds: ``dac`` 3 100 over its 24 samples (about 130 s each), ``trim`` 940 and ``flat_slope`` 940 over
+       their corners and samples, ``stress`` 850 over three corners, and ``selftest`` 350, the longest single
+       run.
    * - C1
      - The output is referred to vcm, which falls about 3.6 mV/K and reached no port.
      - serious

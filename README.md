@@ -57,7 +57,7 @@ The log core (Q1, Q2, A1, Cf, RE, the clamp and the overload path) is drawn in K
 
 <!-- results: written by tools/datasheet.py, do not edit by hand -->
 
-Figures from the whole sign-off runs of .ci/run on a clean clone of 64cd3fa (signoff/twilog.toml and signoff/logcore.toml both SIGNOFF PASS, 34 min 14 s in all). The worst value over the corners and samples is shown, with where it occurs.
+Figures from the whole sign-off runs of .ci/run on a clean clone of f4cbd32 (signoff/twilog.toml and signoff/logcore.toml both SIGNOFF PASS, 19 min 2 s in all). The worst value over the corners and samples is shown, with where it occurs.
 
 | Row | Limit | Worst | Where | Testbench | Netlist |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 64cd3fa (sig
 | `flat_slope_spread` | 1 % max | 0.4228 % | tt, 3sigma of 24 samples | `flat_slope` | extracted core |
 | `flat_intercept_drift` (stretch) | 10 to 35 mV | 23.35 mV | tt | `flat_slope` | extracted core |
 | `flat_bandwidth` | 2 kHz min | 4.76 kHz | fast | `bandwidth_flat` | extracted core |
-| `flat_settle` | 50 us max | 3.108 us | slow | `flat_settle` | extracted core |
+| `flat_settle` | 50 us max | 3.135 us | slow | `flat_settle` | extracted core |
 | `supply_current_flat` | 0.35 mA max | 0.1934 mA | tt | `idle_flat` | extracted core |
 | `idle_flat_live` | 0.5 to 2 uA | 0.9995 uA | tt | `idle_flat` | extracted core |
 | `npn_vce_flat` | 1 V max | 0.8449 V | slow | `stress_flat` | extracted core |
@@ -117,7 +117,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 64cd3fa (sig
 
 <!-- end of results -->
 
-In that run both configurations ended `SIGNOFF PASS`. The only item in `signoff/pending` is `flow_density`, the logic's layout without metal fill, which stays open until the macro is assembled with the kit's fill. `signoff/twilog.toml` took 2027 s and the whole of `.ci/run` 34 min 14 s on 8 cores, over the 30 minutes that CI aims at. The run of 106e0ad before it, whose prober ramped its supplies in 10 us instead of 20 us, took 27 min 11 s. The log core carries a fast overload path (a comparator on `sum` that sinks from `ve`), which holds Q1's Vce under a step from 1 uA straight to 100 uA in 1 us (`npn_vce_fast_step`).
+In that run both configurations ended `SIGNOFF PASS`. The only item in `signoff/pending` is `flow_density`, the logic's layout without metal fill, which stays open until the macro is assembled with the kit's fill. `signoff/twilog.toml` took 1109 s and the whole of `.ci/run` 19 min 2 s on 8 cores, inside the 30 minutes that CI aims at; its testbenches used about 8 300 CPU seconds, 3 100 of them in the 24 samples of `dac`. The run before, at 64cd3fa, took 34 min 14 s: since then `trim` and the prober's readings in `flat_slope` start from an operating point instead of a supply ramp, `flat_settle` steps its controls in 1 ns, and the testbenches with static supplies use ngspice's own charge tolerance (Design notes, "The sign-off run stayed over the CI time"). The log core carries a fast overload path (a comparator on `sum` that sinks from `ve`), which holds Q1's Vce under a step from 1 uA straight to 100 uA in 1 us (`npn_vce_fast_step`).
 
 With its earlier drawing (two transdiodes a side), the drawn core barely moved the figures that depend on it most. The table was not rerun after the core became eight transdiodes a side.
 

@@ -33,7 +33,8 @@ iinput 0 iin dc {level}
 * A relative tolerance of 1e-3 holds each code's current to 10 pA, a thousandth of the 10 nA LSB, with half
 * the time points of the sign-off's 1e-4, so that the 24 samples fit the CI time. The sign-off's tight charge
 * and current tolerances are there for the supply ramps; with the supplies static, ngspice's own chgtol and an
-* abstol of 1 pA (a tenth of that 10 pA) serve, with 40 % fewer time points at the logic's edges.
+* abstol of 1 pA (a tenth of that 10 pA) serve, with about 40 % fewer time points, most of them at the
+* logic's edges.
 foreach range 0 1
   alterparam dac_range = $range
   reset

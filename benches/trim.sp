@@ -19,8 +19,8 @@ vwave_strim w_strim 0 0
 
 .control
 * The supplies are static, so ngspice's own charge tolerance and a current tolerance of 1 pA serve here; the
-* sign-off's tighter ones are there for the supply ramps, and they cost three times the run time at the logic's
-* edges without moving a level by 0.01 uV.
+* sign-off's tighter ones are there for the supply ramps, and with them a run took about three times as long
+* while no level moved by 0.01 uV.
 option chgtol=1e-14 abstol=1e-12
 save v(vout) v(vcm)
 tran 0.5u 125u

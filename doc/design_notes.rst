@@ -254,7 +254,8 @@ The sign-off run stayed over the CI time
    "direct").
 
    * ``flat_settle`` moved ``flat`` and ``strim`` over 0.1 us, so the strim wave walked the pins through all 31
-     codes between -16 and +15, and about 5 600 of the 6 200 time points of each record fell in those 20 us.
+     codes between -16 and +15, and about 5 600 time points of each record (of 6 200 at 10 uA and 6 900 at
+     10 nA) fell in the 20 us after that step.
      Each change now takes 1 ns, as in the other testbenches. A run took 63 s, 58 s and 62 s at tt, slow and
      fast against 367 s, 365 s and 383 s, and ``settle_us`` read 1.992, 3.135 and 1.374 us against 2.076,
      3.108 and 1.458 us.

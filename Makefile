@@ -14,17 +14,27 @@ ctrl: build/ctrl/ctrl.spice
 build/ctrl/ctrl.spice: rtl/ctrl.sv rtl/ctrl.ys tools/ctrl_spice.py tools/build_ctrl.sh
 	sh tools/build_ctrl.sh
 
-# draw the log core from the kit's PCells
-layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/logcore.py
+# drawn blocks, one KLayout script each beside the shared row module
+DRAWN := $(filter-out rows,$(basename $(notdir $(wildcard layout/*.py))))
+# blocks whose extraction needs the project's repair of its npn13G2 devices
+NPN_BLOCKS := logcore bias
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-# extract the drawn core for simulation
+# draw every block from the kit's PCells (make layout-NAME draws one)
+layout: $(DRAWN:%=layout-%)
+
+layout-%:
+	$(KLAYOUT) layout/$*.py
+
+# extract every drawn block for simulation (make extracted-NAME extracts one)
 # The extraction writes each npn13G2 with its Nx alone, so selft=0 is added as in the schematic, because the
 # kit's self-heating stalls runs at zero current. The shorted npn dummies are dropped, as LVS drops them,
 # because with every terminal on vss they stop the operating point at the fast corner.
-extracted: layout
-	signoff extract tools/extract.toml logcore
-	python3 tools/extracted_core.py build/extracted/logcore.spice build/layout/logcore_extracted.spice
+extracted: $(DRAWN:%=extracted-%)
+
+extracted-%: layout-%
+	signoff extract tools/extract.toml $*
+	$(if $(filter $*,$(NPN_BLOCKS)),python3 tools/extracted_npn.py $* build/extracted/$*.spice build/layout/$*_extracted.spice)
 
 # power the circuit up at each corner and seed the operating-point guesses
 nodeset: ctrl

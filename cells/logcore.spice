@@ -1,20 +1,5 @@
 * Twilog log core
 
-* log amplifier A1, the op-amp's devices without wire loads
-* The core is drawn, so its wiring comes from extraction, and LVS would refuse the estimated loads.
-.subckt logamp inp inn out ib vdda vss
-xmb ib ib vdda vdda sg13_hv_pmos w=10u l=1u ng=5
-xm5 tail ib vdda vdda sg13_hv_pmos w=16u l=1u ng=8
-xm7 out ib vdda vdda sg13_hv_pmos w=60u l=1u ng=30
-xm1 x inp tail tail sg13_hv_pmos w=60u l=1u ng=6
-xm2 d inn tail tail sg13_hv_pmos w=60u l=1u ng=6
-xm3 d d vss vss sg13_hv_nmos w=10u l=2u ng=2
-xm4 x d vss vss sg13_hv_nmos w=10u l=2u ng=2
-xm6 out x vss vss sg13_hv_nmos w=120u l=1u ng=12
-xrz x comp vss rppd w=1u l=15u b=0
-xcc comp out cap_cmim w=57.7u l=57.7u
-.ends logamp
-
 .subckt logcore sum sense vcm vlog ref ib iauxp iauxn up1 up2 up3 dn1b dn2b dn3b dn4b vdda vss
 
 * transdiodes, each side eight Nx=1 devices
@@ -39,7 +24,7 @@ xq2h ref vlog ve vss npn13G2 Nx=1 selft=0
 
 * log amplifier A1
 * Its inverting input is the port sense, joined to sum at the top level, so that a testbench can break the loop at a gate.
-xa1 vcm sense a1out ib vdda vss logamp
+xa1 vcm sense a1out ib vdda vss opamp
 
 * feedback capacitor, 12 pF in four plates with the bottom plate on a1out
 xcf1 sum a1out cap_cmim w=44.7u l=44.7u

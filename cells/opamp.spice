@@ -26,10 +26,4 @@ xm6 out x vss vss sg13_hv_nmos w=120u l=1u ng=12
 xrz x comp vss rppd w=1u l=15u b=0
 xcc comp out cap_cmim w=57.7u l=57.7u
 
-* wire loads
-xcw1 x vss cparasitic c=5f
-xcw2 out vss cparasitic c=5f
-xcw3 tail vss cparasitic c=3f
-xcw4 ib vss cparasitic c=3f
-
 .ends opamp

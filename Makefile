@@ -85,7 +85,7 @@ RUN ?= the last sign-off run in build/signoff
 curves: setup
 	python3 tools/curves.py signoff build/signoff/twilog/spec doc
 	python3 tools/curves.py temperature build/model/model_law.csv doc/law_temperature.png
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/layout_png.py
+	for block in $(DRAWN); do $(KLAYOUT) tools/layout_png.py -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; done
 	python3 tools/datasheet.py build/signoff/twilog/spec/values.csv build/signoff/logcore/spec/values.csv --run "$(RUN)"
 
 # the block testbenches, at every corner

@@ -317,9 +317,4 @@ XON20 out20 xb20 vss vss sg13_hv_nmos w=0.5u l=0.45u
 XBP20 outb20 x20 vdda vdda sg13_hv_pmos w=1u l=0.45u
 XBN20 outb20 x20 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
-* wire loads
-XCrst rst vss cparasitic c=14f
-XCrstb rstb vss cparasitic c=14f
-XCvddd vddd vss cparasitic c=5f
-
 .ends lvlshift

@@ -426,6 +426,29 @@ Shorted npn dummies stopped the extracted core at fast
    extracted netlist they stopped every operating point at the fast corner. ``make extracted`` drops them from
    the simulated netlist, and adds selft=0 to every npn13G2, whose extracted form carries Nx alone.
 
+Drawn blocks
+------------
+
+Every block is drawn by its own script on one shared row module (``layout/rows.py``). Figures here come from
+``signoff sim`` of the block's own configuration with that block extracted and every other block as its
+schematic, unless the note says otherwise.
+
+The thin-oxide PCells drew each strip twice
+   The level shifters' input inverters are the kit's thin-oxide pmos and nmos. Their PCells draw every Metal1
+   strip and poly finger twice, so the row module counted four strips on a one-finger device and gave the source
+   strip a drain stub too. LVS found every inverter output shorted to vddd. The row module now drops repeated
+   shapes before it assigns the pins, which leaves the log core's GDS unchanged.
+
+A thin-oxide gate could not take its contact
+   With l = 0.13 um the gate strap was narrower than its contact (Cnt.g, M1.a), flat via pads on strips 0.51 um
+   apart stood 0.15 um apart (M1.b), and the gate stub between the two strips' stubs broke M2.b. The strap is now
+   widened to enclose its contact, the vias on such strips stand upright, and the gate is led out past the last
+   strip (``GATE_PAST_STRIPS``, set by the block's script).
+
+The vddd detector's long PMOS lay too far from a well tie
+   Four 20 um PMOS in series between two ties put the middle of the chain more than 20 um from a tie (LU.a). A
+   tie now stands between each pair.
+
 Control logic layout
 --------------------
 

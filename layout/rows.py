@@ -22,6 +22,12 @@ POLY, CONT, M1, V1, M2, V2, M3, V3, M4, V4, M5, TV1, TM1, NWELL, TGO = (
     layout.layer(number, 0) for number in (5, 6, 8, 19, 10, 29, 30, 49, 50, 66, 67, 125, 126, 31, 44))
 LABEL = layout.layer(50, 25)
 HIGH_VOLTAGE = ("pmosHV", "nmosHV")
+# A block that sets this leads each gate shorter than 0.45 um out past its device's last strip, because a gate stub
+# between two strips of such a device is 0.19 um from theirs (M2.b).
+GATE_PAST_STRIPS = False
+# A block can rank nets within each channel (lowest first, unranked nets at 0, then by name), to keep a quiet
+# track between a sensitive net and a switching one.
+TRACK_RANK = {}
 
 
 def shapes_of(cell, number):
@@ -71,13 +77,23 @@ class Item:
 
     def mos(self, nets):
         # strap the gates above the channel, one contact per finger
+        # The thin-oxide PCells draw each strip and finger twice, so repeats are dropped.
         drain, gate, source = nets
-        strips, fingers = shapes_of(self.cell, 8), shapes_of(self.cell, 5)
+        strips, fingers = (list(dict.fromkeys(shapes_of(self.cell, number))) for number in (8, 5))
         height = strips[0].top
         self.pins = [(drain if index % 2 else source, strip.center().x, height / 2, "up", M1) for index, strip in enumerate(strips)]
-        self.pins.append((gate, fingers[0].center().x, height + 0.4, "up", M1))
-        self.shapes += [(POLY, rect(fingers[0].left, height + 0.1, fingers[-1].right, height + 0.7)),
-                        (M1, rect(fingers[0].left, height + 0.25, fingers[-1].right, height + 0.55))]
+        gate_x, strap_right = fingers[0].center().x, fingers[-1].right
+        if GATE_PAST_STRIPS and gate_x - strips[0].center().x < 0.41:
+            gate_x = strips[-1].center().x + 0.6
+            strap_right = gate_x + 0.18
+        self.pins.append((gate, gate_x, height + 0.4, "up", M1))
+
+        # widen the strap over a thin-oxide finger to enclose its contact, and stand its vias upright
+        # Strips 0.51 um apart leave 0.15 um between two flat via pads (M1.b).
+        left, right = min(fingers[0].left, fingers[0].center().x - 0.15), max(fingers[-1].right, fingers[-1].center().x + 0.15)
+        self.upright = min((b.center().x - a.center().x for a, b in zip(strips, strips[1:])), default=1) < 0.6
+        self.shapes += [(POLY, rect(left, height + 0.1, right, height + 0.7)),
+                        (M1, rect(left, height + 0.25, max(strap_right, right), height + 0.55))]
         self.shapes += [(CONT, square(finger.center().x, height + 0.4, 0.16)) for finger in fingers]
 
     def npn(self, nets):
@@ -94,7 +110,8 @@ class Item:
         # The end pads are the pins, and the one on the bottom segment leads down so that it crosses no other segment.
         self.turn = pya.DTrans(pya.DTrans.R270)
         metal = shapes_of(self.cell, 8)
-        straps = [box for box in metal if box.width() > 1]
+        # A strap joins two segments' pads, so it covers their centres. A wide resistor's own pad covers only its own.
+        straps = [box for box in metal if sum(box.contains(other.center()) for other in metal) > 1]
         ends = [self.turn * box for box in metal if not any(strap.contains(box.center()) for strap in straps)]
         top_edge = (self.turn * self.cell.dbbox()).top
         ends.sort(key=lambda b: (b.left, -b.top))
@@ -140,7 +157,7 @@ def place_rows(name, texts, devices):
 
 
 def nets_of(row, way):
-    return sorted({pin[0] for item in row for pin in item.pins if pin[3] == way})
+    return sorted({pin[0] for item in row for pin in item.pins if pin[3] == way}, key=lambda net: (TRACK_RANK.get(net, 0), net))
 
 
 def stack(rows):
@@ -166,11 +183,19 @@ def extent(items, margin):
                 max(i.x + i.box.right for i in items) + margin, max(i.y + i.box.top for i in items) + margin)
 
 
-def draw(name, devices, texts, ports, out=None):
+class Drawn:
+    """A drawn block or part: its cell, the x of each net's spine and its extent in x and y."""
+
+    def __init__(self, cell, spines, left, right, height):
+        self.cell, self.spines, self.left, self.right, self.height = cell, spines, left, right, height
+
+
+def draw(name, devices, texts, ports, out=None, labels=True, write=True):
     """Draw a block from its devices and rows, label its ports on their edges and write its GDS.
 
     ports maps each port to the edge (right, left, top or bottom) where its spine meets the block's boundary.
-    Spines of left ports stand left of the rows, every other spine right of them.
+    Spines of left ports stand left of the rows, every other spine right of them. A part that a larger block
+    repeats is drawn with labels and write off, and the block joins and labels its spines (Drawn).
     """
     unknown = {edge for edge in ports.values() if edge not in EDGES}
     if unknown:
@@ -193,9 +218,12 @@ def draw(name, devices, texts, ports, out=None):
     def cut(layer, x, y):
         top.shapes(layer).insert(square(x, y, 0.19))
 
-    def via1(x, y):
+    def via1(x, y, upright=False):
         cut(V1, x, y)
-        top.shapes(M1).insert(rect(x - 0.18, y - 0.145, x + 0.18, y + 0.145))
+        if upright:
+            top.shapes(M1).insert(rect(x - 0.145, y - 0.18, x + 0.145, y + 0.18))
+        else:
+            top.shapes(M1).insert(rect(x - 0.18, y - 0.145, x + 0.18, y + 0.145))
         top.shapes(M2).insert(rect(x - 0.1, y - 0.145, x + 0.1, y + 0.145))
 
     # draw the devices and a straight stub from each pin to its track
@@ -217,7 +245,7 @@ def draw(name, devices, texts, ports, out=None):
                     top.shapes(M4).insert(rect(x - 0.15, y + 0.15, x + 0.15, ty - 0.15))
                     continue
                 if metal == M1:
-                    via1(x, y)
+                    via1(x, y, getattr(item, "upright", False))
                 cut(V2, x, ty)
                 top.shapes(M2).insert(rect(x - 0.1, y, x + 0.1, ty + (0.145 if ty > y else -0.145)))
 
@@ -235,7 +263,7 @@ def draw(name, devices, texts, ports, out=None):
         elif edge == "bottom":
             low = 0.0
         top.shapes(M4).insert(rect(x - 0.15, low, x + 0.15, high))
-        if edge:
+        if edge and labels:
             spot = {"top": high - 0.3, "bottom": low + 0.3}.get(edge, (low + high) / 2)
             top.shapes(LABEL).insert(pya.DText(net, x, spot))
 
@@ -251,9 +279,13 @@ def draw(name, devices, texts, ports, out=None):
         if any(item.kind in HIGH_VOLTAGE for item in row):
             top.shapes(TGO).insert(extent(row, WELL_MARGIN + 0.5))
 
+    drawn = Drawn(top, spines, left - 3 - SPINE * len(lefts), right + 3 + SPINE * len(rights), height)
+    if not write:
+        return drawn
+
     # write the GDS
     out = out or f"build/layout/{name}.gds"
     os.makedirs(os.path.dirname(out), exist_ok=True)
     layout.write(out)
     print(f"{name}: {len(layout.top_cells())} top cell, {sum(len(row) for row in rows)} cells placed, {out}")
-    return top
+    return drawn

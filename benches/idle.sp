@@ -9,8 +9,17 @@ vsupply vdda 0 pwl(0 0 10u {vdd})
 vlogic vddd 0 pwl(0 0 10u {vddd})
 iinput 0 iin dc 1u
 
+* copy of the string's head piece (xrba to xrbd, q2e to ru3), which carries the core's current at every trim code
+* Iref is read across that piece, because a device inside a drawn block can't be probed: the extraction
+* renumbers its MOS. The core mirrors this current 1:1 into iref, less Q2's base current.
+vhead head 0 dc 35m
+xhead1 head head1 0 rppd w=1u l=34.265u b=0
+xhead2 head1 head2 0 rppd w=1u l=34.265u b=0
+xhead3 head2 head3 0 rppd w=1u l=34.265u b=0
+xhead4 head3 0 0 rppd w=1u l=34.265u b=0
+
 .control
-save i(vsupply) i(vlogic) v(vout) v(vcm) @n.xdut.xbias.xpcr.nsg13_hv_pmos[ids]
+save i(vsupply) i(vlogic) v(vout) v(vcm) v(xdut.xbias.q2e) v(xdut.xbias.ru3) v(head) i(vhead)
 tran 0.1u 150u uic
 
 * average both supplies
@@ -25,7 +34,8 @@ print idd_ma iddd_ua
 let difference = v(vout) - v(vcm)
 meas tran vout_vcm avg difference from=100u to=150u
 meas tran vcm_avg avg v(vcm) from=100u to=150u
-meas tran iref avg @n.xdut.xbias.xpcr.nsg13_hv_pmos[ids] from=100u to=150u
+let core = (v(xdut.xbias.q2e) - v(xdut.xbias.ru3))*abs(i(vhead))/v(head)
+meas tran iref avg core from=100u to=150u
 let vout_vcm_1ua_mv = 1e3*vout_vcm
 let vcm_v = vcm_avg
 let iref_ua = 1e6*abs(iref)

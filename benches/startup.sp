@@ -15,12 +15,21 @@ vlogic vddd 0 dc {vddd} pwl(0 0 10u {vddd})
 .param level=1u
 iinput 0 iin dc {level}
 
+* copy of the string's head piece (xrba to xrbd, q2e to ru3), which carries the core's current at every trim code
+* Iref is read across that piece, because a device inside a drawn block can't be probed: the extraction
+* renumbers its MOS. The core mirrors this current 1:1 into iref, less Q2's base current.
+vhead head 0 dc 35m
+xhead1 head head1 0 rppd w=1u l=34.265u b=0
+xhead2 head1 head2 0 rppd w=1u l=34.265u b=0
+xhead3 head2 head3 0 rppd w=1u l=34.265u b=0
+xhead4 head3 0 0 rppd w=1u l=34.265u b=0
+
 .control
 * find the live operating point first, the reference for the ramp
 * Without the guess the operating point settles on the core's zero-current state, as a self-biased core may.
-save @n.xdut.xbias.xpcr.nsg13_hv_pmos[ids]
+save v(xdut.xbias.q2e) v(xdut.xbias.ru3) v(head) i(vhead)
 op
-let iref_live_ua = 1e6*abs(@n.xdut.xbias.xpcr.nsg13_hv_pmos[ids])
+let iref_live_ua = 1e6*(v(xdut.xbias.q2e) - v(xdut.xbias.ru3))*abs(i(vhead))/v(head)
 print iref_live_ua
 destroy
 
@@ -29,9 +38,9 @@ destroy
 * ramp then starts with every node at zero, where an operating point at zero supply fails to converge.
 alterparam guesses=0
 reset
-save @n.xdut.xbias.xpcr.nsg13_hv_pmos[ids]
+save v(xdut.xbias.q2e) v(xdut.xbias.ru3) v(head) i(vhead)
 tran 0.05u 100u uic
-let iref = abs(@n.xdut.xbias.xpcr.nsg13_hv_pmos[ids])
+let iref = (v(xdut.xbias.q2e) - v(xdut.xbias.ru3))*abs(i(vhead))/v(head)
 let iref_final_ua = 1e6*iref[length(iref) - 1]
 print iref_final_ua
 wrdata startup.txt iref

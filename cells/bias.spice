@@ -41,15 +41,27 @@ xq2p q2c q1c q2e vss npn13G2 Nx=1 selft=0
 * PTAT resistor, about 55 kOhm at trim 000
 * Each segment moves Iref by a factor of 1.155, so that codes -4 and +3 reach 0.56 and 1.54 of nominal
 * and the step at 70 C stays near 17.5 mV. A closed switch grounds its tap, so only the lowest closed tap
-* carries current and exactly one switch is in series at every code.
-xrb q2e ru3 vss rppd w=1u l=137.86u b=0
-xru3 ru3 ru2 vss rppd w=1u l=21.22u b=0
-xru2 ru2 ru1 vss rppd w=1u l=24.56u b=0
-xru1 ru1 rd0 vss rppd w=1u l=28.40u b=0
-xrd1 rd0 rd1 vss rppd w=1u l=32.85u b=0
-xrd2 rd1 rd2 vss rppd w=1u l=37.98u b=0
-xrd3 rd2 rd3 vss rppd w=1u l=43.91u b=0
-xrd4 rd3 vss vss rppd w=1u l=51.30u b=0
+* carries current and one switch is in series at every code but -4, where none is.
+* Every piece is drawn as 1u rppd segments in series, each segment shorter by its extra pair of heads, so that
+* each piece keeps its resistance (the kit's model at 27 C: 137.86u in one against 4 x 34.265u agree within 0.02 %).
+xrba q2e rb1 vss rppd w=1u l=34.265u b=0
+xrbb rb1 rb2 vss rppd w=1u l=34.265u b=0
+xrbc rb2 rb3 vss rppd w=1u l=34.265u b=0
+xrbd rb3 ru3 vss rppd w=1u l=34.265u b=0
+xru3a ru3 ru31 vss rppd w=1u l=10.475u b=0
+xru3b ru31 ru2 vss rppd w=1u l=10.475u b=0
+xru2a ru2 ru21 vss rppd w=1u l=12.145u b=0
+xru2b ru21 ru1 vss rppd w=1u l=12.145u b=0
+xru1a ru1 ru11 vss rppd w=1u l=14.065u b=0
+xru1b ru11 rd0 vss rppd w=1u l=14.065u b=0
+xrd1a rd0 rd11 vss rppd w=1u l=16.29u b=0
+xrd1b rd11 rd1 vss rppd w=1u l=16.29u b=0
+xrd2a rd1 rd21 vss rppd w=1u l=18.855u b=0
+xrd2b rd21 rd2 vss rppd w=1u l=18.855u b=0
+xrd3a rd2 rd31 vss rppd w=1u l=21.82u b=0
+xrd3b rd31 rd3 vss rppd w=1u l=21.82u b=0
+xrd4a rd3 rd41 vss rppd w=1u l=25.515u b=0
+xrd4b rd41 vss vss rppd w=1u l=25.515u b=0
 
 * trim switches, about 140 Ohm at Vgs = vdda
 xsu3 ru3 up3 vss vss sg13_hv_nmos w=10u l=0.45u
@@ -63,16 +75,24 @@ xsd3 rd3 dn4b vss vss sg13_hv_nmos w=10u l=0.45u
 * start-up
 * The pull-up chain passes about 0.1 uA, which xsdet (a 1 uA copy) sinks once the core runs.
 * The chain has about 10 us of distributed RC, so xskick lifts start along with the supply ramp.
-xsp1 vdda vss sp1 vdda sg13_hv_pmos w=0.3u l=50u
-xsp2 sp1 vss sp2 vdda sg13_hv_pmos w=0.3u l=50u
-xsp3 sp2 vss sp3 vdda sg13_hv_pmos w=0.3u l=50u
-xsp4 sp3 vss sp4 vdda sg13_hv_pmos w=0.3u l=50u
-xsp5 sp4 vss sp5 vdda sg13_hv_pmos w=0.3u l=50u
-xsp6 sp5 vss start vdda sg13_hv_pmos w=0.3u l=50u
+* Each 50u device is drawn as two 25u halves in series, so that no part of a channel lies over 20 um from a well tie (LU.a).
+xsp1a vdda vss sp1h vdda sg13_hv_pmos w=0.3u l=25u
+xsp1b sp1h vss sp1 vdda sg13_hv_pmos w=0.3u l=25u
+xsp2a sp1 vss sp2h vdda sg13_hv_pmos w=0.3u l=25u
+xsp2b sp2h vss sp2 vdda sg13_hv_pmos w=0.3u l=25u
+xsp3a sp2 vss sp3h vdda sg13_hv_pmos w=0.3u l=25u
+xsp3b sp3h vss sp3 vdda sg13_hv_pmos w=0.3u l=25u
+xsp4a sp3 vss sp4h vdda sg13_hv_pmos w=0.3u l=25u
+xsp4b sp4h vss sp4 vdda sg13_hv_pmos w=0.3u l=25u
+xsp5a sp4 vss sp5h vdda sg13_hv_pmos w=0.3u l=25u
+xsp5b sp5h vss sp5 vdda sg13_hv_pmos w=0.3u l=25u
+xsp6a sp5 vss sp6h vdda sg13_hv_pmos w=0.3u l=25u
+xsp6b sp6h vss start vdda sg13_hv_pmos w=0.3u l=25u
 xsdet start nmg vss vss sg13_hv_nmos w=6u l=8u
 * pull the PMOS cascode gates low while start is high
 xsinj pcg start vss vss sg13_hv_nmos w=1u l=2u
-xskick vdda start cap_cmim w=7u l=7u
+* top plate on start, bottom plate on the driven vdda
+xskick start vdda cap_cmim w=7u l=7u
 
 * NMOS mirror reference, 1 uA
 xpmn pmn pg vdda vdda sg13_hv_pmos w=10u l=4u
@@ -106,7 +126,11 @@ xnc4 ib4 ncg nm4 vss sg13_hv_nmos w=10u l=1u ng=5
 
 * vcm_raw, two Vbe
 * 4 uA puts vcm near 1.40 V at 27 C
-xpmv pmv pg vdda vdda sg13_hv_pmos w=40u l=4u ng=4
+* four unit devices spread through the PMOS mirror row
+xpmva pmv pg vdda vdda sg13_hv_pmos w=10u l=4u
+xpmvb pmv pg vdda vdda sg13_hv_pmos w=10u l=4u
+xpmvc pmv pg vdda vdda sg13_hv_pmos w=10u l=4u
+xpmvd pmv pg vdda vdda sg13_hv_pmos w=10u l=4u
 xpcv vcm_raw pcg pmv vdda sg13_hv_pmos w=32u l=1u ng=4
 xqv2 vcm_raw vcm_raw qvm vss npn13G2 Nx=1 selft=0
 xqv1 qvm qvm vss vss npn13G2 Nx=1 selft=0
@@ -114,17 +138,5 @@ xqv1 qvm qvm vss vss npn13G2 Nx=1 selft=0
 * vcm buffer
 * Its inverting input is the port vcmsense, joined to vcm at the top level for the loop testbench.
 xa4 vcm_raw vcmsense vcm ib4 vdda vss opamp
-
-* wire loads
-xcw1 pg vss cparasitic c=5f
-xcw2 pcg vss cparasitic c=5f
-xcw3 nmg vss cparasitic c=5f
-xcw4 ncg vss cparasitic c=5f
-xcw5 q2e vss cparasitic c=3f
-xcw6 vcm_raw vss cparasitic c=3f
-xcw7 vcm vss cparasitic c=5f
-xcw8 iref vss cparasitic c=5f
-xcw9 idac vss cparasitic c=5f
-xcw10 start vss cparasitic c=2f
 
 .ends bias

@@ -7,10 +7,20 @@
 xa3 vlog fbsense vout ib vdda vss opamp
 
 * Rf of three units and Rg of one, identical 50 kOhm rppd
-xrf1 vout f1 vss rppd w=1u l=192u
-xrf2 f1 f2 vss rppd w=1u l=192u
-xrf3 f2 fbp vss rppd w=1u l=192u
-xrg fbp vcm vss rppd w=1u l=192u
+* Each unit is drawn as two halves in the order F F G F F G F F, so that Rf and Rg share a centroid.
+* A half is drawn as four 24 um legs. Their six extra contact heads are the same in every half, so the
+* ratio does not see them.
+xrf1a vout f1a vss rppd w=1u l=96u
+xrf1b f1a f1 vss rppd w=1u l=96u
+xrf2a f1 f2a vss rppd w=1u l=96u
+xrf2b f2a f2 vss rppd w=1u l=96u
+xrf3a f2 f3a vss rppd w=1u l=96u
+xrf3b f3a fbp vss rppd w=1u l=96u
+xrga fbp ga vss rppd w=1u l=96u
+xrgb ga vcm vss rppd w=1u l=96u
+* end dummies
+xdr1 vss vss vss rppd w=1u l=96u
+xdr2 vss vss vss rppd w=1u l=96u
 
 * tap select
 * Both gates carry only A3's input current, so their on-resistance never enters either gain.
@@ -119,25 +129,93 @@ xp04 h04 fbf vss rppd w=5u l=55.82u
 xms0n t0 st0b fbf vss sg13_hv_nmos w=40u l=0.45u ng=4
 xms0p t0 st0 fbf vdda sg13_hv_pmos w=80u l=0.4u ng=8
 
-* Rg', eight rsil segments
-* 1 um wide keeps the 7900 squares to 8000 um2, whose mismatch (1.4 %um) is 0.02 %.
-xg1 fbf g1 vss rsil w=1u l=1003.8u
-xg2 g1 g2 vss rsil w=1u l=1003.8u
-xg3 g2 g3 vss rsil w=1u l=1003.8u
-xg4 g3 g4 vss rsil w=1u l=1003.8u
-xg5 g4 g5 vss rsil w=1u l=1003.8u
-xg6 g5 g6 vss rsil w=1u l=1003.8u
-xg7 g6 g7 vss rsil w=1u l=1003.8u
-xg8 g7 vcm vss rsil w=1u l=1003.8u
+* Rg', eight rsil groups of ten straight 100.38 um legs
+* The kit's rsil PCell draws no bends, so each leg is listed with its two contact heads, which add 1.15 %
+* to Rg' (the slope trim takes it up). 1 um wide keeps the 8030 squares to 8000 um2, whose mismatch
+* (1.4 %um) is 0.02 %.
+xg1a fbf g1a vss rsil w=1u l=100.38u
+xg1b g1a g1b vss rsil w=1u l=100.38u
+xg1c g1b g1c vss rsil w=1u l=100.38u
+xg1d g1c g1d vss rsil w=1u l=100.38u
+xg1e g1d g1e vss rsil w=1u l=100.38u
+xg1f g1e g1f vss rsil w=1u l=100.38u
+xg1g g1f g1g vss rsil w=1u l=100.38u
+xg1h g1g g1h vss rsil w=1u l=100.38u
+xg1i g1h g1i vss rsil w=1u l=100.38u
+xg1j g1i g1 vss rsil w=1u l=100.38u
+xg2a g1 g2a vss rsil w=1u l=100.38u
+xg2b g2a g2b vss rsil w=1u l=100.38u
+xg2c g2b g2c vss rsil w=1u l=100.38u
+xg2d g2c g2d vss rsil w=1u l=100.38u
+xg2e g2d g2e vss rsil w=1u l=100.38u
+xg2f g2e g2f vss rsil w=1u l=100.38u
+xg2g g2f g2g vss rsil w=1u l=100.38u
+xg2h g2g g2h vss rsil w=1u l=100.38u
+xg2i g2h g2i vss rsil w=1u l=100.38u
+xg2j g2i g2 vss rsil w=1u l=100.38u
+xg3a g2 g3a vss rsil w=1u l=100.38u
+xg3b g3a g3b vss rsil w=1u l=100.38u
+xg3c g3b g3c vss rsil w=1u l=100.38u
+xg3d g3c g3d vss rsil w=1u l=100.38u
+xg3e g3d g3e vss rsil w=1u l=100.38u
+xg3f g3e g3f vss rsil w=1u l=100.38u
+xg3g g3f g3g vss rsil w=1u l=100.38u
+xg3h g3g g3h vss rsil w=1u l=100.38u
+xg3i g3h g3i vss rsil w=1u l=100.38u
+xg3j g3i g3 vss rsil w=1u l=100.38u
+xg4a g3 g4a vss rsil w=1u l=100.38u
+xg4b g4a g4b vss rsil w=1u l=100.38u
+xg4c g4b g4c vss rsil w=1u l=100.38u
+xg4d g4c g4d vss rsil w=1u l=100.38u
+xg4e g4d g4e vss rsil w=1u l=100.38u
+xg4f g4e g4f vss rsil w=1u l=100.38u
+xg4g g4f g4g vss rsil w=1u l=100.38u
+xg4h g4g g4h vss rsil w=1u l=100.38u
+xg4i g4h g4i vss rsil w=1u l=100.38u
+xg4j g4i g4 vss rsil w=1u l=100.38u
+xg5a g4 g5a vss rsil w=1u l=100.38u
+xg5b g5a g5b vss rsil w=1u l=100.38u
+xg5c g5b g5c vss rsil w=1u l=100.38u
+xg5d g5c g5d vss rsil w=1u l=100.38u
+xg5e g5d g5e vss rsil w=1u l=100.38u
+xg5f g5e g5f vss rsil w=1u l=100.38u
+xg5g g5f g5g vss rsil w=1u l=100.38u
+xg5h g5g g5h vss rsil w=1u l=100.38u
+xg5i g5h g5i vss rsil w=1u l=100.38u
+xg5j g5i g5 vss rsil w=1u l=100.38u
+xg6a g5 g6a vss rsil w=1u l=100.38u
+xg6b g6a g6b vss rsil w=1u l=100.38u
+xg6c g6b g6c vss rsil w=1u l=100.38u
+xg6d g6c g6d vss rsil w=1u l=100.38u
+xg6e g6d g6e vss rsil w=1u l=100.38u
+xg6f g6e g6f vss rsil w=1u l=100.38u
+xg6g g6f g6g vss rsil w=1u l=100.38u
+xg6h g6g g6h vss rsil w=1u l=100.38u
+xg6i g6h g6i vss rsil w=1u l=100.38u
+xg6j g6i g6 vss rsil w=1u l=100.38u
+xg7a g6 g7a vss rsil w=1u l=100.38u
+xg7b g7a g7b vss rsil w=1u l=100.38u
+xg7c g7b g7c vss rsil w=1u l=100.38u
+xg7d g7c g7d vss rsil w=1u l=100.38u
+xg7e g7d g7e vss rsil w=1u l=100.38u
+xg7f g7e g7f vss rsil w=1u l=100.38u
+xg7g g7f g7g vss rsil w=1u l=100.38u
+xg7h g7g g7h vss rsil w=1u l=100.38u
+xg7i g7h g7i vss rsil w=1u l=100.38u
+xg7j g7i g7 vss rsil w=1u l=100.38u
+xg8a g7 g8a vss rsil w=1u l=100.38u
+xg8b g8a g8b vss rsil w=1u l=100.38u
+xg8c g8b g8c vss rsil w=1u l=100.38u
+xg8d g8c g8d vss rsil w=1u l=100.38u
+xg8e g8d g8e vss rsil w=1u l=100.38u
+xg8f g8e g8f vss rsil w=1u l=100.38u
+xg8g g8f g8g vss rsil w=1u l=100.38u
+xg8h g8g g8h vss rsil w=1u l=100.38u
+xg8i g8h g8i vss rsil w=1u l=100.38u
+xg8j g8i vcm vss rsil w=1u l=100.38u
 
 * test pin gate
 xmtn vout test vtest vss sg13_hv_nmos w=4u l=0.45u
 xmtp vout testb vtest vdda sg13_hv_pmos w=8u l=0.4u
 
-* wire loads
-xcw1 vout vss cparasitic c=30f
-xcw2 fb vss cparasitic c=10f
-xcw3 vtest vss cparasitic c=50f
-xcw4 fbf vss cparasitic c=20f
-xcw5 ftop vss cparasitic c=20f
 .ends outbuf

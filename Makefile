@@ -61,8 +61,8 @@ model_sweep: setup ctrl extracted model
 setup:
 	python3 -m pip install -q -r requirements.txt
 
-# measurement tests
-test: setup
+# measurement tests, some of which read the drawn blocks
+test: setup layout
 	python3 -m pytest -q
 
 # the whole sign-off of both configurations, the log core extracted

@@ -449,6 +449,50 @@ The vddd detector's long PMOS lay too far from a well tie
    Four 20 um PMOS in series between two ties put the middle of the chain more than 20 um from a tie (LU.a). A
    tie now stands between each pair.
 
+Wide resistors lost their pins
+   The row module took any Metal1 box wider than 1 um for a strap between segments, so the 5 um wide rhigh and
+   rppd of the flat network lost both end pads. A strap is now a box that covers the centres of other pads.
+
+A thick-oxide gate stub ran too close to its strips
+   On the 0.4 um HV PMOS of the output buffer's switches the gate stub between two strips stood 0.19 um from
+   theirs (M2.b, 18 markers). A block can lead each such gate out past its device's last strip.
+
+Merged resistor joints left guesses on missing nets
+   LVS and the extraction merge series resistors, so the joints between the buffer's Rf halves (f1, f2) had no
+   net in the extracted buffer, and their guesses, written as expressions of vdd, stopped ``loop_buffer`` at slow
+   with a syntax error. The script labels f1 and f2, and every guess inside a drawn block is now a plain number,
+   on which ngspice only warns when the net is missing.
+
+Segmented PTAT pieces added contact heads
+   Each serial rppd segment of the bias core's string extracts as a resistor with its own heads (about 35 Ohm an
+   end), which would have raised the string by about 1.3 %. The schematic lists every segment, each shortened so
+   that the pieces keep their resistance, within 0.013 % of the kit's model at 27 C.
+
+Long PMOS and spread switches lay far from their ties
+   The bias core's 50 um start-up PMOS were more than 20 um from a well tie (LU.a), and its trim switches, spread
+   under their taps, more than 20 um from a substrate tie (LU.b). Each PMOS is now two 25 um halves with a tie
+   between them, in schematic and drawing, and a tie stands beside each switch. The DAC's 103 um mirror parts
+   met LU.b in the same way, and a tie now stands beside every part.
+
+Thick-oxide gaps between rows
+   One thick-oxide shape a row left gaps under 0.86 um between the DAC's rows (TGO.e). The DAC draws one shape
+   over all its rows.
+
+A DAC group drain beside the unit gate
+   On the extracted DAC the high range's DNL read 0.244 LSB at tt with no mismatch, against 0.007 LSB on the
+   schematic. The g4 track ran beside pg in every array channel (275 fF), so each switching of group 4 kicked
+   pg by about 25 mV, and the single high-range diode had not recovered within its 10 us slot. The row module
+   can rank a channel's tracks, and the DAC puts pg on the top track with vdda between it and the group drains,
+   which leaves 9 fF and 0.023 LSB. The same ranking puts sum on the bottom track.
+
+Device probes read zero in drawn blocks
+   The extraction renumbers a block's MOS, so the probes of the bias core's Iref device (``startup``, ``idle``,
+   ``idle_flat``) and of the DAC's T-switch (``dac``) would read zero. Iref is now read across the PTAT string's
+   fixed head piece against a copy of that piece in the testbench (0.8283 uA against 0.8262 uA from the device
+   at slow, the difference being Q2's base current), and the DAC's output as the difference of its own supply
+   currents, with its vdda and vss brought out through zero-volt sources in the testbench's copy of the top level
+   (within 0.14 pA a code of the old probe on the schematic).
+
 Control logic layout
 --------------------
 

@@ -130,11 +130,11 @@ def nodesets(names, row, settle_vdd, harness):
             nets += PROBE_TWINS.get(nets[0], []) if nets else []
 
         # hang nets in the upper half from vdda, so the guess holds at the other temperature too
-        # Nets below a drawn block's own level are plain numbers, because each view lacks some of them (the
-        # extraction has no device nodes, the schematic no xa1_x), and ngspice refuses an expression on a
-        # missing node where it only warns about a number.
+        # Nets inside a drawn block are plain numbers, because each view lacks some of them (the extraction
+        # has no device nodes and merges series resistors, the schematic has no xa1_x), and ngspice refuses an
+        # expression on a missing node where it only warns about a number.
         for net in nets:
-            if value > settle_vdd / 2 and not re.search(r"x(%s)\.\w+[._]" % "|".join(name[1:] for name in DRAWN), net):
+            if value > settle_vdd / 2 and not re.search(r"\b(%s)\." % "|".join(DRAWN), net):
                 entries.append(f"v({net})={{vdd-{settle_vdd - value:.4f}}}")
             else:
                 entries.append(f"v({net})={value:.4f}")

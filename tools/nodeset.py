@@ -89,6 +89,9 @@ LOGIC_NETS = {"ten", "low", "high", "bit0", "bit1", "bit2", "bit3", "bit4",
               "up1", "up2", "up3", "dn1", "dn2", "dn3", "dn4", "fen", "sl0", "sl1", "sl2", "sl3", "sl4"}
 # flat-mode lines, which the block harness ties to the plain mode at the buffer's ports
 FLAT_NETS = {"fl", "flb"} | {f"st{k}" for k in range(5)} | {f"st{k}b" for k in range(5)}
+# the kit's subcircuits that the cells instantiate, and the cells' instances of them (filled by main)
+DEVICES = set()
+KIT_DEVICES = {"npn13g2", "rppd", "rhigh", "rsil", "cap_cmim"}
 # instances of the drawn blocks, whose extraction renames the nets of their own subcircuits (x1/n to x1_n)
 DRAWN = ("xcore", "xref", "xbuf", "xbias", "xdac", "xls")
 # harness nets that stand for a net of the whole circuit across a probe source
@@ -107,6 +110,17 @@ def harness_name(net):
     return net
 
 
+def device_instances(folder=Path(__file__).resolve().parent.parent / "cells"):
+    """Names of the instances of the kit's devices in the project's own cells, whose inner nodes are the kit's."""
+    names = set()
+    for path in sorted(folder.glob("*.spice")):
+        for line in path.read_text().splitlines():
+            fields = [field for field in line.split() if "=" not in field]
+            if len(fields) > 2 and fields[0][0] in "xX" and fields[-1].lower() in KIT_DEVICES:
+                names.add(fields[0].lower())
+    return names
+
+
 def drawn_names(net):
     """Name a net two levels down in a drawn block as the extraction does and as the schematic does."""
     found = re.fullmatch(r"(xdut\.(?:%s)\.)(\w+)\.([\w.]+)" % "|".join(DRAWN), net)
@@ -120,8 +134,10 @@ def nodesets(names, row, settle_vdd, harness):
     """Return .nodeset lines for the circuit's nets in one settled state."""
     entries = []
     for name, value in zip(names, row):
+        # Inner nodes of the kit's devices get no guess, because the kit's models settle them and an extraction
+        # names them otherwise.
         net = circuit_net(name)
-        if net is None:
+        if net is None or any(part in DEVICES for part in net.split(".")[1:-1]):
             continue
         nets = drawn_names(net)
         if harness:
@@ -188,6 +204,7 @@ def write_overload(output, raw_paths):
 
 
 def main():
+    DEVICES.update(device_instances())
     if len(sys.argv) != 8:
         sys.exit("usage: nodeset.py SLOW.raw TT.raw FAST.raw FOLDER SLOW_OVERLOAD.raw TT_OVERLOAD.raw FAST_OVERLOAD.raw")
     folder = Path(sys.argv[4])

@@ -65,10 +65,10 @@ setup:
 test: setup layout
 	python3 -m pytest -q
 
-# the whole sign-off of both configurations, the log core extracted
+# the whole sign-off of every configuration, the drawn blocks extracted
 signoff: ctrl extracted
 	signoff run signoff/twilog.toml
-	signoff run signoff/logcore.toml
+	for block in $(DRAWN); do signoff run signoff/$$block.toml || exit 1; done
 
 # the main job: the whole chain at typical, with its plot
 chain: setup ctrl extracted
@@ -86,7 +86,7 @@ curves: setup
 	python3 tools/curves.py signoff build/signoff/twilog/spec doc
 	python3 tools/curves.py temperature build/model/model_law.csv doc/law_temperature.png
 	for block in $(DRAWN); do $(KLAYOUT) tools/layout_png.py -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; done
-	python3 tools/datasheet.py build/signoff/twilog/spec/values.csv build/signoff/logcore/spec/values.csv --run "$(RUN)"
+	python3 tools/datasheet.py build/signoff/twilog/spec/values.csv $(DRAWN:%=build/signoff/%/spec/values.csv) --run "$(RUN)"
 
 # the block testbenches, at every corner
 blocks:

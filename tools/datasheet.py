@@ -11,12 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results: written by tools/datasheet.py, do not edit by hand -->"
 END = "<!-- end of results -->"
 
-EXTRACTED = "extracted core"
+EXTRACTED = "extracted blocks"
 LOGIC = "RTL and gate netlist in Icarus"
 ROUTED = "routed layout in OpenSTA"
 CHECKED = "routed layout in OpenROAD"
-MODEL = "model against extracted core"
-BUFFER = "outbuf schematic alone"
+MODEL = "model against extracted blocks"
+BUFFER = "outbuf extracted alone"
 
 # row, parameter, condition, bench, source
 DATASHEET = [
@@ -192,13 +192,15 @@ def markdown_table(rows, values, run):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", nargs="+", help="spec/values.csv of the twilog and logcore sign-off runs")
+    parser.add_argument("values", nargs="+", help="spec/values.csv of every configuration's sign-off run")
     parser.add_argument("--run", required=True, help="words that name the run, for the tables' captions")
     parser.add_argument("--rst", default="doc/characteristics.rst")
     parser.add_argument("--readme", default="README.md")
     arguments = parser.parse_args()
 
-    rows = load_rows("signoff/twilog.toml", "signoff/logcore.toml")
+    configs = sorted(path.relative_to(ROOT) for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
+    configs.sort(key=lambda path: path.name != "twilog.toml")
+    rows = load_rows(*configs)
     values = {}
     for path in arguments.values:
         print(f"datasheet: reading {path}", flush=True)

@@ -53,7 +53,7 @@ Both commands install the Python packages in `requirements.txt` first. You also 
 
 ## Results
 
-The log core (Q1, Q2, A1, Cf, RE, the clamp and the overload path) is drawn in KLayout (`layout/logcore.py`) and passes DRC and LVS in `signoff run signoff/logcore.toml`. Every whole-circuit row simulates that core as extracted, with every other block as its schematic. The table below holds every row of both sign-off configurations, the specification's and the project's own, as the sign-off run printed it (signoff's own table labels the whole-circuit netlist "schematic" because only the core is drawn). The datasheet (`doc/datasheet.rst`) gives the least, typical and greatest values.
+Every analog block is drawn in KLayout by its own script (`layout/NAME.py`) on one shared row module, and passes DRC, LVS and one dynamic row with that block extracted in its own configuration (`signoff/NAME.toml`, kind analog). Every whole-circuit row in `signoff/twilog.toml` simulates every drawn block as extracted, so only the logic (the kit's standard cells in the Yosys netlist) is simulated from its schematic. The table below holds every row of every sign-off configuration, the specification's and the project's own, as the sign-off run printed it. The datasheet (`doc/datasheet.rst`) gives the least, typical and greatest values.
 
 <!-- results: written by tools/datasheet.py, do not edit by hand -->
 
@@ -139,15 +139,15 @@ The schematic figures came from `signoff sim signoff/twilog.toml BENCH --schemat
 
 | Path | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a block: `opamp`, `logcore` (with its amplifier `logamp`), `refleg`, `outbuf`, `bias`, `testdac`, `lvlshift` |
-| `layout/` | KLayout script of the drawn log core (`make layout` writes `build/layout/logcore.gds`, `make extracted` its simulation netlist) |
+| `cells/` | One SPICE subcircuit a block: `opamp` (A1 to A4), `logcore`, `refleg`, `outbuf`, `bias`, `testdac`, `lvlshift` |
+| `layout/` | One KLayout script a drawn block and the row module they share (`rows.py`); `make layout` writes `build/layout/NAME.gds` for every block, `make extracted` runs LVS and writes the simulation netlists, and `make layout-NAME` or `make extracted-NAME` does one block |
 | `twilog.spice` | Top level, included by the testbenches |
 | `rtl/` | Control logic in SystemVerilog and its Yosys script |
 | `flow/` | The control logic through the stock OpenROAD flow (`bash flow/run.sh`, the `flow` testbench), with its constraints |
 | `model/` | Verilog-A model of the chain (`make model` compiles it with OpenVAF) |
 | `benches/` | ngspice testbenches and their measurement scripts (`benches/post/`) |
 | `twilog/` | Measurements (`measure.py`: line fit, conformance, DNL, -3 dB point, phase margin, settling) and the model's fit (`model_fit.py`) |
-| `signoff/` | The sign-off configurations (`twilog.toml` for the whole circuit, `logcore.toml` for the drawn core), the locked limits and the list of open items |
+| `signoff/` | The sign-off configurations (`twilog.toml` for the whole circuit, one for each drawn block), the locked limits and the list of open items |
 | `tools/` | gm/ID tables, nodeset generation, logic build and bench, the model testbench and records, plots, datasheet curves and tables |
 | `doc/` | Datasheet, design review, design notes, gm/ID tables and plots |
 

@@ -493,6 +493,16 @@ Device probes read zero in drawn blocks
    currents, with its vdda and vss brought out through zero-volt sources in the testbench's copy of the top level
    (within 0.14 pA a code of the old probe on the schematic).
 
+Guesses on the kit's inner device nodes stopped the reference loop at slow
+   With every drawn block's inner nets guessed under both names, ``loop_reference`` at slow in the reference
+   leg's own configuration (the leg extracted, the bias core as its schematic) failed gmin and source stepping
+   and the transient operating point at trim 000 and 10 uA, on the bias core's Q1. The same deck converged with
+   the leg as its schematic and with every block extracted, and it also converged with either the A2 guesses or
+   the guesses on the kit's inner device nodes (npn substrate and thermal nodes, resistor and MIM inner nodes)
+   left out, so the failure lay in the starting point rather than in the circuit. The inner nodes of the kit's
+   devices now get no guess, because the kit's models settle them and the extraction names them otherwise.
+   The margin then reads 75.2 to 75.6 deg at the three corners.
+
 Control logic layout
 --------------------
 

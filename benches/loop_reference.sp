@@ -9,13 +9,15 @@ iinput 0 sum dc {level}
 
 
 .control
-* at each trim code, start at 10 uA from its own guess, then step the input to 10 nA by alter
-* Without a reset the 10 nA operating point starts from the one at 10 uA.
+* start at trim 000 and 10 uA from its own guess, then walk the trim code and the input by alter
+* Each operating point then starts from its neighbour's. A reset at each code started the extracted leg's
+* operating point from the guesses alone, which failed at slow at trim -4 and 10 uA.
+alterparam level = 10u
+alterparam trim_in = 0
+reset
+save v(vlog) v(vlog_core)
 foreach code 0 -4 3
-  alterparam level = 10u
-  alterparam trim_in = $code
-  reset
-  save v(vlog) v(vlog_core)
+  alter vtrim dc = $code
   foreach level 10u 10n
     alter iinput dc = $level
     ac dec 40 1k 100meg

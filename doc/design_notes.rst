@@ -503,6 +503,16 @@ Guesses on the kit's inner device nodes stopped the reference loop at slow
    devices now get no guess, because the kit's models settle them and the extraction names them otherwise.
    The margin then reads 75.2 to 75.6 deg at the three corners.
 
+The reference leg's capacitor fault latched at slow
+   With the capacitor on vlog (the whole circuit's planted fault) and only the leg extracted, the operating
+   point at slow latched, so that the loop gain read 2.4e-5 at 1 kHz and the phase margin could not be
+   measured, which is no catch. The loop testbench also started each trim code from the guesses alone, and a
+   milder change (one capacitor plate of five) left its operating point at slow, trim -4 and 10 uA on
+   ngspice's transient fallback. The testbench now walks the trim code and the input from one converged point,
+   which gives the same margins (75.2 to 75.6 deg). The leg's own configuration plants the capacitor drawn on
+   ref instead, past its resistor, which reads -2.5 to -1.2 deg at the three corners, and the capacitor on vlog
+   stays with the whole circuit, whose operating point does not latch (-65.2 to -64.6 deg).
+
 Control logic layout
 --------------------
 

@@ -8,27 +8,10 @@ XEH iref high ncas vss sg13_hv_nmos w=1u l=0.45u
 
 * Iref to 0.32 Iref, 25:8 fingers of 1 um, cascoded
 * The cascode holds the output at the diode's Vds; without it pg, 2 V higher, adds 1.5 to 2 % of gain.
-* Each side is drawn in parts of five and two fingers, interleaved, with dummies beside the cascodes.
-XNI1 nin nin vss vss sg13_hv_nmos w=5u l=20u ng=5
-XNI2 nin nin vss vss sg13_hv_nmos w=5u l=20u ng=5
-XNI3 nin nin vss vss sg13_hv_nmos w=5u l=20u ng=5
-XNI4 nin nin vss vss sg13_hv_nmos w=5u l=20u ng=5
-XNI5 nin nin vss vss sg13_hv_nmos w=5u l=20u ng=5
-XNO1 no nin vss vss sg13_hv_nmos w=2u l=20u ng=2
-XNO2 no nin vss vss sg13_hv_nmos w=2u l=20u ng=2
-XNO3 no nin vss vss sg13_hv_nmos w=2u l=20u ng=2
-XNO4 no nin vss vss sg13_hv_nmos w=2u l=20u ng=2
-XCI1 ncas ncas nin vss sg13_hv_nmos w=5u l=4u ng=5
-XCI2 ncas ncas nin vss sg13_hv_nmos w=5u l=4u ng=5
-XCI3 ncas ncas nin vss sg13_hv_nmos w=5u l=4u ng=5
-XCI4 ncas ncas nin vss sg13_hv_nmos w=5u l=4u ng=5
-XCI5 ncas ncas nin vss sg13_hv_nmos w=5u l=4u ng=5
-XCO1 pg ncas no vss sg13_hv_nmos w=2u l=4u ng=2
-XCO2 pg ncas no vss sg13_hv_nmos w=2u l=4u ng=2
-XCO3 pg ncas no vss sg13_hv_nmos w=2u l=4u ng=2
-XCO4 pg ncas no vss sg13_hv_nmos w=2u l=4u ng=2
-XDC0 vss vss vss vss sg13_hv_nmos w=1u l=4u
-XDC1 vss vss vss vss sg13_hv_nmos w=1u l=4u
+XNI nin nin vss vss sg13_hv_nmos w=25u l=20u ng=25
+XNO no nin vss vss sg13_hv_nmos w=8u l=20u ng=8
+XCI ncas ncas nin vss sg13_hv_nmos w=25u l=4u ng=25
+XCO pg ncas no vss sg13_hv_nmos w=8u l=4u ng=8
 
 * hold everything off outside test mode, minimum switches
 XND1 nin lowb nd vss sg13_hv_nmos w=1u l=0.45u
@@ -72,6 +55,8 @@ XR29 rx pg vdda vdda sg13_hv_pmos w=2u l=22.5u
 XR30 rx pg vdda vdda sg13_hv_pmos w=2u l=22.5u
 XR31 rx pg vdda vdda sg13_hv_pmos w=2u l=22.5u
 XSL pg lowb rx vdda sg13_hv_pmos w=1u l=0.45u
+XRD0 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
+XRD1 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
 
 * unit sources, binary groups of 1, 2, 4, 8 and 16
 XU0 g0 pg vdda vdda sg13_hv_pmos w=2u l=22.5u
@@ -105,44 +90,8 @@ XU27 g4 pg vdda vdda sg13_hv_pmos w=2u l=22.5u
 XU28 g4 pg vdda vdda sg13_hv_pmos w=2u l=22.5u
 XU29 g4 pg vdda vdda sg13_hv_pmos w=2u l=22.5u
 XU30 g4 pg vdda vdda sg13_hv_pmos w=2u l=22.5u
-
-* ring of dummies round the array of reference and output units
-XD0 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD1 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD2 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD3 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD4 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD5 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD6 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD7 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD8 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD9 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD10 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD11 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD12 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD13 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD14 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD15 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD16 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD17 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD18 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD19 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD20 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD21 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD22 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD23 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD24 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD25 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD26 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD27 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD28 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD29 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD30 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD31 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD32 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD33 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD34 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
-XD35 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
+XUD0 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
+XUD1 vdda vdda vdda vdda sg13_hv_pmos w=2u l=22.5u
 
 * steer each group to the output or the dump
 * Small switches, a few mV of drop at 5 uA with the gate at vss.
@@ -162,5 +111,14 @@ XSD4 vss b4 g4 vdda sg13_hv_pmos w=1u l=0.45u
 XT1 mid testb dac vdda sg13_hv_pmos w=1u l=0.45u
 XT2 sum testb mid vdda sg13_hv_pmos w=1u l=0.45u
 XTN mid testb vss vss sg13_hv_nmos w=1u l=0.45u
+
+* wire loads
+XCpg pg vss cparasitic c=8f
+XCrx rx vss cparasitic c=5f
+XCdac dac vss cparasitic c=5f
+XCsum sum vss cparasitic c=3f
+XCiref iref vss cparasitic c=3f
+XCg3 g3 vss cparasitic c=3f
+XCg4 g4 vss cparasitic c=3f
 
 .ends testdac

@@ -99,8 +99,8 @@ Electrical characteristics
 
 The corners are tt (typical models, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, worst-case passives and npn) and fast
 (ff, 3.6 V, 70 C, best-case passives and npn), with ``vddd`` at 1.2 V, 1.08 V and 1.32 V. Every row below comes
-from ``signoff run signoff/twilog.toml``, in which every analog block is simulated as extracted from its layout
-and the logic as the kit's standard cells. Min and max are the extremes over the corners, or over the 24 fixed-seed
+from ``signoff run signoff/twilog.toml``, in which the log core is simulated as extracted from its layout and
+every other block as its schematic. Min and max are the extremes over the corners, or over the 24 fixed-seed
 mismatch samples at tt. Typ is the tt value, or the mean of the samples. A row with a single value was run at one
 corner only.
 
@@ -132,18 +132,14 @@ and holds one row with that block extracted and every other block as its schemat
      - ``layout/outbuf.py``
      - 139.9k um²
      - flat-mode buffer phase margin at every corner (``loop_buffer_flat``)
-   * - Test DAC
-     - ``layout/testdac.py``
-     - 50.4k um²
-     - DNL of the 10 nA range over 8 samples at tt (``dac``)
    * - Level shifters
      - ``layout/lvlshift.py``
      - 47.0k um²
      - self-test through the shifters at tt (``selftest``)
 
 The areas are the bounding boxes that the block configurations' sign-off runs report. Together they come to about
-0.44 mm², more than the 0.35 mm² planned for the whole macro, because each net of a block has its own track and
-spine. The blocks are not yet assembled into one macro.
+0.39 mm², more than the 0.35 mm² planned for the whole macro, because each net of a block has its own track and
+spine. The test DAC is not drawn yet, and the blocks are not yet assembled into one macro.
 The control logic is placed and routed by the stock OpenROAD flow in a 100 um square (``flow``), with its 16 inputs
 on the west edge and its 21 outputs, one for each level shifter, on the east edge. Its layout carries filler cells
 but no metal fill, so the fill of the chip that places it must meet the density rules there.

@@ -513,6 +513,17 @@ The reference leg's capacitor fault latched at slow
    ref instead, past its resistor, which reads -2.5 to -1.2 deg at the three corners, and the capacitor on vlog
    stays with the whole circuit, whose operating point does not latch (-65.2 to -64.6 deg).
 
+Every block extracted stopped the whole circuit at slow
+   With every drawn block extracted in the whole circuit's configuration, the clean-clone run took 120 minutes.
+   At slow the block harness's operating points fell back to ngspice's transient one (``clamp`` and
+   ``law_trim`` ran past 30 minutes, ``trim`` read a 1377 mV step and ``ringing`` found vout - vcm at 1062 mV at
+   10 nA), ``flat_slope`` ran past 20 minutes at tt, and ``flat_slope_spread`` read 1.71 %. The same fallback
+   at slow remained with every block as its schematic, and it went away when the test DAC's schematic was
+   returned to its form before drawing, with the same guesses (``clamp`` at slow, three trim codes). The DNL
+   notes above describe that withdrawn drawing. The cause within the DAC's changes (its mirror in parts, the
+   ring of dummies and the loss of its wire loads) was not traced. The whole circuit's rows therefore simulate
+   only the log core as extracted, the DAC stays undrawn, and both are open items in ``signoff/pending``.
+
 Control logic layout
 --------------------
 

@@ -11,12 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results: written by tools/datasheet.py, do not edit by hand -->"
 END = "<!-- end of results -->"
 
-EXTRACTED = "extracted blocks"
+EXTRACTED = "extracted core"
 LOGIC = "RTL and gate netlist in Icarus"
 ROUTED = "routed layout in OpenSTA"
 CHECKED = "routed layout in OpenROAD"
-MODEL = "model against extracted blocks"
-BUFFER = "outbuf extracted alone"
+MODEL = "model against extracted core"
+BUFFER = "outbuf schematic alone"
 
 # row, parameter, condition, bench, source
 DATASHEET = [

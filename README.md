@@ -53,7 +53,7 @@ Both commands install the Python packages in `requirements.txt` first. You also 
 
 ## Results
 
-Every analog block is drawn in KLayout by its own script (`layout/NAME.py`) on one shared row module, and passes DRC, LVS and one dynamic row with that block extracted in its own configuration (`signoff/NAME.toml`, kind analog). Every whole-circuit row in `signoff/twilog.toml` simulates every drawn block as extracted, so only the logic (the kit's standard cells in the Yosys netlist) is simulated from its schematic. The table below holds every row of every sign-off configuration, the specification's and the project's own, as the sign-off run printed it. The datasheet (`doc/datasheet.rst`) gives the least, typical and greatest values.
+The log core, bias core, reference leg, output buffer and level shifters are each drawn in KLayout by their own script (`layout/NAME.py`) on one shared row module, and each passes DRC, LVS and one dynamic row with that block extracted in its own configuration (`signoff/NAME.toml`, kind analog). The whole-circuit rows in `signoff/twilog.toml` simulate the log core as extracted and every other block as its schematic, and the test DAC is not drawn yet (both are open items in `signoff/pending`). The table below holds every row of every sign-off configuration, the specification's and the project's own, as the sign-off run printed it. The datasheet (`doc/datasheet.rst`) gives the least, typical and greatest values.
 
 <!-- results: written by tools/datasheet.py, do not edit by hand -->
 

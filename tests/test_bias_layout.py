@@ -4,6 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+from gds_ports import port_edges
 
 GDS = Path("build/layout/bias.gds")
 SCHEMATIC = Path("cells/bias.spice")
@@ -13,18 +14,6 @@ EDGES = {"top": TRIM, "left": ["idac"], "right": ["vdda", "vss"],
          "bottom": ["iref", "iauxp", "iauxn", "ib1", "ib2", "ib3", "vcm", "vcmsense"]}
 # 20 npn13G2 in the circuit and 24 shorted dummies (the ring of the 3x6 array and two beside the vcm diodes)
 NPN_DRAWN = 44
-
-
-def port_edges(cell, layer):
-    """The edge nearest each port label"""
-    box = cell.dbbox()
-    edges = {}
-    for shape in cell.shapes(layer).each():
-        text = shape.dtext
-        distance = {"left": text.x - box.left, "right": box.right - text.x, "top": box.top - text.y,
-                    "bottom": text.y - box.bottom}
-        edges[text.string] = min(distance, key=distance.get)
-    return edges
 
 
 @pytest.fixture(scope="module")

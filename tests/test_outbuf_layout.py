@@ -3,6 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+from gds_ports import port_edges
 
 GDS = Path("build/layout/outbuf.gds")
 POLY_RES = (128, 0)
@@ -28,18 +29,6 @@ def wires_over_bodies(layout, cell):
     return {name: (region(layout, cell, layer) & bodies).area() for name, layer in WIRES.items()}
 
 
-def port_edges(layout, cell):
-    """The edge nearest each port label"""
-    box = cell.dbbox()
-    edges = {}
-    for shape in cell.shapes(layout.layer(*LABELS)).each():
-        text = shape.dtext
-        distance = {"left": text.x - box.left, "right": box.right - text.x, "top": box.top - text.y,
-                    "bottom": text.y - box.bottom}
-        edges[text.string] = min(distance, key=distance.get)
-    return edges
-
-
 @pytest.fixture(scope="module")
 def drawn():
     if not GDS.exists():
@@ -59,7 +48,7 @@ def test_no_wire_over_resistor_bodies(drawn):
 
 def test_ports_on_their_edges(drawn):
     layout, cell = drawn
-    edges = port_edges(layout, cell)
+    edges = port_edges(cell, layout.layer(*LABELS))
     for edge, ports in EDGES.items():
         print(f"outbuf: {edge} edge, {len(ports)} ports")
         for port in ports:
@@ -84,7 +73,7 @@ def test_port_edge_is_nearest():
     cell.shapes(layout.layer(1, 0)).insert(db.DBox(0, 0, 100, 50))
     cell.shapes(layout.layer(*LABELS)).insert(db.DText("east", 99, 10))
     cell.shapes(layout.layer(*LABELS)).insert(db.DText("north", 10, 49))
-    assert port_edges(layout, cell) == {"east": "right", "north": "top"}
+    assert port_edges(cell, layout.layer(*LABELS)) == {"east": "right", "north": "top"}
 
 
 def test_missing_layout_fails(tmp_path):

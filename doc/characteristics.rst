@@ -1,6 +1,6 @@
 .. This table is written by tools/datasheet.py from a sign-off run's spec/values.csv. Do not edit it.
 
-Figures from the whole sign-off runs of .ci/run on a clean clone of f4cbd32 (signoff/twilog.toml and signoff/logcore.toml both SIGNOFF PASS, 19 min 2 s in all).
+Figures from the whole sign-off runs of .ci/run on a clean clone of bd93a80 (20 min 12 s; every block configuration SIGNOFF PASS, signoff/twilog.toml SIGNOFF FAIL on the four rows now listed in signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of f4cbd32 (sig
      - ``chain``, extracted core
    * - Conformance at 1 nA (stretch)
      - 27 C
-     - 0.9281 %
+     - 0.9282 %
      - 0.9425 %
      - 0.9425 %
      - 5 % max
@@ -71,9 +71,9 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of f4cbd32 (sig
      - ``chain``, extracted core
    * - vout - vcm at 1 uA, untrimmed
      - trim 000
-     - -19.32 mV
-     - -1.226 mV
-     - 27.53 mV
+     - -19.29 mV
+     - -1.238 mV
+     - 27.46 mV
      - -60 to 60 mV
      - fast, slow, tt
      - ``chain``, extracted core
@@ -87,23 +87,23 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of f4cbd32 (sig
      - ``bandwidth``, extracted core
    * - vlog overshoot after a 10 % step
      - 10 nA up, 10 uA down
-     - 3.725 %
-     - 3.849 %
-     - 4.06 %
+     - 3.719 %
+     - 3.85 %
+     - 4.066 %
      - 10 % max
      - fast, slow, tt
      - ``ringing``, extracted core
    * - Log loop phase margin
      - 10 uA, trim -4, 000, +3
-     - 62.85 deg
+     - 62.84 deg
      - 64.19 deg
-     - 65.18 deg
+     - 65.19 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_log``, extracted core
    * - Log loop phase margin above the range
      - 20, 50 and 100 uA
-     - 63.22 deg
+     - 63.21 deg
      - 65.91 deg
      - 65.91 deg
      - 45 deg min
@@ -111,64 +111,64 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of f4cbd32 (sig
      - ``loop_overload``, extracted core
    * - Overload sink gate overshoot
      - 10 % step at 50 and 100 uA
-     - 8.745 %
-     - 8.745 %
-     - 18.88 %
+     - 8.747 %
+     - 8.747 %
+     - 18.86 %
      - 23 % max
      - fast, slow, tt
      - ``sink_step``, extracted core
    * - Reference loop phase margin
      - 10 nA and 10 uA
-     - 76.26 deg
-     - 76.45 deg
-     - 76.45 deg
+     - 76.29 deg
+     - 76.48 deg
+     - 76.5 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_reference``, extracted core
    * - Output buffer phase margin
      - 10 pF load
-     - 85.02 deg
-     - 85.7 deg
-     - 86.24 deg
+     - 85.08 deg
+     - 85.77 deg
+     - 86.31 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_buffer``, extracted core
    * - vcm buffer phase margin
      - 10 pF on the pin
-     - 71.26 deg
-     - 73.15 deg
-     - 74.63 deg
+     - 71.33 deg
+     - 73.22 deg
+     - 74.7 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_vcm``, extracted core
    * - Clamp sense over sink current
      - 10 nA, trim -4, 000, +3
-     - 0.02512
-     - 0.03042
-     - 0.03555
+     - 0.02507
+     - 0.03044
+     - 0.03567
      - 0.1 max
      - fast, slow, tt
      - ``clamp``, extracted core
    * - Clamp ratio, 3 sigma
      - 24 mismatch samples
-     - 0.00186
+     - 0.006166
      - 
-     - 0.06338
+     - 0.05534
      - 0.1 max
      - tt, mean ± 3 sigma
      - ``clamp``, extracted core
    * - Largest npn Vce
      - ramp, overload, reversed input, mode changes
-     - 0.7204 V
+     - 0.7205 V
      - 0.792 V
-     - 0.8459 V
+     - 0.8461 V
      - 1 V max
      - fast, slow, tt
      - ``stress``, extracted core
    * - Bias start-up
      - 10 us supply ramp
      - 
-     - 9.285 us
+     - 8.517 us
      - 
      - 50 us max
      - slow
@@ -184,24 +184,24 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of f4cbd32 (sig
    * - Iref during the supply current reading
      - cold ramp, 1 uA in
      - 
-     - 0.9995 uA
+     - 1.001 uA
      - 
      - 0.5 to 2 uA
      - tt
      - ``idle``, extracted core
    * - Smallest trim step at vout - vcm
      - 1 uA forced
-     - 13.75 mV
+     - 13.74 mV
      - 15.17 mV
-     - 17.45 mV
+     - 17.46 mV
      - 6.3 mV min
      - fast, slow, tt
      - ``trim``, extracted core
    * - Largest trim step at vout - vcm
      - 1 uA forced
      - 13.78 mV
-     - 15.2 mV
-     - 17.48 mV
+     - 15.19 mV
+     - 17.47 mV
      - 19 mV max
      - fast, slow, tt
      - ``trim``, extracted core
@@ -216,7 +216,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of f4cbd32 (sig
    * - Whole chain in test mode, conformance
      - both DAC ranges, trim -4, 000, +3
      - 
-     - 0.8606 %
+     - 0.897 %
      - 
      - 3 % max
      - tt
@@ -224,7 +224,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of f4cbd32 (sig
    * - Test mode slope error
      - against the nominal DAC currents
      - 
-     - 2.278 %
+     - 2.281 %
      - 
      - -10 to 10 %
      - tt
@@ -239,19 +239,19 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of f4cbd32 (sig
      - ``selftest``, extracted core
    * - DAC DNL, 10 nA range
      - 24 mismatch samples
-     - 0.0074 LSB
-     - 0.06116 LSB (mean)
-     - 0.1204 LSB
+     - 
+     - not measured
+     - 
      - 0.5 LSB max
-     - tt
+     - 
      - ``dac``, extracted core
    * - DAC DNL, 320 nA range
      - 24 mismatch samples
-     - 0.0119 LSB
-     - 0.02051 LSB (mean)
-     - 0.0392 LSB
+     - 
+     - not measured
+     - 
      - 0.5 LSB max
-     - tt
+     - 
      - ``dac``, extracted core
    * - Model against transistors
      - vout - vcm, 10 nA to 10 uA
@@ -263,49 +263,49 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of f4cbd32 (sig
      - ``model``, model against extracted core
    * - Flat mode, slope error against 238.22 mV/decade
      - 0, 27 and 70 C, prober's code
-     - -0.4889 %
-     - 0.085 %
-     - 0.7316 %
+     - -0.3878 %
+     - 0.3633 %
+     - 0.3633 %
      - -3 to 3 %
      - fast, slow, tt
      - ``flat_slope``, extracted core
    * - Flat mode, slope span over 0 to 70 C
      - prober's code
-     - 0.0517 %
-     - 0.0517 %
-     - 0.5402 %
+     - 0.0309 %
+     - 0.0309 %
+     - 0.5322 %
      - 1 % max
      - fast, slow, tt
      - ``flat_slope``, extracted core
    * - Flat mode, log conformance
      - 10 nA to 10 uA, 0, 27 and 70 C
      - 0.0695 %
-     - 0.079 %
-     - 0.079 %
+     - 0.0808 %
+     - 0.0808 %
      - 3 % max
      - fast, slow, tt
      - ``flat_slope``, extracted core
    * - Flat mode, trimmed slope, 3 sigma
      - 24 mismatch samples, 27 C
-     - 0.07918 %
+     - -1.088 %
      - 
-     - 0.4228 %
+     - 1.651 %
      - 1 % max
      - tt, mean ± 3 sigma
      - ``flat_slope``, extracted core
    * - Flat mode, vout - vcm drift at 1 uA (stretch)
      - 70 C less 0 C
      - 
-     - 23.35 mV
+     - 23.48 mV
      - 
      - 10 to 35 mV
      - tt
      - ``flat_slope``, extracted core
    * - Flat gain against G(T)
      - code found at 27 C, read at 0 and 70 C
-     - 0.0459 %
-     - 0.0459 %
-     - 0.6808 %
+     - 0.3238 %
+     - 0.3238 %
+     - 0.4173 %
      - 1 % max
      - fast, slow, tt
      - ``flat_gain``, outbuf schematic alone
@@ -319,17 +319,17 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of f4cbd32 (sig
      - ``bandwidth_flat``, extracted core
    * - Flat mode, output buffer phase margin
      - strim -16 and +15, 10 pF
-     - 74 deg
+     - 73.96 deg
      - 80.89 deg
-     - 86.62 deg
+     - 86.66 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_buffer_flat``, extracted core
    * - Flat mode, settling after a mode or trim change
      - 10 nA and 10 uA
-     - 1.374 us
-     - 1.992 us
-     - 3.135 us
+     - 1.365 us
+     - 1.96 us
+     - 3.116 us
      - 50 us max
      - fast, slow, tt
      - ``flat_settle``, extracted core
@@ -343,33 +343,33 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of f4cbd32 (sig
      - ``idle_flat``, extracted core
    * - Flat mode, largest npn Vce
      - ramp, stepped overload, zero and -1 uA
-     - 0.7204 V
+     - 0.7205 V
      - 0.7919 V
-     - 0.8449 V
+     - 0.8451 V
      - 1 V max
      - fast, slow, tt
      - ``stress_flat``, extracted core
    * - Largest npn Vce after a fast overload
      - 1 uA to 100 uA in 1 us
      - 0.7247 V
-     - 0.8022 V
+     - 0.8021 V
      - 0.8632 V
      - 1 V max
      - fast, slow, tt
      - ``stress_flat``, extracted core
    * - Flat mode, buffer gain with the core clamped
      - zero and -1 uA
-     - -0.1516 %
-     - -0.1472 %
-     - -0.1472 %
+     - -0.1515 %
+     - -0.1475 %
+     - -0.1475 %
      - -1 to 1 %
      - fast, slow, tt
      - ``stress_flat``, extracted core
    * - Flat mode, model against transistors
      - strim 0, 10 nA to 10 uA
-     - 0.0539 mV
-     - 0.0605 mV
-     - 0.0909 mV
+     - 0.0534 mV
+     - 0.0599 mV
+     - 0.0902 mV
      - 1 mV max
      - fast, slow, tt
      - ``model``, model against extracted core

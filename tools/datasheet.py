@@ -176,7 +176,8 @@ def markdown_table(rows, values, run):
     ]
     for name, row in rows.items():
         bench = row["figure"].split(".")[0]
-        source = next((entry[4] for entry in DATASHEET if entry[0] == name), EXTRACTED)
+        own = f"extracted {row['cell']}, other blocks as schematics" if row.get("cell") else EXTRACTED
+        source = next((entry[4] for entry in DATASHEET if entry[0] == name), own)
         if name not in values:
             worst, where = "not measured", ""
         else:

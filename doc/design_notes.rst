@@ -489,9 +489,10 @@ Device probes read zero in drawn blocks
    The extraction renumbers a block's MOS, so the probes of the bias core's Iref device (``startup``, ``idle``,
    ``idle_flat``) and of the DAC's T-switch (``dac``) would read zero. Iref is now read across the PTAT string's
    fixed head piece against a copy of that piece in the testbench (0.8283 uA against 0.8262 uA from the device
-   at slow, the difference being Q2's base current), and the DAC's output as the difference of its own supply
-   currents, with its vdda and vss brought out through zero-volt sources in the testbench's copy of the top level
-   (within 0.14 pA a code of the old probe on the schematic).
+   at slow, the difference being Q2's base current). The withdrawn DAC drawing read the DAC's output as the
+   difference of its own supply currents, with its vdda and vss brought out through zero-volt sources in the
+   testbench's copy of the top level (within 0.14 pA a code of the old probe on the schematic). With the DAC
+   undrawn, ``dac`` reads its T-switch again, and prints the leakage into sum with test mode off.
 
 Guesses on the kit's inner device nodes stopped the reference loop at slow
    With every drawn block's inner nets guessed under both names, ``loop_reference`` at slow in the reference

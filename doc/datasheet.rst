@@ -344,8 +344,11 @@ resistor model (``doc/flat_process.rst``).
 Overload and reversed input
 ---------------------------
 
-Above the range, up to 100 uA, the log loop keeps at least 63 deg of phase margin (``loop_overload``), and the
-output is back within 3 % of its 10 nA value 116 us to 120 us after the input returns there (``stress``, clean-clone sign-off run of 106e0ad).
+Above the range, up to 100 uA, the log loop keeps at least 63 deg of phase margin (``loop_overload``). When the
+input comes back from 100 uA through 20 uA and 10 uA, 50 us each, to 10 nA, the output is back within 3 % of its
+10 nA value 116 us to 120 us after the input reaches 10 nA (``stress``, clean-clone sign-off run of 106e0ad). A
+direct fall from 100 uA to 10 nA trips the emitter clamp and was not back within 3 % inside 120 us at slow, so the
+output then recovers as after a reversed input (below).
 A step from 1 uA straight to 100 uA in 1 us is taken first by a fast path in the core, which sinks current from
 the emitter node while the input pin rises above ``vcm``, until the loop and the overload sink catch up. Q1's
 collector-emitter voltage then peaks at 0.863 V at slow, 0.802 V at tt and 0.725 V at fast, against the 1.4 V
@@ -365,10 +368,12 @@ and 320 nA with ``range`` = 1, and ``vout`` appears at ``vtest``. The DAC's refe
 readings check the law, the slope and the conformance whatever the resistor spread, but they cannot see the
 intercept. On the prober:
 
-1. Enter test mode and read ``vtest - vcm`` at several codes of both ranges, for example 1, 3, 10 and 31. Allow
-   50 us a code on the 320 nA range and up to 350 us at code 1 of the 10 nA range. Fit the readings against the
-   log of the nominal DAC current and check the slope and the conformance. At tt the slope read this way was
-   within 2.3 % of 4 kT/q ln10 and the conformance 0.80 % (``selftest``).
+1. Enter test mode and read ``vtest - vcm`` at several codes of both ranges, for example 1, 3, 10 and 31, first
+   the 320 nA range from code 31 down and then the 10 nA range. Allow 50 us a code on the 320 nA range and up to
+   350 us at code 1 of the 10 nA range. After a change from the 10 nA range to the 320 nA range at a low code,
+   50 us was not enough for the reading to settle. Fit the readings against the log of the nominal DAC current
+   and check the slope and the conformance. At tt, read in this order, the slope was within 2.3 % of
+   4 kT/q ln10 and the conformance 0.80 % (``selftest``).
 2. Leave test mode, force 1 uA into ``iin`` and step ``trim`` through its eight codes. Keep the code that brings
    ``vout`` closest to ``vcm``.
 

@@ -1,10 +1,10 @@
 Twilog stress testbench
 .include benches/dut.inc
 
-* supplies, first vdda with vddd 200 us late, then vddd with vdda 100 us late
-.param vdda_delay=0 vddd_delay=200u
-vsupply vdda 0 pwl(0 0 {vdda_delay + 1n} 0 {vdda_delay + 10u} {vdd})
-vlogic vddd 0 pwl(0 0 {vddd_delay + 1n} 0 {vddd_delay + 10u} {vddd})
+* supplies, first vdda with vddd 200 us late, then vddd with vdda 100 us late, then both slowly together
+.param vdda_delay=0 vddd_delay=200u ramp=10u
+vsupply vdda 0 pwl(0 0 {vdda_delay + 1n} 0 {vdda_delay + ramp} {vdd})
+vlogic vddd 0 pwl(0 0 {vddd_delay + 1n} 0 {vddd_delay + ramp} {vddd})
 
 * mode changes at the end: DAC full scale in test mode, then trim +3, -4 and 000
 vwave_test w_test 0 pwl(0 0 1900u 0 1900.001u 1 2000u 1 2000.001u 0)
@@ -44,5 +44,20 @@ let vce_bias2 = v(xdut.xbias.q2c) - v(xdut.xbias.q2e)
 let vce_vcm2 = v(xdut.xbias.vcm_raw) - v(xdut.xbias.qvm)
 let vce_vcm1 = v(xdut.xbias.qvm)
 wrdata stress_vddd_first.txt v(vout) vce_q1 vce_q2 vce_bias1 vce_bias2 vce_vcm2 vce_vcm1 v(vtest)
+destroy
+
+* cold start, both supplies over 500 us with 10 uA at the input throughout, as from a lit photodiode
+alterparam vdda_delay = 0
+alterparam ramp = 500u
+reset
+alter @iinput[pwl] = [ 0 10u 1 10u ]
+tran 1u 800u uic
+let vce_q1 = v(iin) - v(xdut.xcore.ve)
+let vce_q2 = v(xdut.ref) - v(xdut.xcore.ve)
+let vce_bias1 = v(xdut.xbias.q1c)
+let vce_bias2 = v(xdut.xbias.q2c) - v(xdut.xbias.q2e)
+let vce_vcm2 = v(xdut.xbias.vcm_raw) - v(xdut.xbias.qvm)
+let vce_vcm1 = v(xdut.xbias.qvm)
+wrdata stress_cold.txt v(vout) vce_q1 vce_q2 vce_bias1 vce_bias2 vce_vcm2 vce_vcm1 v(vtest)
 .endc
 .end

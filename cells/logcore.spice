@@ -145,4 +145,39 @@ xmhn holdb cmp vss vss sg13_hv_nmos w=20u l=0.5u
 xmhp holdb vss vdda vdda sg13_hv_pmos w=0.3u l=20u
 * Its on-resistance near 100 kOhm leaves A1 a millivolt of error at 10 nA, enough to leave the clamp quickly.
 xmh sum holdb vcm vcm sg13_hv_pmos w=0.5u l=4u
+* power-up hold
+* Until the bias core runs and vdda clears 2 Vbe plus a PMOS Vsg, nothing else sinks the sensor current, and
+* the pin rose a junction above vdda while ve sat low. The hold takes sum to ground until the core runs and
+* ties it to ve after that, so no npn sees more than its Vbe, and lets go some 20 us after the supply is ready.
+* supply detector, 2 Vbe at 1 uA as the op-amps' highest input against vdda less a Vsg
+xmra rref ib vdda vdda sg13_hv_pmos w=2u l=1u
+xqda rref rref rmid vss npn13G2 Nx=1 selft=0
+xqdb rmid rmid vss vss npn13G2 Nx=1 selft=0
+* 6 uA from the op-amps' bias, 3.4 uA at trim -4, against a 1.3 uA leak, so ready rises near vdda = 2 Vbe + 0.9 V
+xmrt rtail ib vdda vdda sg13_hv_pmos w=12u l=1u ng=2
+xmrd ready rref rtail vdda sg13_hv_pmos w=2u l=2u
+* leak in two halves, so that no part of either channel lies over 20 um from a tie
+xmrla ready vdda rleak vss sg13_hv_nmos w=0.5u l=40u
+xmrlb rleak vdda vss vss sg13_hv_nmos w=0.5u l=40u
+* release, 0.1 uA takes 1.35 pF from vdda to ground in about 40 us
+* The capacitor's bottom plate is on vdda, so notready follows the supply up before any device conducts.
+xmip notready ready vdda vdda sg13_hv_pmos w=1u l=1u
+xmin notready ready rdelay vss sg13_hv_nmos w=1u l=1u
+xmid rdelay iauxp vss vss sg13_hv_nmos w=0.5u l=20u
+xcn notready vdda cap_cmim w=30u l=30u
+* core detector, high until Iaux flows
+* The pull-up passes 0.15 uA to 0.84 uA over the corners, and the wide sink holds nocore a few mV above ground.
+xmcpa nocore vss rcore vdda sg13_hv_pmos w=0.3u l=20u
+xmcpb rcore vss vdda vdda sg13_hv_pmos w=0.3u l=20u
+xmcn nocore iauxp vss vss sg13_hv_nmos w=4u l=1u
+* switches
+* Mps holds sum under 1.2 V while vdda is still below an NMOS threshold. Mnv takes sum to ground until Iaux
+* flows, so that ve never falls below a charged sum. Mns then carries the input to ve and the clamp.
+xmps sum ready vss vdda sg13_hv_pmos w=2u l=0.5u
+xmns sum notready ve vss sg13_hv_nmos w=20u l=1u ng=2
+xmnv sum nocore vss vss sg13_hv_nmos w=2u l=1u
+* ref at vcm, so that the reference loop's capacitor is charged when the hold lets go
+xmpr ref ready vcm vdda sg13_hv_pmos w=0.5u l=4u
+* fast overload path off while the hold acts, because it tripped on sum as sum rose to vcm at 10 nA
+xmfo fgate notready vss vss sg13_hv_nmos w=1u l=1u
 .ends logcore

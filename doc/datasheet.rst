@@ -89,10 +89,14 @@ Power-up
 The supplies can come up in either order. While ``vddd`` is absent, the level shifters hold the safe state: test
 mode off, the DAC off, trim 000, the plain slope mode and slope trim 00000. They release once ``vddd`` passes 0.55 V to 0.72 V (``lvlshift_tran``).
 
-The bias core starts within 10 us of a 10 us ramp of ``vdda`` (``startup``). The output then needs the log loop
-to settle, which is slowest at low current. With 10 nA at the input the output was within 3 %, input-referred, of
-its final value 360 us after the start of the ramp at tt, 377 us at the slow corner and 361 us at the fast corner
-(``chain``, extracted core). Allow 500 us before the first conversion.
+The bias core starts within 10 us of a 10 us ramp of ``vdda`` (``startup``). Until the core runs and ``vdda`` has
+passed about 2.35 V at slow (2 Vbe plus a PMOS Vsg, less at the fast corner), the log core holds its input: the
+input pin is taken to ground before the core runs and tied to the transdiodes' emitters after that, so that a
+sensor current present during the ramp, as from a lit photodiode, leaves every npn near its Vbe. The hold lets go
+some 20 us after the supply is ready. The output then needs the log loop to settle, which is slowest at low
+current. With 10 nA at the input and a 10 us ramp, the output was within 3 %, input-referred, of its final value
+378 us after the start of the ramp at tt, 392 us at the slow corner and 375 us at the fast corner (``chain``,
+extracted core, ``signoff sim signoff/twilog.toml chain``). Allow 500 us after ``vdda`` has passed 2.5 V before the first conversion.
 
 Electrical characteristics
 --------------------------

@@ -421,6 +421,79 @@ A comparator on sum takes the first microsecond of the step
    core it reads 15.01 % against 14.85 % without the path, 15.00 % with only Mfast left out and 14.86 % with
    only Mfast's drain on ve.
 
+A slow supply ramp with sensor current overstressed Q1
+   The start-up, stress and Vce testbenches ramped vdda in 10 us with 10 nA or 1 uA at the input, so a slower
+   ramp with a larger sensor current was never simulated. With vdda ramped over 500 us at slow and 10 uA at the
+   input from the start, Q1's Vce peaked at 1.91 V and Q2's at 1.21 V (``signoff sim`` of a ramp deck, extracted
+   core). Until the bias core starts, near vdda = 1.7 V, A1 and the overload paths are unbiased and nothing
+   sinks the sensor current, so it charged the input pin to about 0.45 V above vdda through the junctions there
+   while ve sat near 0.5 V. Once the core started, A1's and A2's inputs at vcm were outside their common-mode
+   range until vdda reached about 2.2 V, vcm overshot to 1.8 V, and A1 pulled ve down while the pin was still
+   at 2.7 V. A 10 us ramp starts the core before the pin has charged far, which is why the old testbenches
+   passed.
+
+A power-up hold keeps every npn near its Vbe
+   The core now holds its input until the supply is ready. A detector compares vdda against 2 Vbe at 1 uA plus
+   a PMOS Vsg and sets ``ready`` near vdda = 2.35 V at slow, at every trim code. A second detector reports
+   ``nocore`` until Iaux flows. Before the core runs, an NMOS takes sum to ground, and a PMOS holds the pin
+   under about 1.2 V while vdda is still below an NMOS threshold. Once the core runs, a wide NMOS ties sum to
+   ve while ``notready`` is high, so that the input current reaches the clamp through RE and Q1's Vce stays
+   near zero, and a weak PMOS keeps ref at vcm, so that the reference loop's capacitor is charged when the hold
+   lets go. After ``ready`` rises, 0.1 uA takes ``notready`` from vdda to ground over about 40 us, and the sum
+   switch opens some 10 us to 20 us into that fall. The fast overload path is held off by the same signal.
+   Each attempt below was a ramp deck at slow on the schematic core, with vdda over 500 us and 10 uA at the
+   input unless the row says otherwise, and the largest Vce of Q1 and Q2.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Hold
+        - Largest Vce
+        - Result
+      * - PMOS shunts from sum and ref to ground, released by a detector whose gate sits on vcm
+        - Q1 0.993 V
+        - vcm is low while the core starts, so the hold let go at vdda = 1.77 V
+      * - the detector's gate on 2 Vbe, sum and ref to ground until 20 us after ready
+        - Q1 0.805 V, Q2 0.813 V
+        - ref rose slowly on Iref after the release while vlog sat at ground, and Q2's base-emitter junction
+          was reversed by 1.40 V against its 1.0 V BVebo
+      * - sum tied to ve, ve to ground until the core runs, no hold on ref
+        - Q1 0.969 V, Q2 1.003 V
+        - ve fell before the sum switch conducted, at vdda = 0.84 V, and ref rose to 1.98 V with A2 out of range
+      * - sum to ground through one NMOS until the core runs, sum tied to ve, ref held at vcm
+        - Q1 0.715 V, Q2 0.717 V
+        - that NMOS leaked 6.5 pA out of sum at fast with its gate 50 mV above ground
+      * - the same with an NMOS stack to ground
+        - Q1 0.715 V, Q2 0.716 V
+        - 10 nA with a 100 us ramp stopped advancing after the release, with sum, ve and a1out oscillating
+          while the switch opened slowly and the fast path tripping on sum; the stack's middle node floated
+          in the operating point, which failed in ``law`` at fast and 27 C on the extracted core
+      * - a sharp release from two inverters, the fast path held off for some microseconds more
+        - Q1 0.876 V at 10 uA, 0.925 V at 1 uA with a 1 ms ramp
+        - 10 nA with ramps of 300 us and 1 ms, 100 nA with ramps of 500 us to 2 ms and 10 nA at tt with a
+          10 us ramp did not finish: the loop rang with the clamp once the fast path was free
+      * - the same with the fast path also held off while the clamp acts
+        - none
+        - the 100 nA cases and 10 nA with 300 us and 500 us ramps did not finish
+      * - the slow release, a release capacitor of a quarter the size
+        - Q1 0.793 V
+        - 10 nA with a 100 us ramp, 100 nA with a 50 us ramp and 10 nA at fast with a 10 us ramp did not finish
+      * - the slow release with the 1.35 pF capacitor (kept)
+        - Q1 0.793 V, Q2 0.849 V
+        - 10 nA with ramps of 150 us and 200 us at slow did not finish
+
+   Every case that did not finish stopped advancing in the same way. As sum reaches vcm after the release,
+   A1 leaves saturation and the clamp lets go, and the loop, the clamp and the reference loop ring together
+   (vlog swung by 0.9 V), so that ngspice takes steps of nanoseconds. The largest Vce up to the point where
+   each run was stopped was under 0.87 V. The cause of the ringing is not found, so the cases stay an open
+   item (``powerup_low_current``).
+
+   With the kept hold, the ramp deck gave these largest figures (schematic core): Q1 0.793 V (slow, 10 us ramp,
+   10 uA), Q2 0.849 V (slow, 50 us ramp, 10 nA, as the core starts), every other npn at or below 0.763 V, and no
+   base-emitter junction reversed by more than 0.66 V. The ramps run were 10 us and 1 ms at tt, slow and fast
+   with 10 nA, 1 uA and 10 uA, and at slow also 20 us to 500 us with 10 nA and 10 uA. The hold costs about
+   4 uA of supply current at tt.
+
 Shorted npn dummies stopped the extracted core at fast
    The drawn transdiode row has an npn dummy at each end with every terminal on vss. LVS drops them, but in the
    extracted netlist they stopped every operating point at the fast corner. ``make extracted`` drops them from

@@ -82,11 +82,30 @@ DEVICES = {
     "xcc": ("cmim", {"w": "57.7u", "l": "57.7u"}, "comp a1out"),
     "xcd": ("cmim", {"w": "10u", "l": "10u"}, "cmp vss"),
     **{f"xcs{n}": ("cmim", {"w": "57.7u", "l": "57.7u"}, "sinkgate vss") for n in range(1, 4)},
+    "xqda": ("npn13G2", NPN, "rref rref rmid"),
+    "xqdb": ("npn13G2", NPN, "rmid rmid vss"),
+    "xmra": ("pmosHV", {"w": "2u", "l": "1u", "ng": 1}, "rref ib vdda"),
+    "xmrt": ("pmosHV", {"w": "12u", "l": "1u", "ng": 2}, "rtail ib vdda"),
+    "xmrd": ("pmosHV", {"w": "2u", "l": "2u", "ng": 1}, "ready rref rtail"),
+    "xmrla": ("nmosHV", {"w": "0.5u", "l": "40u", "ng": 1}, "ready vdda rleak"),
+    "xmrlb": ("nmosHV", {"w": "0.5u", "l": "40u", "ng": 1}, "rleak vdda vss"),
+    "xmip": ("pmosHV", {"w": "1u", "l": "1u", "ng": 1}, "notready ready vdda"),
+    "xmin": ("nmosHV", {"w": "1u", "l": "1u", "ng": 1}, "notready ready rdelay"),
+    "xmid": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "rdelay iauxp vss"),
+    "xcn": ("cmim", {"w": "30u", "l": "30u"}, "notready vdda"),
+    "xmcpa": ("pmosHV", {"w": "0.3u", "l": "20u", "ng": 1}, "nocore vss rcore"),
+    "xmcpb": ("pmosHV", {"w": "0.3u", "l": "20u", "ng": 1}, "rcore vss vdda"),
+    "xmcn": ("nmosHV", {"w": "4u", "l": "1u", "ng": 1}, "nocore iauxp vss"),
+    "xmps": ("pmosHV", {"w": "2u", "l": "0.5u", "ng": 1}, "sum ready vss"),
+    "xmns": ("nmosHV", {"w": "20u", "l": "1u", "ng": 2}, "sum notready ve"),
+    "xmnv": ("nmosHV", {"w": "2u", "l": "1u", "ng": 1}, "sum nocore vss"),
+    "xmpr": ("pmosHV", {"w": "0.5u", "l": "4u", "ng": 1}, "ref ready vcm"),
+    "xmfo": ("nmosHV", {"w": "1u", "l": "1u", "ng": 1}, "fgate notready vss"),
 }
 
 # list the rows, bottom up
 ROWS = [
-    "ptap 1 dq1 " + " ".join(TRANSDIODES) + " dq2 1 xqra xqrb 1 ptap",
+    "ptap 1 dq1 " + " ".join(TRANSDIODES) + " dq2 1 xqra xqrb 1 xqda xqdb 1 ptap",
     "ptap 1 xm3 xm4 1 ptap 1 xm6 1 ptap 1 xmov xmo 1 ptap 1 xmfd xmfast 1 ptap 1 xmfth 1 ptap 1 xmg 1 ptap 1 xms xmi xmhn 1 ptap | "
     "ntap:xclamp 1 xmr 1 ntap:xclamp | ntap:vs 1 xmc 1 ntap:vs | ntap:ftail 1 dmf1 xmfba xmfa xmfbb dmf2 1 ntap:ftail",
     "ntap:tail 1 dm1 xm1a xm2a xm2b xm1b dm2 1 ntap:tail | ntap:vdda 1 xmb xm5 1 ntap:vdda 1 xmft 1 ntap:vdda 1 xm7a 1 ntap:vdda 1 xm7b 1 ntap:vdda "
@@ -99,6 +118,9 @@ ROWS = [
     "ptap 1 xmrep 1 ptap 1 xmkd 1 ptap 1 xmln 1 ptap 1 xmrel xmlim 1 ptap 1 xmtrip 1 ptap 1 xmtl 1 ptap 1 xmsink 1 ptap | ntap:vdda 1 xmpd xmpm 1 ntap:vdda 1 xmlp 1 ntap:vdda | "
     "ntap:vcm 1 xmsat 1 ntap:vcm",
     "xcs1 xcs2 xcs3",
+    "ptap 1 xmrla 1 ptap 1 xmrlb 1 ptap 1 xmin xmid 1 ptap 1 xmfo 1 ptap 1 xmcn 1 ptap 1 xmns 1 ptap 1 xmnv 1 ptap",
+    "ntap:vdda 1 xmra xmrt xmrd 1 ntap:vdda 1 xmip 1 ntap:vdda 1 xmcpa 1 ntap:vdda 1 xmcpb 1 ntap:vdda 1 xmps xmpr 1 ntap:vdda | "
+    "xcn",
 ]
 
 draw("logcore", DEVICES, ROWS, PORTS)

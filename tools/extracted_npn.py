@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 # npn13G2 devices that each block's extraction must hold, shorted dummies not counted
-EXPECTED = {"logcore": 18, "bias": 20}
+EXPECTED = {"logcore": 20, "bias": 20}
 
 
 def convert(text):

@@ -16,14 +16,16 @@ RECOVERIES = {"overload": (551e-6, 900e-6), "zero": (1001e-6, 1300e-6), "negativ
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 late = measure.read_table(run / "stress_vddd_late.txt", 9)
 first = measure.read_table(run / "stress_vddd_first.txt", 9)
+cold = measure.read_table(run / "stress_cold.txt", 9)
 
-# largest Vce of every npn over both supply orders
+# largest Vce of every npn over both supply orders and the slow cold start
 worst = -np.inf
 for index, name in enumerate(DEVICES, start=2):
-    peak = max(late[:, index].max(), first[:, index].max())
+    peak = max(late[:, index].max(), first[:, index].max(), cold[:, index].max())
     print(f"stress: {name}: largest Vce {peak:.3f} V", flush=True)
     worst = max(worst, peak)
 print(f"vce_max_v = {worst:.4f}")
+print(f"stress: largest Vce in the 500 us cold start with 10 uA, {cold[:, 2:8].max():.3f} V", flush=True)
 
 # recovery to within 3 % of the settled 10 nA output, with the ideal slope at this temperature
 time, vout = late[:, 0], late[:, 1]

@@ -1,6 +1,6 @@
 .. This table is written by tools/datasheet.py from a sign-off run's spec/values.csv. Do not edit it.
 
-Figures from the whole sign-off runs of .ci/run on a clean clone of bd93a80 (20 min 12 s; every block configuration SIGNOFF PASS, signoff/twilog.toml SIGNOFF FAIL on the four rows now listed in signoff/pending).
+Figures from the whole sign-off runs of .ci/run on a clean clone of 5fb7e96 (25 min 50 s; every block configuration SIGNOFF PASS, signoff/twilog.toml SIGNOFF FAIL on flat_slope_spread, which stays in signoff/pending, and on the pending rows of dnl_low, dnl_high and intercept_spread, which were met and are now removed).
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of bd93a80 (20 
      - Testbench, netlist
    * - Log conformance, input-referred
      - 10 nA to 10 uA, trim 000
-     - 0.0476 %
+     - 0.046 %
      - 0.0751 %
      - 0.1036 %
      - 3 % max
@@ -32,40 +32,40 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of bd93a80 (20 
    * - Slope error at the part's temperature
      - 0, 27 and 70 C corners
      - 1.883 %
-     - 2.334 %
-     - 3.064 %
+     - 2.335 %
+     - 3.065 %
      - -10 to 10 %
      - fast, slow, tt
      - ``chain``, extracted core
    * - Conformance at 1 nA (stretch)
      - 27 C
-     - 0.9282 %
-     - 0.9425 %
-     - 0.9425 %
+     - 0.9286 %
+     - 0.9436 %
+     - 0.9436 %
      - 5 % max
      - fast, slow, tt
      - ``law``, extracted core
    * - Log conformance at trim -4
      - 10 nA to 10 uA
-     - 0.0505 %
-     - 0.0777 %
+     - 0.0488 %
+     - 0.0776 %
      - 0.106 %
      - 3 % max
      - fast, slow, tt
      - ``law_trim``, extracted core
    * - Log conformance at trim +3
      - 10 nA to 10 uA
-     - 0.0465 %
-     - 0.0742 %
+     - 0.045 %
+     - 0.0741 %
      - 0.1027 %
      - 3 % max
      - fast, slow, tt
      - ``law_trim``, extracted core
    * - Whole chain, settled levels
      - 10 nA to 10 uA through 5 pF
-     - 0.0357 %
-     - 0.0592 %
-     - 0.0829 %
+     - 0.034 %
+     - 0.0591 %
+     - 0.0828 %
      - 3 % max
      - fast, slow, tt
      - ``chain``, extracted core
@@ -79,65 +79,65 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of bd93a80 (20 
      - ``chain``, extracted core
    * - -3 dB bandwidth
      - 10 nA, 5 pF source
-     - 4.76 kHz
-     - 4.935 kHz
+     - 4.759 kHz
+     - 4.934 kHz
      - 4.951 kHz
      - 2 kHz min
      - fast, slow, tt
      - ``bandwidth``, extracted core
    * - vlog overshoot after a 10 % step
      - 10 nA up, 10 uA down
-     - 3.719 %
-     - 3.85 %
-     - 4.066 %
+     - 3.771 %
+     - 3.906 %
+     - 4.13 %
      - 10 % max
      - fast, slow, tt
      - ``ringing``, extracted core
    * - Log loop phase margin
      - 10 uA, trim -4, 000, +3
-     - 62.84 deg
-     - 64.19 deg
-     - 65.19 deg
+     - 62.75 deg
+     - 64.12 deg
+     - 65.14 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_log``, extracted core
    * - Log loop phase margin above the range
      - 20, 50 and 100 uA
-     - 63.21 deg
-     - 65.91 deg
-     - 65.91 deg
+     - 63.3 deg
+     - 66.04 deg
+     - 66.04 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_overload``, extracted core
    * - Overload sink gate overshoot
      - 10 % step at 50 and 100 uA
-     - 8.747 %
-     - 8.747 %
-     - 18.86 %
+     - 8.87 %
+     - 8.87 %
+     - 19.16 %
      - 23 % max
      - fast, slow, tt
      - ``sink_step``, extracted core
    * - Reference loop phase margin
      - 10 nA and 10 uA
-     - 76.29 deg
-     - 76.48 deg
-     - 76.5 deg
+     - 76 deg
+     - 76.22 deg
+     - 76.26 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_reference``, extracted core
    * - Output buffer phase margin
      - 10 pF load
-     - 85.08 deg
-     - 85.77 deg
-     - 86.31 deg
+     - 85.06 deg
+     - 85.75 deg
+     - 86.3 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_buffer``, extracted core
    * - vcm buffer phase margin
      - 10 pF on the pin
-     - 71.33 deg
-     - 73.22 deg
-     - 74.7 deg
+     - 71.07 deg
+     - 72.98 deg
+     - 74.48 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_vcm``, extracted core
@@ -151,24 +151,24 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of bd93a80 (20 
      - ``clamp``, extracted core
    * - Clamp ratio, 3 sigma
      - 24 mismatch samples
-     - 0.006166
+     - -0.001268
      - 
-     - 0.05534
+     - 0.06388
      - 0.1 max
      - tt, mean ± 3 sigma
      - ``clamp``, extracted core
    * - Largest npn Vce
      - ramp, overload, reversed input, mode changes
-     - 0.7205 V
-     - 0.792 V
-     - 0.8461 V
+     - 0.7229 V
+     - 0.7982 V
+     - 0.8454 V
      - 1 V max
      - fast, slow, tt
      - ``stress``, extracted core
    * - Bias start-up
      - 10 us supply ramp
      - 
-     - 8.517 us
+     - 8.518 us
      - 
      - 50 us max
      - slow
@@ -176,7 +176,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of bd93a80 (20 
    * - Supply current
      - test mode off
      - 
-     - 0.1934 mA
+     - 0.1971 mA
      - 
      - 0.35 mA max
      - tt
@@ -216,7 +216,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of bd93a80 (20 
    * - Whole chain in test mode, conformance
      - both DAC ranges, trim -4, 000, +3
      - 
-     - 0.897 %
+     - 0.8599 %
      - 
      - 3 % max
      - tt
@@ -224,7 +224,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of bd93a80 (20 
    * - Test mode slope error
      - against the nominal DAC currents
      - 
-     - 2.281 %
+     - 2.28 %
      - 
      - -10 to 10 %
      - tt
@@ -239,41 +239,41 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of bd93a80 (20 
      - ``selftest``, extracted core
    * - DAC DNL, 10 nA range
      - 24 mismatch samples
-     - 
-     - not measured
-     - 
+     - 0.0092 LSB
+     - 0.05549 LSB (mean)
+     - 0.1206 LSB
      - 0.5 LSB max
-     - 
+     - tt
      - ``dac``, extracted core
    * - DAC DNL, 320 nA range
      - 24 mismatch samples
-     - 
-     - not measured
-     - 
+     - 0.0082 LSB
+     - 0.01803 LSB (mean)
+     - 0.0339 LSB
      - 0.5 LSB max
-     - 
+     - tt
      - ``dac``, extracted core
    * - Model against transistors
      - vout - vcm, 10 nA to 10 uA
      - 0.046 mV
      - 0.0483 mV
-     - 0.0632 mV
+     - 0.0674 mV
      - 1 mV max
      - fast, slow, tt
      - ``model``, model against extracted core
    * - Flat mode, slope error against 238.22 mV/decade
      - 0, 27 and 70 C, prober's code
      - -0.3878 %
-     - 0.3633 %
-     - 0.3633 %
+     - 0.3636 %
+     - 0.3636 %
      - -3 to 3 %
      - fast, slow, tt
      - ``flat_slope``, extracted core
    * - Flat mode, slope span over 0 to 70 C
      - prober's code
-     - 0.0309 %
-     - 0.0309 %
-     - 0.5322 %
+     - 0.0312 %
+     - 0.0312 %
+     - 0.533 %
      - 1 % max
      - fast, slow, tt
      - ``flat_slope``, extracted core
@@ -287,9 +287,9 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of bd93a80 (20 
      - ``flat_slope``, extracted core
    * - Flat mode, trimmed slope, 3 sigma
      - 24 mismatch samples, 27 C
-     - -1.088 %
+     - -1.049 %
      - 
-     - 1.651 %
+     - 1.639 %
      - 1 % max
      - tt, mean ± 3 sigma
      - ``flat_slope``, extracted core
@@ -311,49 +311,49 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of bd93a80 (20 
      - ``flat_gain``, outbuf schematic alone
    * - Flat mode, -3 dB bandwidth
      - 10 nA, 5 pF source
-     - 4.76 kHz
-     - 4.935 kHz
+     - 4.759 kHz
+     - 4.934 kHz
      - 4.951 kHz
      - 2 kHz min
      - fast, slow, tt
      - ``bandwidth_flat``, extracted core
    * - Flat mode, output buffer phase margin
      - strim -16 and +15, 10 pF
-     - 73.96 deg
-     - 80.89 deg
-     - 86.66 deg
+     - 73.94 deg
+     - 80.87 deg
+     - 86.64 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_buffer_flat``, extracted core
    * - Flat mode, settling after a mode or trim change
      - 10 nA and 10 uA
-     - 1.365 us
-     - 1.96 us
-     - 3.116 us
+     - 1.37 us
+     - 1.991 us
+     - 3.117 us
      - 50 us max
      - fast, slow, tt
      - ``flat_settle``, extracted core
    * - Flat mode, supply current
      - test mode off, 1 uA in
      - 
-     - 0.1934 mA
+     - 0.1971 mA
      - 
      - 0.35 mA max
      - tt
      - ``idle_flat``, extracted core
    * - Flat mode, largest npn Vce
      - ramp, stepped overload, zero and -1 uA
-     - 0.7205 V
-     - 0.7919 V
-     - 0.8451 V
+     - 0.7228 V
+     - 0.7981 V
+     - 0.8444 V
      - 1 V max
      - fast, slow, tt
      - ``stress_flat``, extracted core
    * - Largest npn Vce after a fast overload
      - 1 uA to 100 uA in 1 us
-     - 0.7247 V
-     - 0.8021 V
-     - 0.8632 V
+     - 0.7238 V
+     - 0.8009 V
+     - 0.8616 V
      - 1 V max
      - fast, slow, tt
      - ``stress_flat``, extracted core
@@ -367,7 +367,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of bd93a80 (20 
      - ``stress_flat``, extracted core
    * - Flat mode, model against transistors
      - strim 0, 10 nA to 10 uA
-     - 0.0534 mV
+     - 0.0567 mV
      - 0.0599 mV
      - 0.0902 mV
      - 1 mV max

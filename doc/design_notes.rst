@@ -434,7 +434,8 @@ A slow supply ramp with sensor current overstressed Q1
 
 A power-up hold keeps every npn near its Vbe
    The core now holds its input until the supply is ready. A detector compares vdda against 2 Vbe at 1 uA plus
-   a PMOS Vsg and sets ``ready`` near vdda = 2.35 V at slow, at every trim code. A second detector reports
+   a PMOS Vsg and sets ``ready`` near vdda = 2.35 V at slow and trim 000, and ``ready`` stays high at every trim
+   code once the supply is up (``settle`` at every corner). A second detector reports
    ``nocore`` until Iaux flows. Before the core runs, an NMOS takes sum to ground, and a PMOS holds the pin
    under about 1.2 V while vdda is still below an NMOS threshold. Once the core runs, a wide NMOS ties sum to
    ve while ``notready`` is high, so that the input current reaches the clamp through RE and Q1's Vce stays
@@ -466,8 +467,14 @@ A power-up hold keeps every npn near its Vbe
       * - the same with an NMOS stack to ground
         - Q1 0.715 V, Q2 0.716 V
         - 10 nA with a 100 us ramp stopped advancing after the release, with sum, ve and a1out oscillating
-          while the switch opened slowly and the fast path tripping on sum; the stack's middle node floated
-          in the operating point, which failed in ``law`` at fast and 27 C on the extracted core
+          while the switch opened slowly
+      * - as above, the fast path held off by ``notready``
+        - none at 10 nA and 100 us
+        - the same oscillation
+      * - as above with the delay capacitor's bottom plate on vdda
+        - Q1 0.742 V, Q2 0.849 V
+        - 10 nA with 150 us and 200 us ramps did not finish, and the stack's middle node floated in the
+          operating point, which failed in ``law`` at fast and 27 C on the extracted core
       * - a sharp release from two inverters, the fast path held off for some microseconds more
         - Q1 0.876 V at 10 uA, 0.925 V at 1 uA with a 1 ms ramp
         - 10 nA with ramps of 300 us and 1 ms, 100 nA with ramps of 500 us to 2 ms and 10 nA at tt with a
@@ -479,20 +486,22 @@ A power-up hold keeps every npn near its Vbe
         - Q1 0.793 V
         - 10 nA with a 100 us ramp, 100 nA with a 50 us ramp and 10 nA at fast with a 10 us ramp did not finish
       * - the slow release with the 1.35 pF capacitor (kept)
-        - Q1 0.793 V, Q2 0.849 V
-        - 10 nA with ramps of 150 us and 200 us at slow did not finish
+        - Q1 0.811 V, Q2 0.849 V over 72 ramp and level runs
+        - 10 nA with ramps of 150 us and 200 us at slow had not finished after 5 minutes, against about
+          2 minutes for a finished run
 
-   Every case that did not finish stopped advancing in the same way. As sum reaches vcm after the release,
-   A1 leaves saturation and the clamp lets go, and the loop, the clamp and the reference loop ring together
-   (vlog swung by 0.9 V), so that ngspice takes steps of nanoseconds. The largest Vce up to the point where
-   each run was stopped was under 0.87 V. The cause of the ringing is not found, so the cases stay an open
-   item (``powerup_low_current``).
+   In the unfinished cases whose waveforms were read up to the stall (the stack with its capacitor on vdda and a
+   150 us ramp, the quarter-size capacitor with a 100 us ramp), A1 left saturation and the clamp let go as sum reached vcm after
+   the release, and the loop, the clamp and the reference loop rang together (vlog swung by 0.9 V), so that
+   ngspice took steps of nanoseconds. The kept hold's two unfinished runs left no record, because the deck
+   writes it at the end. The cause of the ringing is not found, so the cases stay an open item
+   (``powerup_low_current``).
 
-   With the kept hold, the ramp deck gave these largest figures (schematic core): Q1 0.793 V (slow, 10 us ramp,
-   10 uA), Q2 0.849 V (slow, 50 us ramp, 10 nA, as the core starts), every other npn at or below 0.763 V, and no
-   base-emitter junction reversed by more than 0.66 V. The ramps run were 10 us and 1 ms at tt, slow and fast
-   with 10 nA, 1 uA and 10 uA, and at slow also 20 us to 500 us with 10 nA and 10 uA. The hold costs about
-   4 uA of supply current at tt.
+   With the kept hold, the ramp deck ran ramps of 10 us, 50 us, 100 us, 300 us, 500 us and 1 ms with 10 nA,
+   100 nA, 1 uA and 10 uA present from the start at tt, slow and fast (72 runs, schematic core). The largest
+   figures were 0.811 V for Q1 (tt, 100 us ramp, 10 nA, after the release), 0.849 V for Q2 (slow, 50 us ramp,
+   10 nA, as the core starts), and 0.763 V for every other npn. No base-emitter junction was reversed by more
+   than 0.66 V. The hold costs about 4 uA of supply current at tt.
 
 Shorted npn dummies stopped the extracted core at fast
    The drawn transdiode row has an npn dummy at each end with every terminal on vss. LVS drops them, but in the

@@ -146,9 +146,10 @@ xmhp holdb vss vdda vdda sg13_hv_pmos w=0.3u l=20u
 * Its on-resistance near 100 kOhm leaves A1 a millivolt of error at 10 nA, enough to leave the clamp quickly.
 xmh sum holdb vcm vcm sg13_hv_pmos w=0.5u l=4u
 * power-up hold
-* Until the bias core runs and vdda clears 2 Vbe plus a PMOS Vsg, nothing else sinks the sensor current, and
-* the pin rose a junction above vdda while ve sat low. The hold takes sum to ground until the core runs and
-* ties it to ve after that, so no npn sees more than its Vbe, and lets go some 20 us after the supply is ready.
+* Until the bias core runs and vdda clears 2 Vbe plus a PMOS Vsg, nothing else sinks the sensor current, which
+* would charge the pin a junction above vdda while ve sits low. The hold takes sum to ground until the core
+* runs and ties it to ve after that, so every npn stays near its Vbe, and lets go some 20 us after the supply
+* is ready.
 * supply detector, 2 Vbe at 1 uA as the op-amps' highest input against vdda less a Vsg
 xmra rref ib vdda vdda sg13_hv_pmos w=2u l=1u
 xqda rref rref rmid vss npn13G2 Nx=1 selft=0
@@ -166,7 +167,7 @@ xmin notready ready rdelay vss sg13_hv_nmos w=1u l=1u
 xmid rdelay iauxp vss vss sg13_hv_nmos w=0.5u l=20u
 xcn notready vdda cap_cmim w=30u l=30u
 * core detector, high until Iaux flows
-* The pull-up passes 0.15 uA to 0.84 uA over the corners, and the wide sink holds nocore a few mV above ground.
+* The pull-up passes under 0.9 uA at every corner, and the wide sink holds nocore a few mV above ground.
 xmcpa nocore vss rcore vdda sg13_hv_pmos w=0.3u l=20u
 xmcpb rcore vss vdda vdda sg13_hv_pmos w=0.3u l=20u
 xmcn nocore iauxp vss vss sg13_hv_nmos w=4u l=1u
@@ -178,6 +179,6 @@ xmns sum notready ve vss sg13_hv_nmos w=20u l=1u ng=2
 xmnv sum nocore vss vss sg13_hv_nmos w=2u l=1u
 * ref at vcm, so that the reference loop's capacitor is charged when the hold lets go
 xmpr ref ready vcm vdda sg13_hv_pmos w=0.5u l=4u
-* fast overload path off while the hold acts, because it tripped on sum as sum rose to vcm at 10 nA
+* fast overload path off while the hold acts, so that it does not trip as sum rises to vcm after the release
 xmfo fgate notready vss vss sg13_hv_nmos w=1u l=1u
 .ends logcore

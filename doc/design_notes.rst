@@ -427,9 +427,8 @@ A slow supply ramp with sensor current overstressed Q1
    input from the start, Q1's Vce peaked at 1.91 V and Q2's at 1.21 V (``signoff sim`` of a ramp deck, extracted
    core). Until the bias core starts, near vdda = 1.7 V, A1 and the overload paths are unbiased and nothing
    sinks the sensor current, so it charged the input pin to about 0.45 V above vdda through the junctions there
-   while ve sat near 0.5 V. Once the core started, A1's and A2's inputs at vcm were outside their common-mode
-   range until vdda reached about 2.2 V, vcm overshot to 1.8 V, and A1 pulled ve down while the pin was still
-   at 2.7 V. A 10 us ramp starts the core before the pin has charged far, which is why the old testbenches
+   while ve sat near 0.5 V. Once the core started, the loops did not regulate until vdda reached about 2.2 V,
+   vcm overshot to 1.8 V, and A1 pulled ve down while the pin was still at 2.7 V. A 10 us ramp starts the core before the pin has charged far, which is why the old testbenches
    passed.
 
 A power-up hold keeps every npn near its Vbe
@@ -490,10 +489,10 @@ A power-up hold keeps every npn near its Vbe
         - 10 nA with ramps of 150 us and 200 us at slow had not finished after 5 minutes, against about
           2 minutes for a finished run
 
-   In the unfinished cases whose waveforms were read up to the stall (the stack with its capacitor on vdda and a
-   150 us ramp, the quarter-size capacitor with a 100 us ramp), A1 left saturation and the clamp let go as sum reached vcm after
-   the release, and the loop, the clamp and the reference loop rang together (vlog swung by 0.9 V), so that
-   ngspice took steps of nanoseconds. The kept hold's two unfinished runs left no record, because the deck
+   In the unfinished cases whose waveforms were read up to the stall (the stack with its capacitor on vdda and
+   a 150 us ramp, the quarter-size capacitor with a 100 us ramp), A1 left saturation and the clamp let go as sum
+   reached vcm after the release, and the loop, the clamp and the reference loop rang together (vlog swung by
+   0.9 V), so that ngspice took steps of nanoseconds. The kept hold's two unfinished runs left no record, because the deck
    writes it at the end. The cause of the ringing is not found, so the cases stay an open item
    (``powerup_low_current``).
 
@@ -501,7 +500,9 @@ A power-up hold keeps every npn near its Vbe
    100 nA, 1 uA and 10 uA present from the start at tt, slow and fast (72 runs, schematic core). The largest
    figures were 0.811 V for Q1 (tt, 100 us ramp, 10 nA, after the release), 0.849 V for Q2 (slow, 50 us ramp,
    10 nA, as the core starts), and 0.763 V for every other npn. No base-emitter junction was reversed by more
-   than 0.66 V. The hold costs about 4 uA of supply current at tt.
+   than 0.66 V. The hold costs about 4 uA of supply current at tt. The stress testbench now ends with both
+   supplies ramped over 500 us and 10 uA at the input, and gave 0.712 V, 0.746 V and 0.677 V there at tt,
+   slow and fast (clean-clone sign-off run of 5fb7e96, extracted core).
 
 Shorted npn dummies stopped the extracted core at fast
    The drawn transdiode row has an npn dummy at each end with every terminal on vss. LVS drops them, but in the

@@ -121,7 +121,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 5fb7e96 (25 
 
 <!-- end of results -->
 
-In that run every block configuration ended `SIGNOFF PASS`. `signoff/twilog.toml` ended `SIGNOFF FAIL` for two reasons. `flat_slope_spread`, met before the blocks were drawn, still reads above its limit over the 24 samples and stays listed in `signoff/pending`. `dnl_low`, `dnl_high` and `intercept_spread`, listed there from the run of bd93a80, were met in this run, whose netlist draws each seed's mismatch anew because the log core gained devices, so the sign-off refused their pending rows, and they are now removed. `signoff/twilog.toml` took 1487 s and the whole of `.ci/run` 25 min 50 s on 8 cores, with the block configurations beside it and a ramp study running on five more cores of the same machine. With every drawn block extracted in the whole-circuit rows the same run took 120 minutes and failed at slow (Design notes, "Every block extracted stopped the whole circuit at slow"), so those rows still simulate only the log core as extracted. The log core carries a fast overload path (a comparator on `sum` that sinks from `ve`), which holds Q1's Vce under a step from 1 uA straight to 100 uA in 1 us (`npn_vce_fast_step`), and a power-up hold that keeps the input pin low until the supply can run the loops, so that a sensor current present during a slow supply ramp leaves every npn near its Vbe (`npn_vce`, whose testbench includes a 500 us ramp with 10 uA at the input).
+In that run every block configuration ended `SIGNOFF PASS`. `signoff/twilog.toml` ended `SIGNOFF FAIL` for two reasons. `flat_slope_spread`, met before the blocks were drawn, still reads above its limit over the 24 samples and stays listed in `signoff/pending`. `dnl_low`, `dnl_high` and `intercept_spread`, listed there from the run of bd93a80, were met in this run, whose netlist draws each seed's mismatch anew because the log core gained devices, so the sign-off refused their pending rows, and they are now removed. A second clean-clone run of 08012a1, after that removal, gave the same figures, and `signoff/twilog.toml` ended `SIGNOFF OPEN` on `flat_slope_spread` alone (`.ci/run` 24 min 47 s). `signoff/twilog.toml` took 1487 s and the whole of `.ci/run` 25 min 50 s on 8 cores, with the block configurations beside it and a ramp study running on five more cores of the same machine. With every drawn block extracted in the whole-circuit rows the same run took 120 minutes and failed at slow (Design notes, "Every block extracted stopped the whole circuit at slow"), so those rows still simulate only the log core as extracted. The log core carries a fast overload path (a comparator on `sum` that sinks from `ve`), which holds Q1's Vce under a step from 1 uA straight to 100 uA in 1 us (`npn_vce_fast_step`), and a power-up hold that keeps the input pin low until the supply can run the loops, so that a sensor current present during a slow supply ramp leaves every npn near its Vbe (`npn_vce`, whose testbench includes a 500 us ramp with 10 uA at the input).
 
 With its earlier drawing (two transdiodes a side), the drawn core barely moved the figures that depend on it most. The table was not rerun after the core became eight transdiodes a side.
 

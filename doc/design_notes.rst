@@ -489,6 +489,12 @@ A power-up hold keeps every npn near its Vbe
         - 10 nA with ramps of 150 us and 200 us at slow had not finished after 5 minutes, against about
           2 minutes for a finished run
 
+   The supply detector's tail first took 3 uA from the op-amps' bias. At slow and trim code -4, where that bias
+   is 0.56 of nominal, it no longer beat the 1.3 uA leak, ``ready`` sat at 1.08 V with vdda at 3.0 V, and the
+   hold took the input again after each change to that code (``settle``, schematic core, found while the
+   operating-point guesses were regenerated). The tail is now 6 uA, 3.4 uA at code -4, and ``ready`` stays
+   above 2.9 V at every code and corner in the same testbench.
+
    In the unfinished cases whose waveforms were read up to the stall (the stack with its capacitor on vdda and
    a 150 us ramp, the quarter-size capacitor with a 100 us ramp), A1 left saturation and the clamp let go as sum
    reached vcm after the release, and the loop, the clamp and the reference loop rang together (vlog swung by

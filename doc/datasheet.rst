@@ -98,9 +98,9 @@ current. With 10 nA at the input and a 10 us ramp, the output was within 3 %, in
 378 us after the start of the ramp at tt, 392 us at the slow corner and 375 us at the fast corner (``chain``,
 extracted core, clean-clone sign-off run of 5fb7e96). With both supplies ramped over 500 us and 10 uA at the
 input from the start, the largest npn Vce was 0.712 V at tt, 0.746 V at slow and 0.677 V at fast (``stress``,
-same run). Ramps from 10 us to 1 ms with 10 nA to 10 uA present gave at most 0.85 V (schematic core), but two
-cases at slow, 10 nA with ramps of 150 us and 200 us, have not been simulated to the end. Allow 500 us after
-``vdda`` has passed 2.5 V before the first conversion.
+same run). Ramps from 10 us to 1 ms with 10 nA to 10 uA present gave at most 0.79 V, and with 10 nA the output was
+within 3 % at most 389 us after ``vdda`` passed 2.5 V (a ramp deck outside the sign-off, schematic core). Allow
+500 us after ``vdda`` has passed 2.5 V before the first conversion.
 
 Electrical characteristics
 --------------------------

@@ -495,20 +495,53 @@ A power-up hold keeps every npn near its Vbe
    operating-point guesses were regenerated). The tail is now 6 uA, 3.4 uA at code -4, and ``ready`` stays
    above 2.9 V at every code and corner in the same testbench.
 
-   In the unfinished cases whose waveforms were read up to the stall (the stack with its capacitor on vdda and
-   a 150 us ramp, the quarter-size capacitor with a 100 us ramp), A1 left saturation and the clamp let go as sum
-   reached vcm after the release, and the loop, the clamp and the reference loop rang together (vlog swung by
-   0.9 V), so that ngspice took steps of nanoseconds. The kept hold's two unfinished runs left no record, because the deck
-   writes it at the end. The cause of the ringing is not found, so the cases stay an open item
-   (``powerup_low_current``).
+   The kept hold's two unfinished runs were run again, to 300 us with the 150 us ramp and to 350 us with the
+   200 us ramp, with the clamp's nets written out. After the release the log loop did not settle at all: sum
+   swung 0.2 V about vcm, ve 0.5 V and vout from rail to rail every 2 us to 3 us, to the end of each run and
+   long after ``notready`` had reached ground. The emitter clamp's ``cmp`` stayed between 0.64 V and 0.79 V
+   throughout. Each time A1 lifted ve, vs passed xclamp for a few hundred nanoseconds, and Mc charged ``cmp``
+   at microamps, while only Mi's 0.1 uA discharged it. Mo therefore kept sinking at A1's output while Q1
+   conducted, and A1 overshot each way. The ringing was the same with reltol at 1e-5 (150 us ramp, to 180 us),
+   and it went on with the fast path taken out. With Mo taken out it did not arise, and ve rose to 2.3 V as
+   with no clamp at all. The earlier cuts' unfinished cases were not run again.
 
-   With the kept hold, the ramp deck ran ramps of 10 us, 50 us, 100 us, 300 us, 500 us and 1 ms with 10 nA,
-   100 nA, 1 uA and 10 uA present from the start at tt, slow and fast (72 runs, schematic core). The largest
-   figures were 0.811 V for Q1 (tt, 100 us ramp, 10 nA, after the release), 0.849 V for Q2 (slow, 50 us ramp,
-   10 nA, as the core starts), and 0.763 V for every other npn. No base-emitter junction was reversed by more
-   than 0.66 V. The hold costs about 4 uA of supply current at tt. The stress testbench now ends with both
-   supplies ramped over 500 us and 10 uA at the input, and gave 0.712 V, 0.746 V and 0.677 V there at tt,
-   slow and fast (clean-clone sign-off run of 5fb7e96, extracted core).
+   The cmp capacitor (0.15 pF) is gone, and a weak diode-connected NMOS on cmp drains what Mc puts there
+   above the level at which Mo sinks all of A1's current. Mo is 4800 times the diode in W/L, so the diode
+   takes under 10 nA while the clamp holds, and it is off with cmp near ground in normal operation, which
+   leaves the threshold, the clamp ratio and the level at which the clamp holds ve where they were (ve
+   within 8 mV during the hold at slow). With the diode alone the loop still rang in both cases. With both,
+   the 150 us and 200 us cases at slow rang for 20 us at most after the release and settled, and 10 nA at fast
+   with a 200 us ramp settled without ringing.
+
+   Other cuts tried on the same three cases, each with its figure:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change to the clamp
+        - Result
+      * - Mi three times as wide (0.3 uA)
+        - all three settled, but the trip moved n kT/q ln 3 deeper and ve held 81 mV higher while clamped;
+          ``flat_swing`` read 3.02 % at slow, and the output at 10 nA took 499 us instead of 388 us to come
+          within 3 % after a 10 us ramp at slow (``signoff sim``, extracted core, and the ramp deck)
+      * - Mc and Mi both three times as wide
+        - the slow cases settled, but at fast the loop still rang at 260 us, where the first cut settles
+      * - a quarter-size cmp capacitor
+        - the 150 us case settled and the 200 us case rang on
+      * - a 1:1 or 1:5 copy of the fast path's diode discharging cmp while sum is above vcm
+        - the 200 us case rang on, and the 150 us runs stopped at 85 us on a time step too small at ref
+      * - a diode-connected NMOS of W/L 1/4 on cmp
+        - all three settled, but ve held 70 mV higher while clamped
+
+   With the diode, the ramp deck ran ramps of 10 us, 50 us, 100 us, 150 us, 200 us, 300 us, 500 us and 1 ms
+   with 10 nA, 100 nA, 1 uA and 10 uA present from the start at tt, slow and fast (96 runs, schematic core),
+   and every run finished. The largest figures were 0.794 V for Q1 (slow, 10 us ramp, 10 uA), 0.771 V for Q2
+   (slow, 50 us ramp, 10 nA, as the core starts) and 0.763 V for every other npn, and no base-emitter junction
+   was reversed by more than 0.66 V. With 10 nA and the deck run for 1 ms after ramps of 10 us, 150 us and
+   1 ms, the output came within 3 % of its final value at most 389 us after vdda passed 2.5 V (slow, 10 us
+   ramp; 388 us before the change to the clamp). The hold costs about 4 uA of supply current at tt. The stress testbench
+   ends with both supplies ramped over 500 us and 10 uA at the input, and gave 0.712 V, 0.746 V and 0.677 V
+   there at tt, slow and fast (clean-clone sign-off run of 5fb7e96, extracted core, before the diode).
 
 Shorted npn dummies stopped the extracted core at fast
    The drawn transdiode row has an npn dummy at each end with every terminal on vss. LVS drops them, but in the

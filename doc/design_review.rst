@@ -316,7 +316,7 @@ Review of the first cut on transistors and of the drawn core
        ``loop_overload`` at every corner: 63.2 deg at fast. ``sink_step`` at fast: 18.9 %. ``signoff sim``,
        extracted core.
    * - R48
-     - A 500 us vdda ramp at slow with 10 uA present: Q1's Vce reached 1.91 V.
+     - A 500 us vdda ramp at slow with 10 uA: Q1's Vce reached 1.91 V.
      - serious
-     - A power-up hold ties sum to ve, or to ground, until vdda is ready.
+     - A power-up hold ties sum to ve or ground until vdda is ready; a weak diode drains the clamp's comparator node.
      - ``stress`` cold start: 0.746 V at slow.

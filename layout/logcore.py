@@ -56,6 +56,7 @@ DEVICES = {
     "xmtl": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "trip iauxp vss"),
     "xmsat": ("pmosHV", {"w": "10u", "l": "1u", "ng": 1}, "trip sum vcm"),
     "xmi": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "cmp iauxp vss"),
+    "xmcd": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "cmp cmp vss"),
     "xmo": ("nmosHV", {"w": "60u", "l": "0.5u", "ng": 6}, "a1out cmp vss"),
     "xmft": ("pmosHV", {"w": "20u", "l": "1u", "ng": 10}, "ftail ib vdda"),
     "xmfba": ("pmosHV", {"w": "20u", "l": "1u", "ng": 4}, "vss sum ftail"),
@@ -80,7 +81,6 @@ DEVICES = {
         ("xrsd4", "37.055u", "rsd3 vs"))},
     **{f"xcf{n}": ("cmim", {"w": "44.7u", "l": "44.7u"}, "sum a1out") for n in range(1, 5)},
     "xcc": ("cmim", {"w": "57.7u", "l": "57.7u"}, "comp a1out"),
-    "xcd": ("cmim", {"w": "10u", "l": "10u"}, "cmp vss"),
     **{f"xcs{n}": ("cmim", {"w": "57.7u", "l": "57.7u"}, "sinkgate vss") for n in range(1, 4)},
     "xqda": ("npn13G2", NPN, "rref rref rmid"),
     "xqdb": ("npn13G2", NPN, "rmid rmid vss"),
@@ -114,11 +114,11 @@ ROWS = [
     "ptap 2 xrsu3 2 xrsu2 2 xrsu1 2 xrsd1 2 xrsd2 2 xrsd3 2 xrsd4 2 ptap",
     "ptap 1 xssu3 xssu2 xssu1 xssd0 xssd1 xssd2 xssd3 1 ptap",
     "xcf1 xcf2 xcf3 xcf4",
-    "xcc xcd",
+    "xcc",
     "ptap 1 xmrep 1 ptap 1 xmkd 1 ptap 1 xmln 1 ptap 1 xmrel xmlim 1 ptap 1 xmtrip 1 ptap 1 xmtl 1 ptap 1 xmsink 1 ptap | ntap:vdda 1 xmpd xmpm 1 ntap:vdda 1 xmlp 1 ntap:vdda | "
     "ntap:vcm 1 xmsat 1 ntap:vcm",
     "xcs1 xcs2 xcs3",
-    "ptap 1 xmrla 1 ptap 1 xmrlb 1 ptap 1 xmin xmid 1 ptap 1 xmfo 1 ptap 1 xmcn 1 ptap 1 xmns 1 ptap 1 xmnv 1 ptap",
+    "ptap 1 xmrla 1 ptap 1 xmrlb 1 ptap 1 xmin xmid 1 ptap 1 xmfo 1 ptap 1 xmcn 1 ptap 1 xmns 1 ptap 1 xmnv 1 ptap 1 xmcd 1 ptap",
     "ntap:vdda 1 xmra xmrt xmrd 1 ntap:vdda 1 xmip 1 ntap:vdda 1 xmcpa 1 ntap:vdda 1 xmcpb 1 ntap:vdda 1 xmps xmpr 1 ntap:vdda | "
     "xcn",
 ]

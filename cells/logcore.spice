@@ -129,10 +129,9 @@ xms vs iauxp vss vss sg13_hv_nmos w=2u l=4u
 * sink Mi. Both stay in weak inversion, so below the threshold Mc's current falls e-fold every n kT/q.
 xmc cmp iauxn vs vs sg13_hv_pmos w=5u l=1u
 xmi cmp iauxp vss vss sg13_hv_nmos w=0.5u l=20u
-* cmp carries only the gates of Mo and Mhn. A weak diode drains what Mc puts on it above the level at which
-* Mo sinks all of A1's current: Mo is 4800 times it in W/L, so it takes under 10 nA there. With 0.15 pF more
-* on cmp and no diode, cmp fell at only Mi's 0.1 uA, so the clamp held A1's output through each swing of the
-* loop, and after a power-up at 10 nA the loop rang on.
+* cmp has no capacitor of its own. A weak diode drains what Mc puts on it above the level at which Mo sinks
+* all of A1's current (Mo is 4800 times it in W/L, so it takes under 10 nA there), so that the clamp lets go
+* of A1's output within one swing of the loop. It is off while cmp sits near ground.
 xmcd cmp cmp vss vss sg13_hv_nmos w=0.5u l=20u
 
 * clamp output, sinks at a1out, not ve

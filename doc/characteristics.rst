@@ -1,6 +1,6 @@
 .. This table is written by tools/datasheet.py from a sign-off run's spec/values.csv. Do not edit it.
 
-Figures from the whole sign-off runs of .ci/run on a clean clone of 5fb7e96 (25 min 50 s; every block configuration SIGNOFF PASS, signoff/twilog.toml SIGNOFF FAIL on flat_slope_spread, which stays in signoff/pending, and on the pending rows of dnl_low, dnl_high and intercept_spread, which were met and are now removed).
+Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 min 10 s; every block configuration SIGNOFF PASS, signoff/twilog.toml SIGNOFF OPEN on flat_slope_spread alone, which stays in signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 5fb7e96 (25 
    * - Slope error at the part's temperature
      - 0, 27 and 70 C corners
      - 1.883 %
-     - 2.335 %
+     - 2.334 %
      - 3.065 %
      - -10 to 10 %
      - fast, slow, tt
@@ -63,7 +63,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 5fb7e96 (25 
      - ``law_trim``, extracted core
    * - Whole chain, settled levels
      - 10 nA to 10 uA through 5 pF
-     - 0.034 %
+     - 0.0339 %
      - 0.0591 %
      - 0.0828 %
      - 3 % max
@@ -87,41 +87,41 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 5fb7e96 (25 
      - ``bandwidth``, extracted core
    * - vlog overshoot after a 10 % step
      - 10 nA up, 10 uA down
-     - 3.771 %
-     - 3.906 %
-     - 4.13 %
+     - 3.797 %
+     - 3.937 %
+     - 4.167 %
      - 10 % max
      - fast, slow, tt
      - ``ringing``, extracted core
    * - Log loop phase margin
      - 10 uA, trim -4, 000, +3
-     - 62.75 deg
-     - 64.12 deg
-     - 65.14 deg
+     - 62.74 deg
+     - 64.11 deg
+     - 65.12 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_log``, extracted core
    * - Log loop phase margin above the range
      - 20, 50 and 100 uA
-     - 63.3 deg
-     - 66.04 deg
-     - 66.04 deg
+     - 63.25 deg
+     - 65.99 deg
+     - 65.99 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_overload``, extracted core
    * - Overload sink gate overshoot
      - 10 % step at 50 and 100 uA
-     - 8.87 %
-     - 8.87 %
-     - 19.16 %
+     - 8.859 %
+     - 8.859 %
+     - 19.29 %
      - 23 % max
      - fast, slow, tt
      - ``sink_step``, extracted core
    * - Reference loop phase margin
      - 10 nA and 10 uA
      - 76 deg
-     - 76.22 deg
-     - 76.26 deg
+     - 76.23 deg
+     - 76.27 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_reference``, extracted core
@@ -129,7 +129,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 5fb7e96 (25 
      - 10 pF load
      - 85.06 deg
      - 85.75 deg
-     - 86.3 deg
+     - 86.29 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_buffer``, extracted core
@@ -151,24 +151,24 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 5fb7e96 (25 
      - ``clamp``, extracted core
    * - Clamp ratio, 3 sigma
      - 24 mismatch samples
-     - -0.001268
+     - 0.004249
      - 
-     - 0.06388
+     - 0.05444
      - 0.1 max
      - tt, mean ± 3 sigma
      - ``clamp``, extracted core
    * - Largest npn Vce
      - ramp, overload, reversed input, mode changes
-     - 0.7229 V
-     - 0.7982 V
-     - 0.8454 V
+     - 0.7231 V
+     - 0.7985 V
+     - 0.8452 V
      - 1 V max
      - fast, slow, tt
      - ``stress``, extracted core
    * - Bias start-up
      - 10 us supply ramp
      - 
-     - 8.518 us
+     - 8.52 us
      - 
      - 50 us max
      - slow
@@ -216,7 +216,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 5fb7e96 (25 
    * - Whole chain in test mode, conformance
      - both DAC ranges, trim -4, 000, +3
      - 
-     - 0.8599 %
+     - 0.8942 %
      - 
      - 3 % max
      - tt
@@ -224,7 +224,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 5fb7e96 (25 
    * - Test mode slope error
      - against the nominal DAC currents
      - 
-     - 2.28 %
+     - 2.278 %
      - 
      - -10 to 10 %
      - tt
@@ -239,17 +239,17 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 5fb7e96 (25 
      - ``selftest``, extracted core
    * - DAC DNL, 10 nA range
      - 24 mismatch samples
-     - 0.0092 LSB
-     - 0.05549 LSB (mean)
-     - 0.1206 LSB
+     - 0.0091 LSB
+     - 0.05792 LSB (mean)
+     - 0.1298 LSB
      - 0.5 LSB max
      - tt
      - ``dac``, extracted core
    * - DAC DNL, 320 nA range
      - 24 mismatch samples
-     - 0.0082 LSB
-     - 0.01803 LSB (mean)
-     - 0.0339 LSB
+     - 0.0078 LSB
+     - 0.01947 LSB (mean)
+     - 0.0374 LSB
      - 0.5 LSB max
      - tt
      - ``dac``, extracted core
@@ -287,9 +287,9 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 5fb7e96 (25 
      - ``flat_slope``, extracted core
    * - Flat mode, trimmed slope, 3 sigma
      - 24 mismatch samples, 27 C
-     - -1.049 %
+     - -1.734 %
      - 
-     - 1.639 %
+     - 1.638 %
      - 1 % max
      - tt, mean ± 3 sigma
      - ``flat_slope``, extracted core
@@ -312,7 +312,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 5fb7e96 (25 
    * - Flat mode, -3 dB bandwidth
      - 10 nA, 5 pF source
      - 4.759 kHz
-     - 4.934 kHz
+     - 4.935 kHz
      - 4.951 kHz
      - 2 kHz min
      - fast, slow, tt
@@ -327,8 +327,8 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 5fb7e96 (25 
      - ``loop_buffer_flat``, extracted core
    * - Flat mode, settling after a mode or trim change
      - 10 nA and 10 uA
-     - 1.37 us
-     - 1.991 us
+     - 1.382 us
+     - 1.981 us
      - 3.117 us
      - 50 us max
      - fast, slow, tt
@@ -343,25 +343,25 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 5fb7e96 (25 
      - ``idle_flat``, extracted core
    * - Flat mode, largest npn Vce
      - ramp, stepped overload, zero and -1 uA
-     - 0.7228 V
-     - 0.7981 V
-     - 0.8444 V
+     - 0.7232 V
+     - 0.7984 V
+     - 0.8442 V
      - 1 V max
      - fast, slow, tt
      - ``stress_flat``, extracted core
    * - Largest npn Vce after a fast overload
      - 1 uA to 100 uA in 1 us
-     - 0.7238 V
-     - 0.8009 V
-     - 0.8616 V
+     - 0.7239 V
+     - 0.8011 V
+     - 0.8618 V
      - 1 V max
      - fast, slow, tt
      - ``stress_flat``, extracted core
    * - Flat mode, buffer gain with the core clamped
      - zero and -1 uA
-     - -0.1515 %
-     - -0.1475 %
-     - -0.1475 %
+     - -0.2743 %
+     - -0.1493 %
+     - -0.1493 %
      - -1 to 1 %
      - fast, slow, tt
      - ``stress_flat``, extracted core

@@ -95,9 +95,9 @@ input pin is taken to ground before the core runs and tied to the transdiodes' e
 sensor current present during the ramp, as from a lit photodiode, leaves every npn near its Vbe. The hold lets go
 some 20 us after the supply is ready. The output then needs the log loop to settle, which is slowest at low
 current. With 10 nA at the input and a 10 us ramp, the output was within 3 %, input-referred, of its final value
-378 us after the start of the ramp at tt, 392 us at the slow corner and 375 us at the fast corner (``chain``,
-extracted core, clean-clone sign-off run of 5fb7e96). With both supplies ramped over 500 us and 10 uA at the
-input from the start, the largest npn Vce was 0.712 V at tt, 0.746 V at slow and 0.677 V at fast (``stress``,
+382 us after the start of the ramp at tt, 401 us at the slow corner and 385 us at the fast corner (``chain``,
+extracted core, clean-clone sign-off run of 899df14). With both supplies ramped over 500 us and 10 uA at the
+input from the start, the largest npn Vce was 0.713 V at tt, 0.748 V at slow and 0.679 V at fast (``stress``,
 same run). Ramps from 10 us to 1 ms with 10 nA to 10 uA present gave at most 0.79 V, and with 10 nA the output was
 within 3 % at most 389 us after ``vdda`` passed 2.5 V (a ramp deck outside the sign-off, schematic core). Allow
 500 us after ``vdda`` has passed 2.5 V before the first conversion.
@@ -354,19 +354,19 @@ Overload and reversed input
 
 Above the range, up to 100 uA, the log loop keeps at least 63 deg of phase margin (``loop_overload``). When the
 input comes back from 100 uA through 20 uA and 10 uA, 50 us each, to 10 nA, the output is back within 3 % of its
-10 nA value 116 us to 120 us after the input reaches 10 nA (``stress``, clean-clone sign-off run of 5fb7e96). A
+10 nA value 116 us to 120 us after the input reaches 10 nA (``stress``, clean-clone sign-off run of 899df14). A
 direct fall from 100 uA to 10 nA trips the emitter clamp and was not back within 3 % inside 120 us at slow, so the
 output then recovers as after a reversed input (below).
 A step from 1 uA straight to 100 uA in 1 us is taken first by a fast path in the core, which sinks current from
 the emitter node while the input pin rises above ``vcm``, until the loop and the overload sink catch up. Q1's
 collector-emitter voltage then peaks at 0.862 V at slow, 0.801 V at tt and 0.724 V at fast, against the 1.4 V
-BVceo (``stress_flat``, extracted core, clean-clone sign-off run of 5fb7e96).
+BVceo (``stress_flat``, extracted core, clean-clone sign-off run of 899df14).
 
 With no input or a reversed input (sensor open or leaking the wrong way), an emitter clamp holds the log core in
 range and a hold device keeps the input pin at ``vcm``. The clamp trips once the emitter has risen 0.14 V to
 0.19 V above its 10 nA level, so it stays off over the specified range at every corner and trim code
 (``clamp``). The output then sits above its 10 nA level. Recovery to within 3 % at 10 nA took 149 us to 154 us
-after zero input, and 349 us to 359 us after -1 uA, over the three corners (``stress``, same run).
+after zero input, and 357 us to 368 us after -1 uA, over the three corners (``stress``, same run).
 
 Test mode on the prober
 -----------------------

@@ -540,8 +540,8 @@ A power-up hold keeps every npn near its Vbe
    was reversed by more than 0.66 V. With 10 nA and the deck run for 1 ms after ramps of 10 us, 150 us and
    1 ms, the output came within 3 % of its final value at most 389 us after vdda passed 2.5 V (slow, 10 us
    ramp; 388 us before the change to the clamp). The hold costs about 4 uA of supply current at tt. The stress testbench
-   ends with both supplies ramped over 500 us and 10 uA at the input, and gave 0.712 V, 0.746 V and 0.677 V
-   there at tt, slow and fast (clean-clone sign-off run of 5fb7e96, extracted core, before the diode).
+   ends with both supplies ramped over 500 us and 10 uA at the input, and gave 0.713 V, 0.748 V and 0.679 V
+   there at tt, slow and fast (clean-clone sign-off run of 899df14, extracted core).
 
 Shorted npn dummies stopped the extracted core at fast
    The drawn transdiode row has an npn dummy at each end with every terminal on vss. LVS drops them, but in the

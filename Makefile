@@ -18,7 +18,9 @@ build/ctrl/ctrl.spice: rtl/ctrl.sv rtl/ctrl.ys tools/ctrl_spice.py tools/build_c
 DRAWN := $(filter-out rows,$(basename $(notdir $(wildcard layout/*.py))))
 # blocks whose extraction needs the project's repair of its npn13G2 devices
 NPN_BLOCKS := logcore bias
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+# Each KLayout run gets its own temporary folder, because the kit's PCell library writes its preprocessed
+# modules there under fixed names and deletes them, so two runs at once can delete each other's files.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$(mktemp -d) klayout -zz -r
 
 # draw every block from the kit's PCells (make layout-NAME draws one)
 layout: $(DRAWN:%=layout-%)

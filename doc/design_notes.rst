@@ -555,6 +555,15 @@ Every block is drawn by its own script on one shared row module (``layout/rows.p
 ``signoff sim`` of the block's own configuration with that block extracted and every other block as its
 schematic, unless the note says otherwise.
 
+Two KLayout runs at once deleted each other's PCell modules
+   In one clean-clone run, the build of a planted fault in the output buffer (``make layout-outbuf``) stopped
+   in the kit's PCell library, which found its preprocessed module gone from the temporary folder
+   (FileNotFoundError on bondpad_code_pre.py) while other KLayout runs of the same sign-off were starting. The
+   library writes those modules there under fixed names and deletes them after loading. Each KLayout run of
+   the Makefile now gets a temporary folder of its own. Twelve runs started at once, three ``make -j4`` of four
+   blocks side by side, then all finished; six plain runs at once without the change had not shown the fault
+   either, so the fix is checked only against the run that failed.
+
 The thin-oxide PCells drew each strip twice
    The level shifters' input inverters are the kit's thin-oxide pmos and nmos. Their PCells draw every Metal1
    strip and poly finger twice, so the row module counted four strips on a one-finger device and gave the source

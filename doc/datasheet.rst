@@ -98,9 +98,12 @@ current. With 10 nA at the input and a 10 us ramp, the output was within 3 %, in
 382 us after the start of the ramp at tt, 401 us at the slow corner and 385 us at the fast corner (``chain``,
 extracted core, clean-clone sign-off run of 899df14). With both supplies ramped over 500 us and 10 uA at the
 input from the start, the largest npn Vce was 0.713 V at tt, 0.748 V at slow and 0.679 V at fast (``stress``,
-same run). Ramps from 10 us to 1 ms with 10 nA to 10 uA present gave at most 0.79 V, and with 10 nA the output was
-within 3 % at most 389 us after ``vdda`` passed 2.5 V (a ramp deck outside the sign-off, schematic core). Allow
-500 us after ``vdda`` has passed 2.5 V before the first conversion.
+same run). Ramps from 10 us to 1 ms with 10 nA to 10 uA present from the start gave at most 0.79 V, and with
+10 nA the output was within 3 % at most 389 us after ``vdda`` passed 2.5 V (a ramp deck outside the sign-off,
+schematic core). With the current rising with ``vdda`` the same deck gave at most 0.77 V, but at slow with 10 nA
+and a 200 us ramp the log loop rang with the emitter clamp from the release to the end of the run (300 us),
+with npn Vce up to 0.85 V, and one case at tt (1 uA, 200 us) stopped on a simulator time step; both are open.
+Allow 500 us after ``vdda`` has passed 2.5 V before the first conversion.
 
 Electrical characteristics
 --------------------------

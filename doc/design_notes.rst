@@ -539,7 +539,16 @@ A power-up hold keeps every npn near its Vbe
    (slow, 50 us ramp, 10 nA, as the core starts) and 0.763 V for every other npn, and no base-emitter junction
    was reversed by more than 0.66 V. With 10 nA and the deck run for 1 ms after ramps of 10 us, 150 us and
    1 ms, the output came within 3 % of its final value at most 389 us after vdda passed 2.5 V (slow, 10 us
-   ramp; 388 us before the change to the clamp). The hold costs about 4 uA of supply current at tt. The stress testbench
+   ramp; 388 us before the change to the clamp).
+
+   The same deck with the current rising with vdda over the ramp (0 to its value) ran the same 96 cases, and
+   94 finished, with at most 0.715 V for Q1, 0.771 V for Q2 and 0.763 V for every other npn. Slow with 10 nA
+   and a 200 us ramp rang as before from the release at 200 us to the end of a 300 us cut of the run, with
+   Q1's Vce up to 0.845 V and Q2's up to 0.783 V, so the diode does not remove the ringing there. tt with 1 uA
+   and a 200 us ramp stopped at 87 us on a time step too small at the bias core's Q1, as the core started.
+   Both cases stay an open item (``powerup_low_current``).
+
+   The hold costs about 4 uA of supply current at tt. The stress testbench
    ends with both supplies ramped over 500 us and 10 uA at the input, and gave 0.713 V, 0.748 V and 0.679 V
    there at tt, slow and fast (clean-clone sign-off run of 899df14, extracted core).
 

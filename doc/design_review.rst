@@ -318,5 +318,6 @@ Review of the first cut on transistors and of the drawn core
    * - R48
      - A 500 us vdda ramp at slow with 10 uA: Q1's Vce reached 1.91 V.
      - serious
-     - A power-up hold ties sum to ve or ground until vdda is ready; a weak diode drains the clamp's comparator node.
+     - A power-up hold ties sum to ve or ground until vdda is ready; a weak diode drains the clamp's
+       comparator node.
      - ``stress`` cold start: 0.748 V at slow.

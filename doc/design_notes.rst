@@ -548,9 +548,9 @@ A power-up hold keeps every npn near its Vbe
    and a 200 us ramp stopped at 87 us on a time step too small at the bias core's Q1, as the core started.
    Both cases stay an open item (``powerup_low_current``).
 
-   The hold costs about 4 uA of supply current at tt. The stress testbench
-   ends with both supplies ramped over 500 us and 10 uA at the input, and gave 0.713 V, 0.748 V and 0.679 V
-   there at tt, slow and fast (clean-clone sign-off run of 899df14, extracted core).
+   The hold costs about 4 uA of supply current at tt. The stress testbench ends with both supplies ramped over
+   500 us and 10 uA at the input, and gave 0.713 V, 0.748 V and 0.679 V there at tt, slow and fast
+   (clean-clone sign-off run of 899df14, extracted core).
 
 Shorted npn dummies stopped the extracted core at fast
    The drawn transdiode row has an npn dummy at each end with every terminal on vss. LVS drops them, but in the

@@ -133,6 +133,11 @@ xmi cmp iauxp vss vss sg13_hv_nmos w=0.5u l=20u
 * all of A1's current (Mo is 4800 times it in W/L, so it takes under 10 nA there), so that the clamp lets go
 * of A1's output within one swing of the loop. It is off while cmp sits near ground.
 xmcd cmp cmp vss vss sg13_hv_nmos w=0.5u l=20u
+* Miller capacitor across Mo, 0.2 pF
+* While the hold lets go, Q1 is still off and the clamp's loop (ve, vs, Mc, cmp, Mo, a1out, RE) closes round
+* A1's output alone. Without Cm it oscillated near 2 MHz at slow, and the fast path grew that into a swing
+* from rail to rail. Cm splits the poles at cmp and a1out; half of it also settled the slow ramps tried.
+xcm cmp a1out cap_cmim w=11.5u l=11.5u
 
 * clamp output, sinks at a1out, not ve
 * cmp can rise no higher than vs, about 0.7 V while clamped, so Mo is wide enough to sink all that A1 can
@@ -182,6 +187,4 @@ xmns sum notready ve vss sg13_hv_nmos w=20u l=1u ng=2
 xmnv sum nocore vss vss sg13_hv_nmos w=2u l=1u
 * ref at vcm, so that the reference loop's capacitor is charged when the hold lets go
 xmpr ref ready vcm vdda sg13_hv_pmos w=0.5u l=4u
-* fast overload path off while the hold acts, so that it does not trip as sum rises to vcm after the release
-xmfo fgate notready vss vss sg13_hv_nmos w=1u l=1u
 .ends logcore

@@ -98,12 +98,14 @@ current. With 10 nA at the input and a 10 us ramp, the output was within 3 %, in
 382 us after the start of the ramp at tt, 401 us at the slow corner and 385 us at the fast corner (``chain``,
 extracted core, clean-clone sign-off run of 899df14). With both supplies ramped over 500 us and 10 uA at the
 input from the start, the largest npn Vce was 0.713 V at tt, 0.748 V at slow and 0.679 V at fast (``stress``,
-same run). Ramps from 10 us to 1 ms with 10 nA to 10 uA present from the start gave at most 0.79 V, and with
-10 nA the output was within 3 % at most 389 us after ``vdda`` passed 2.5 V (a ramp deck outside the sign-off,
-schematic core). With the current rising with ``vdda`` the same deck gave at most 0.77 V, but at slow with 10 nA
-and a 200 us ramp the log loop rang with the emitter clamp from the release to the end of the run (300 us),
-with npn Vce up to 0.85 V, and one case at tt (1 uA, 200 us) stopped on a simulator time step; both are open.
-Allow 500 us after ``vdda`` has passed 2.5 V before the first conversion.
+same run). The fast overload path stays free while the hold lets go, so an overload that arrives then is
+taken as after power-up: with 10 nA rising with a 10 us ramp and a step to 100 uA in 1 us at times from 30 us
+to 70 us, across the release, the largest npn Vce was @@STEPS@@ (``stress``, same run). A ramp deck outside the
+sign-off (schematic core) ran ramps from 10 us to 1 ms at every corner with 10 nA to 10 uA present from the
+start or rising with ``vdda``, and steps to 100 uA across the release after ramps of 10 us, 100 us and 1 ms:
+every run settled, with npn Vce at most 0.79 V without a step and 0.90 V with one. With 10 nA present from the
+start the output was within 3 % at most 392 us after ``vdda`` passed 2.5 V (the same deck, ramps of 10 us,
+150 us and 1 ms, every corner). Allow 500 us after ``vdda`` has passed 2.5 V before the first conversion.
 
 Electrical characteristics
 --------------------------

@@ -440,7 +440,7 @@ A power-up hold keeps every npn near its Vbe
    ve while ``notready`` is high, so that the input current reaches the clamp through RE and Q1's Vce stays
    near zero, and a weak PMOS keeps ref at vcm, so that the reference loop's capacitor is charged when the hold
    lets go. After ``ready`` rises, 0.1 uA takes ``notready`` from vdda to ground over about 40 us, and the sum
-   switch opens some 10 us to 20 us into that fall. The fast overload path is held off by the same signal.
+   switch opens some 10 us to 20 us into that fall.
    Each attempt below was a ramp deck at slow on the schematic core, with vdda over 500 us and 10 uA at the
    input unless the row says otherwise, and the largest Vce of Q1 and Q2.
 
@@ -546,11 +546,83 @@ A power-up hold keeps every npn near its Vbe
    and a 200 us ramp rang as before from the release at 200 us to the end of a 300 us cut of the run, with
    Q1's Vce up to 0.845 V and Q2's up to 0.783 V, so the diode does not remove the ringing there. tt with 1 uA
    and a 200 us ramp stopped at 87 us on a time step too small at the bias core's Q1, as the core started.
-   Both cases stay an open item (``powerup_low_current``).
+   Both cases finish with the clamp's Miller capacitor (the note that follows).
 
    The hold costs about 4 uA of supply current at tt. The stress testbench ends with both supplies ramped over
    500 us and 10 uA at the input, and gave 0.713 V, 0.748 V and 0.679 V there at tt, slow and fast
    (clean-clone sign-off run of 899df14, extracted core).
+
+An overload step while the hold let go drove Q1 to 3 V
+   The sum switch opened some 10 us to 20 us into the fall of ``notready``, but an NMOS on ``notready`` held the
+   fast overload path's gate at ground until ``notready`` fell below an NMOS threshold, some 30 us later at slow.
+   In that window the log loop was free and the fast path off, and ve still sat a few hundred millivolts under
+   vcm, where the hold had left it with Q1 off. A step from 10 nA to 100 uA in 1 us then charged the input pin
+   above vdda before A1 and the overload sink caught up. With a 10 us ramp of both supplies and 10 nA rising
+   with them, Q1's Vce peaked at 2.81 V to 3.02 V for steps starting 30 us to 55 us after the ramp's start,
+   and at 0.98 V at 60 us (``signoff sim`` of ``stress`` at slow, extracted core). The stress testbench had
+   stepped the input only hundreds of microseconds after power-up, and its cold start holds a constant current,
+   so no step fell inside the release. It now also steps the input from 10 nA to 100 uA at nine times from
+   30 us to 70 us after a 10 us ramp, and ``npn_vce`` takes the largest Vce of those runs too.
+
+   With that NMOS taken out the fast path took the step (Q1 0.896 V at 45 us), but the release rang in every
+   slow case with 10 nA and a 150 us or 200 us ramp: a swing near 2 MHz grew as the sum switch opened, and
+   vout then swung from rail to rail. It grew while Q1 was still off and the emitter clamp held ``cmp`` high,
+   so the loop that oscillated was the clamp's (ve, vs, Mc, ``cmp``, Mo, a1out, RE), closed round A1's output
+   with no transdiode in it, and the fast path drove it further. With the NMOS the same loop had rung in one
+   of those cases (the open item ``powerup_low_current``). A 0.2 pF capacitor from ``cmp`` to a1out, across
+   Mo, now splits the poles at ``cmp`` and a1out, and the NMOS is gone, so the fast path is free whenever the
+   loop is. Each cut below ran the two slow ramp cases with 10 nA rising with vdda (150 us and 200 us ramps)
+   and two or more steps from 40 us to 52 us after a 10 us ramp, at slow on the schematic core (a ramp deck
+   outside the sign-off), and gives the largest Q1 Vce of the steps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cut
+        - Ramp cases
+        - Step
+      * - the NMOS as it was
+        - the 200 us case with current rising rang
+        - 3.004 V
+      * - no NMOS
+        - both rang, and both with the current present from the start
+        - 0.899 V
+      * - the NMOS through a sink of 1, 2, 3 or 4 Iaux, which raises the fast path's threshold while
+          ``notready`` is high and takes that current from its output
+        - rang with 1 Iaux (150 us); settled with 2 to 4
+        - 0.940 V, 1.177 V, 1.793 V and 2.650 V
+      * - no NMOS, and a PMOS on sum beside Mfb switched in while ``notready`` is high, so that the pair is
+          1:8, 1:12, 1:16 or 1:22 against vcm's side there
+        - rang at 1:8; settled at 1:12 to 1:22
+        - 0.960 V, 0.977 V, 0.989 V and 1.002 V
+      * - no NMOS, 0.2 pF from ``cmp`` to ground
+        - both rang
+        - 0.898 V
+      * - no NMOS, 0.1 pF from ``cmp`` to a1out
+        - settled
+        - not run
+      * - no NMOS, 0.2 pF from ``cmp`` to a1out (kept)
+        - settled
+        - 0.899 V
+
+   With the kept cut the ramp deck (schematic core) stepped the input from 10 nA to 100 uA in 1 us, 10 nA
+   rising with vdda, at tt, slow and fast: at 11 times from 20 us to 80 us after a 10 us ramp, at 9 times from
+   80 us to 170 us after a 100 us ramp, and at 700 us, 800 us and 1 ms with a 1 ms ramp (69 runs). Q1's Vce
+   peaked at 0.900 V at slow, 0.844 V at tt and 0.773 V at fast, against 0.877 V at slow for the step at 1 ms,
+   long after the release. ``stress`` at slow on the extracted core read 0.898 V at 40 us and 0.875 V at 70 us
+   (``signoff sim``). Without a step, 54 runs with the current rising with vdda (ramps of 10 us, 50 us, 150 us,
+   200 us, 500 us and 1 ms, 10 nA, 1 uA and 10 uA, every corner) and 18 with it present from the start (ramps
+   of 10 us, 200 us and 1 ms, 10 nA and 10 uA) all finished, with no swing left on sum over their last 20 us,
+   and no npn above 0.789 V. The case that rang and the case that stopped on a time step under
+   ``powerup_low_current`` are among them. ``clamp`` (ratio 0.0258, 139 mV of margin), ``ringing``,
+   ``sink_step``, ``startup``, ``chain`` (power-up at 10 nA in 399 us), ``loop_log``, ``loop_overload`` and
+   ``stress_flat`` at slow on the schematic core met their rows. With 10 nA present from the start and the
+   deck run for 1 ms after ramps of 10 us, 150 us and 1 ms at every corner, the output came within 3 % of its
+   final value at most 392 us after vdda passed 2.5 V (slow, 10 us ramp).
+
+   In ``stress`` at slow (schematic core) the run stepped at 55 us stopped at the step, with a time step too
+   small at the bias core's Q2 and the step capped at 1 us. Capped at 0.5 us it ran through, so the step runs
+   use that cap.
 
 Shorted npn dummies stopped the extracted core at fast
    The drawn transdiode row has an npn dummy at each end with every terminal on vss. LVS drops them, but in the

@@ -321,3 +321,8 @@ Review of the first cut on transistors and of the drawn core
      - A power-up hold ties sum to ve or ground until vdda is ready; a weak diode drains the clamp's
        comparator node.
      - ``stress`` cold start: 0.748 V at slow.
+   * - R49
+     - A 100 uA step while the power-up hold let go: Q1's Vce 3.0 V.
+     - serious
+     - The fast path is left free; 0.2 pF across the clamp's Mo stops the release ringing.
+     - ``stress`` release steps: 0.898 V at slow (``signoff sim``, extracted core).

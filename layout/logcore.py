@@ -57,6 +57,7 @@ DEVICES = {
     "xmsat": ("pmosHV", {"w": "10u", "l": "1u", "ng": 1}, "trip sum vcm"),
     "xmi": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "cmp iauxp vss"),
     "xmcd": ("nmosHV", {"w": "0.5u", "l": "20u", "ng": 1}, "cmp cmp vss"),
+    "xcm": ("cmim", {"w": "11.5u", "l": "11.5u"}, "cmp a1out"),
     "xmo": ("nmosHV", {"w": "60u", "l": "0.5u", "ng": 6}, "a1out cmp vss"),
     "xmft": ("pmosHV", {"w": "20u", "l": "1u", "ng": 10}, "ftail ib vdda"),
     "xmfba": ("pmosHV", {"w": "20u", "l": "1u", "ng": 4}, "vss sum ftail"),
@@ -100,7 +101,6 @@ DEVICES = {
     "xmns": ("nmosHV", {"w": "20u", "l": "1u", "ng": 2}, "sum notready ve"),
     "xmnv": ("nmosHV", {"w": "2u", "l": "1u", "ng": 1}, "sum nocore vss"),
     "xmpr": ("pmosHV", {"w": "0.5u", "l": "4u", "ng": 1}, "ref ready vcm"),
-    "xmfo": ("nmosHV", {"w": "1u", "l": "1u", "ng": 1}, "fgate notready vss"),
 }
 
 # list the rows, bottom up
@@ -118,9 +118,9 @@ ROWS = [
     "ptap 1 xmrep 1 ptap 1 xmkd 1 ptap 1 xmln 1 ptap 1 xmrel xmlim 1 ptap 1 xmtrip 1 ptap 1 xmtl 1 ptap 1 xmsink 1 ptap | ntap:vdda 1 xmpd xmpm 1 ntap:vdda 1 xmlp 1 ntap:vdda | "
     "ntap:vcm 1 xmsat 1 ntap:vcm",
     "xcs1 xcs2 xcs3",
-    "ptap 1 xmrla 1 ptap 1 xmrlb 1 ptap 1 xmin xmid 1 ptap 1 xmfo 1 ptap 1 xmcn 1 ptap 1 xmns 1 ptap 1 xmnv 1 ptap 1 xmcd 1 ptap",
+    "ptap 1 xmrla 1 ptap 1 xmrlb 1 ptap 1 xmin xmid 1 ptap 1 xmcn 1 ptap 1 xmns 1 ptap 1 xmnv 1 ptap 1 xmcd 1 ptap",
     "ntap:vdda 1 xmra xmrt xmrd 1 ntap:vdda 1 xmip 1 ntap:vdda 1 xmcpa 1 ntap:vdda 1 xmcpb 1 ntap:vdda 1 xmps xmpr 1 ntap:vdda | "
-    "xcn",
+    "xcn xcm",
 ]
 
 draw("logcore", DEVICES, ROWS, PORTS)

@@ -12,16 +12,25 @@ from twilog import measure  # noqa: E402
 DEVICES = ["q1", "q2", "bias_q1", "bias_q2", "vcm_upper", "vcm_lower"]
 # returns to 10 nA: after 100 uA, after zero input, after -1 uA, each slot's end
 RECOVERIES = {"overload": (551e-6, 900e-6), "zero": (1001e-6, 1300e-6), "negative": (1401e-6, 1900e-6)}
+# start of each step to 100 uA across the power-up hold's release, in us, as in the deck
+STEPS_US = [30, 35, 40, 45, 50, 55, 60, 65, 70]
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 late = measure.read_table(run / "stress_vddd_late.txt", 9)
 first = measure.read_table(run / "stress_vddd_first.txt", 9)
 cold = measure.read_table(run / "stress_cold.txt", 9)
+steps = {start: measure.read_table(run / f"stress_step_{start}.txt", 9) for start in STEPS_US}
 
-# largest Vce of every npn over both supply orders and the slow cold start
+# Q1's Vce for each step across the release, each run to its end at 100 us
+for start, table in steps.items():
+    if table[-1, 0] < 100e-6 * (1 - 1e-6):
+        sys.exit(f"stress: the run with the step at {start} us stopped at {1e6 * table[-1, 0]:.1f} us")
+    print(f"stress: step to 100 uA at {start} us: largest Vce of Q1 {table[:, 2].max():.3f} V", flush=True)
+
+# largest Vce of every npn over both supply orders, the slow cold start and the steps across the release
 worst = -np.inf
 for index, name in enumerate(DEVICES, start=2):
-    peak = max(late[:, index].max(), first[:, index].max(), cold[:, index].max())
+    peak = max(table[:, index].max() for table in [late, first, cold, *steps.values()])
     print(f"stress: {name}: largest Vce {peak:.3f} V", flush=True)
     worst = max(worst, peak)
 print(f"vce_max_v = {worst:.4f}")

@@ -121,7 +121,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 
 
 <!-- end of results -->
 
-In that run every block configuration ended `SIGNOFF PASS`, and `signoff/twilog.toml` ended `SIGNOFF OPEN` on `flat_slope_spread` alone, which, met before the blocks were drawn, still reads above its limit over the 24 samples and stays listed in `signoff/pending`. The log core's changed devices draw each seed's mismatch anew, which moves the rows over samples (`dnl_low`, `intercept_spread`) within their limits. `signoff/twilog.toml` took 1054 s and the whole of `.ci/run` 18 min 10 s on 8 cores, with the block configurations beside it and nothing else running. With every drawn block extracted in the whole-circuit rows the same run took 120 minutes and failed at slow (Design notes, "Every block extracted stopped the whole circuit at slow"), so those rows still simulate only the log core as extracted. The log core carries a fast overload path (a comparator on `sum` that sinks from `ve`), which holds Q1's Vce under a step from 1 uA straight to 100 uA in 1 us (`npn_vce_fast_step`), and a power-up hold that keeps the input pin low until the supply can run the loops, so that a sensor current present during a slow supply ramp leaves every npn near its Vbe (`npn_vce`, whose testbench includes a 500 us ramp with 10 uA at the input).
+In that run every block configuration ended `SIGNOFF PASS`, and `signoff/twilog.toml` ended `SIGNOFF OPEN` on `flat_slope_spread` alone, which, met before the blocks were drawn, still reads above its limit over the 24 samples and stays listed in `signoff/pending`. The log core's changed devices draw each seed's mismatch anew, which moves the rows over samples (`dnl_low`, `intercept_spread`) within their limits. `signoff/twilog.toml` took 1054 s and the whole of `.ci/run` 18 min 10 s on 8 cores, with the block configurations beside it and nothing else running. With every drawn block extracted in the whole-circuit rows the same run took 120 minutes and failed at slow (Design notes, "Every block extracted stopped the whole circuit at slow"), so those rows still simulate only the log core as extracted. The log core carries a fast overload path (a comparator on `sum` that sinks from `ve`), which holds Q1's Vce under a step from 1 uA straight to 100 uA in 1 us (`npn_vce_fast_step`), and a power-up hold that keeps the input pin low until the supply can run the loops, so that a sensor current present during a slow supply ramp leaves every npn near its Vbe (`npn_vce`, whose testbench includes a 500 us ramp with 10 uA at the input, and steps to 100 uA at nine times across the hold's release). The fast path is free whenever the log loop is, and a small capacitor across the emitter clamp's output device keeps the loop from ringing as the hold lets go.
 
 With its earlier drawing (two transdiodes a side), the drawn core barely moved the figures that depend on it most. The table was not rerun after the core became eight transdiodes a side.
 

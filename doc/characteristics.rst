@@ -1,6 +1,6 @@
 .. This table is written by tools/datasheet.py from a sign-off run's spec/values.csv. Do not edit it.
 
-Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 min 10 s; every block configuration SIGNOFF PASS, signoff/twilog.toml SIGNOFF OPEN on flat_slope_spread alone, which stays in signoff/pending).
+Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 min 40 s; every block configuration SIGNOFF PASS, signoff/twilog.toml SIGNOFF OPEN on flat_slope_spread alone, which stays in signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 
    * - Slope error at the part's temperature
      - 0, 27 and 70 C corners
      - 1.883 %
-     - 2.334 %
+     - 2.335 %
      - 3.065 %
      - -10 to 10 %
      - fast, slow, tt
@@ -87,25 +87,25 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 
      - ``bandwidth``, extracted core
    * - vlog overshoot after a 10 % step
      - 10 nA up, 10 uA down
-     - 3.797 %
-     - 3.937 %
-     - 4.167 %
+     - 3.823 %
+     - 3.969 %
+     - 4.205 %
      - 10 % max
      - fast, slow, tt
      - ``ringing``, extracted core
    * - Log loop phase margin
      - 10 uA, trim -4, 000, +3
-     - 62.74 deg
-     - 64.11 deg
-     - 65.12 deg
+     - 62.62 deg
+     - 63.98 deg
+     - 65 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_log``, extracted core
    * - Log loop phase margin above the range
      - 20, 50 and 100 uA
-     - 63.25 deg
-     - 65.99 deg
-     - 65.99 deg
+     - 63.02 deg
+     - 65.76 deg
+     - 65.76 deg
      - 45 deg min
      - fast, slow, tt
      - ``loop_overload``, extracted core
@@ -113,7 +113,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 
      - 10 % step at 50 and 100 uA
      - 8.859 %
      - 8.859 %
-     - 19.29 %
+     - 19.31 %
      - 23 % max
      - fast, slow, tt
      - ``sink_step``, extracted core
@@ -151,24 +151,24 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 
      - ``clamp``, extracted core
    * - Clamp ratio, 3 sigma
      - 24 mismatch samples
-     - 0.004249
+     - 0.0009526
      - 
-     - 0.05444
+     - 0.06184
      - 0.1 max
      - tt, mean ± 3 sigma
      - ``clamp``, extracted core
    * - Largest npn Vce
      - ramp, overload, reversed input, mode changes
-     - 0.7231 V
-     - 0.7985 V
-     - 0.8452 V
+     - 0.777 V
+     - 0.844 V
+     - 0.8976 V
      - 1 V max
      - fast, slow, tt
      - ``stress``, extracted core
    * - Bias start-up
      - 10 us supply ramp
      - 
-     - 8.52 us
+     - 8.519 us
      - 
      - 50 us max
      - slow
@@ -216,7 +216,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 
    * - Whole chain in test mode, conformance
      - both DAC ranges, trim -4, 000, +3
      - 
-     - 0.8942 %
+     - 0.8819 %
      - 
      - 3 % max
      - tt
@@ -224,7 +224,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 
    * - Test mode slope error
      - against the nominal DAC currents
      - 
-     - 2.278 %
+     - 2.279 %
      - 
      - -10 to 10 %
      - tt
@@ -239,17 +239,17 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 
      - ``selftest``, extracted core
    * - DAC DNL, 10 nA range
      - 24 mismatch samples
-     - 0.0091 LSB
-     - 0.05792 LSB (mean)
-     - 0.1298 LSB
+     - 0.0092 LSB
+     - 0.05549 LSB (mean)
+     - 0.1206 LSB
      - 0.5 LSB max
      - tt
      - ``dac``, extracted core
    * - DAC DNL, 320 nA range
      - 24 mismatch samples
-     - 0.0078 LSB
-     - 0.01947 LSB (mean)
-     - 0.0374 LSB
+     - 0.0082 LSB
+     - 0.01803 LSB (mean)
+     - 0.034 LSB
      - 0.5 LSB max
      - tt
      - ``dac``, extracted core
@@ -287,9 +287,9 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 
      - ``flat_slope``, extracted core
    * - Flat mode, trimmed slope, 3 sigma
      - 24 mismatch samples, 27 C
-     - -1.734 %
+     - -1.049 %
      - 
-     - 1.638 %
+     - 1.639 %
      - 1 % max
      - tt, mean ± 3 sigma
      - ``flat_slope``, extracted core
@@ -327,9 +327,9 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 
      - ``loop_buffer_flat``, extracted core
    * - Flat mode, settling after a mode or trim change
      - 10 nA and 10 uA
-     - 1.382 us
-     - 1.981 us
-     - 3.117 us
+     - 1.372 us
+     - 1.986 us
+     - 3.116 us
      - 50 us max
      - fast, slow, tt
      - ``flat_settle``, extracted core
@@ -343,23 +343,23 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 
      - ``idle_flat``, extracted core
    * - Flat mode, largest npn Vce
      - ramp, stepped overload, zero and -1 uA
-     - 0.7232 V
-     - 0.7984 V
-     - 0.8442 V
+     - 0.7219 V
+     - 0.7926 V
+     - 0.8446 V
      - 1 V max
      - fast, slow, tt
      - ``stress_flat``, extracted core
    * - Largest npn Vce after a fast overload
      - 1 uA to 100 uA in 1 us
-     - 0.7239 V
-     - 0.8011 V
-     - 0.8618 V
+     - 0.725 V
+     - 0.8025 V
+     - 0.8637 V
      - 1 V max
      - fast, slow, tt
      - ``stress_flat``, extracted core
    * - Flat mode, buffer gain with the core clamped
      - zero and -1 uA
-     - -0.2743 %
+     - -0.1538 %
      - -0.1493 %
      - -0.1493 %
      - -1 to 1 %

@@ -549,8 +549,8 @@ A power-up hold keeps every npn near its Vbe
    Both cases finish with the clamp's Miller capacitor (the note that follows).
 
    The hold costs about 4 uA of supply current at tt. The stress testbench ends with both supplies ramped over
-   500 us and 10 uA at the input, and gave 0.713 V, 0.748 V and 0.679 V there at tt, slow and fast
-   (clean-clone sign-off run of 899df14, extracted core).
+   500 us and 10 uA at the input, and gave 0.715 V, 0.749 V and 0.694 V there at tt, slow and fast
+   (clean-clone sign-off run of 871ad7d, extracted core).
 
 An overload step while the hold let go drove Q1 to 3 V
    The sum switch opened some 10 us to 20 us into the fall of ``notready``, but an NMOS on ``notready`` held the
@@ -569,7 +569,7 @@ An overload step while the hold let go drove Q1 to 3 V
    vout then swung from rail to rail. It grew while Q1 was still off and the emitter clamp held ``cmp`` high,
    so the loop that oscillated was the clamp's (ve, vs, Mc, ``cmp``, Mo, a1out, RE), closed round A1's output
    with no transdiode in it, and the fast path drove it further. With the NMOS the same loop had rung in one
-   of those cases (the open item ``powerup_low_current``). A 0.2 pF capacitor from ``cmp`` to a1out, across
+   of those cases (then the open item ``powerup_low_current``). A 0.2 pF capacitor from ``cmp`` to a1out, across
    Mo, now splits the poles at ``cmp`` and a1out, and the NMOS is gone, so the fast path is free whenever the
    loop is. Each cut below ran the two slow ramp cases with 10 nA rising with vdda (150 us and 200 us ramps)
    and two or more steps from 40 us to 52 us after a 10 us ramp, at slow on the schematic core (a ramp deck
@@ -620,8 +620,16 @@ An overload step while the hold let go drove Q1 to 3 V
    deck run for 1 ms after ramps of 10 us, 150 us and 1 ms at every corner, the output came within 3 % of its
    final value at most 392 us after vdda passed 2.5 V (slow, 10 us ramp).
 
+   The fast path now meets the release itself. With 1 uA present at slow and a 10 us ramp, sum rose 75 mV
+   above vcm as the switch opened (57 mV with the NMOS), the fast path tripped once (its gate at 0.74 V), and
+   vcm dipped 26 mV through the transdiodes' base current (the ramp deck, schematic core). In the clean-clone
+   run of 871ad7d the bias block's own ``startup`` run (extracted bias core, schematic log core, 1 uA) saw Iref
+   dip to 0.634 uA and return within 0.2 us at 34.7 us, long after it had settled at 12 us, so its row
+   ``startup_extracted`` read 34.85 us against 9.45 us before, within its 50 us. The whole-circuit ``startup``
+   (extracted log core) read 8.52 us in the same run. The overshoot at the release was not reduced.
+
    In ``stress`` at slow (schematic core) the run stepped at 55 us stopped at the step, with a time step too
-   small at the bias core's Q2 and the step capped at 1 us. Capped at 0.5 us it ran through, so the step runs
+   small at the bias core's Q2 and the time step capped at 1 us. Capped at 0.5 us it ran through, so the step runs
    use that cap.
 
 Shorted npn dummies stopped the extracted core at fast

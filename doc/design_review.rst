@@ -320,7 +320,7 @@ Review of the first cut on transistors and of the drawn core
      - serious
      - A power-up hold ties sum to ve or ground until vdda is ready; a weak diode drains the clamp's
        comparator node.
-     - ``stress`` cold start: 0.748 V at slow.
+     - ``stress`` cold start: 0.749 V at slow.
    * - R49
      - A 100 uA step while the power-up hold let go: Q1's Vce 3.0 V.
      - serious

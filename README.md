@@ -57,7 +57,7 @@ The log core, bias core, reference leg, output buffer and level shifters are eac
 
 <!-- results: written by tools/datasheet.py, do not edit by hand -->
 
-Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 min 10 s; every block configuration SIGNOFF PASS, signoff/twilog.toml SIGNOFF OPEN on flat_slope_spread alone, which stays in signoff/pending). The worst value over the corners and samples is shown, with where it occurs.
+Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 min 40 s; every block configuration SIGNOFF PASS, signoff/twilog.toml SIGNOFF OPEN on flat_slope_spread alone, which stays in signoff/pending). The worst value over the corners and samples is shown, with where it occurs.
 
 | Row | Limit | Worst | Where | Testbench | Netlist |
 |---|---|---|---|---|---|
@@ -65,16 +65,16 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 
 | `slope` | -3 to 3 % | 2.337 % | slow temp=27 | `law` | extracted core |
 | `conformance_1na` (stretch) | 5 % max | 0.9436 % | tt temp=27 | `law` | extracted core |
 | `bandwidth` | 2 kHz min | 4.759 kHz | fast | `bandwidth` | extracted core |
-| `pm_log` | 45 deg min | 62.74 deg | fast | `loop_log` | extracted core |
+| `pm_log` | 45 deg min | 62.62 deg | fast | `loop_log` | extracted core |
 | `pm_reference` | 45 deg min | 76 deg | fast | `loop_reference` | extracted core |
 | `pm_buffer` | 45 deg min | 85.06 deg | fast | `loop_buffer` | extracted core |
 | `pm_vcm` | 45 deg min | 71.07 deg | fast | `loop_vcm` | extracted core |
-| `startup` | 50 us max | 8.52 us | slow | `startup` | extracted core |
-| `dnl_low` | 0.5 LSB max | 0.1298 LSB | tt sample 19 | `dac` | extracted core |
-| `dnl_high` | 0.5 LSB max | 0.0374 LSB | tt sample 19 | `dac` | extracted core |
+| `startup` | 50 us max | 8.519 us | slow | `startup` | extracted core |
+| `dnl_low` | 0.5 LSB max | 0.1206 LSB | tt sample 22 | `dac` | extracted core |
+| `dnl_high` | 0.5 LSB max | 0.034 LSB | tt sample 22 | `dac` | extracted core |
 | `supply_current` | 0.35 mA max | 0.1971 mA | tt | `idle` | extracted core |
-| `npn_vce` | 1 V max | 0.8452 V | slow | `stress` | extracted core |
-| `function_typical` | 3 % max | 0.8942 % | tt | `selftest` | extracted core |
+| `npn_vce` | 1 V max | 0.8976 V | slow | `stress` | extracted core |
+| `function_typical` | 3 % max | 0.8819 % | tt | `selftest` | extracted core |
 | `function_corners` | 3 % max | 0.0828 % | slow | `chain` | extracted core |
 | `model_agreement` | 1 mV max | 0.0674 mV | fast | `model` | model against extracted core |
 | `logic_bench` | 0 max | 0 | tt | `logic` | RTL and gate netlist in Icarus |
@@ -88,40 +88,40 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 899df14 (18 
 | `idle_live` | 0.5 to 2 uA | 1.001 uA | tt | `idle` | extracted core |
 | `chain_slope` | -10 to 10 % | 3.065 % | fast | `chain` | extracted core |
 | `chain_intercept` | -60 to 60 mV | 27.46 mV | fast | `chain` | extracted core |
-| `selftest_slope` | -10 to 10 % | 2.278 % | tt | `selftest` | extracted core |
+| `selftest_slope` | -10 to 10 % | 2.279 % | tt | `selftest` | extracted core |
 | `selftest_intercept` | -60 to 60 mV | -1.234 mV | tt | `selftest` | extracted core |
 | `conformance_trim_m4` | 3 % max | 0.106 % | slow | `law_trim` | extracted core |
 | `conformance_trim_p3` | 3 % max | 0.1027 % | slow | `law_trim` | extracted core |
 | `clamp_ratio` | 0.1 max | 0.03567 | fast | `clamp` | extracted core |
-| `clamp_ratio_spread` | 0.1 max | 0.05444 | tt, 3sigma of 24 samples | `clamp` | extracted core |
-| `pm_overload` | 45 deg min | 63.25 deg | fast | `loop_overload` | extracted core |
-| `sink_overshoot` | 23 % max | 19.29 % | fast | `sink_step` | extracted core |
-| `ringing_vlog` | 10 % max | 4.167 % | fast | `ringing` | extracted core |
+| `clamp_ratio_spread` | 0.1 max | 0.06184 | tt, 3sigma of 24 samples | `clamp` | extracted core |
+| `pm_overload` | 45 deg min | 63.02 deg | fast | `loop_overload` | extracted core |
+| `sink_overshoot` | 23 % max | 19.31 % | fast | `sink_step` | extracted core |
+| `ringing_vlog` | 10 % max | 4.205 % | fast | `ringing` | extracted core |
 | `flat_gain_span` | 1 % max | 0.4173 % | fast | `flat_gain` | outbuf schematic alone |
 | `pm_buffer_flat` | 45 deg min | 73.94 deg | fast | `loop_buffer_flat` | extracted core |
 | `flat_slope` | -3 to 3 % | -0.3878 % | fast | `flat_slope` | extracted core |
 | `flat_span` | 1 % max | 0.533 % | fast | `flat_slope` | extracted core |
 | `flat_conformance` | 3 % max | 0.0808 % | tt | `flat_slope` | extracted core |
-| `flat_slope_spread` | 1 % max | 1.638 % | tt, 3sigma of 24 samples | `flat_slope` | extracted core |
+| `flat_slope_spread` | 1 % max | 1.639 % | tt, 3sigma of 24 samples | `flat_slope` | extracted core |
 | `flat_intercept_drift` (stretch) | 10 to 35 mV | 23.48 mV | tt | `flat_slope` | extracted core |
 | `flat_bandwidth` | 2 kHz min | 4.759 kHz | fast | `bandwidth_flat` | extracted core |
-| `flat_settle` | 50 us max | 3.117 us | slow | `flat_settle` | extracted core |
+| `flat_settle` | 50 us max | 3.116 us | slow | `flat_settle` | extracted core |
 | `supply_current_flat` | 0.35 mA max | 0.1971 mA | tt | `idle_flat` | extracted core |
 | `idle_flat_live` | 0.5 to 2 uA | 1.001 uA | tt | `idle_flat` | extracted core |
-| `npn_vce_flat` | 1 V max | 0.8442 V | slow | `stress_flat` | extracted core |
-| `npn_vce_fast_step` | 1 V max | 0.8618 V | slow | `stress_flat` | extracted core |
-| `flat_swing` | -1 to 1 % | -0.2743 % | fast | `stress_flat` | extracted core |
+| `npn_vce_flat` | 1 V max | 0.8446 V | slow | `stress_flat` | extracted core |
+| `npn_vce_fast_step` | 1 V max | 0.8637 V | slow | `stress_flat` | extracted core |
+| `flat_swing` | -1 to 1 % | -0.1538 % | fast | `stress_flat` | extracted core |
 | `model_agreement_flat` | 1 mV max | 0.0902 mV | slow | `model` | model against extracted core |
-| `intercept_spread` | -34.5 to 49.8 mV | -29.81 mV | tt, 3sigma of 24 samples | `trim` | extracted core |
-| `startup_extracted` | 50 us max | 9.453 us | slow | `startup` | extracted bias, other blocks as schematics |
+| `intercept_spread` | -34.5 to 49.8 mV | -31.59 mV | tt, 3sigma of 24 samples | `trim` | extracted core |
+| `startup_extracted` | 50 us max | 34.85 us | slow | `startup` | extracted bias, other blocks as schematics |
 | `conformance_extracted` | 3 % max | 0.1036 % | slow | `law` | extracted logcore, other blocks as schematics |
-| `function_typical_extracted` | 3 % max | 0.8924 % | tt | `selftest` | extracted lvlshift, other blocks as schematics |
+| `function_typical_extracted` | 3 % max | 0.8824 % | tt | `selftest` | extracted lvlshift, other blocks as schematics |
 | `pm_buffer_flat_extracted` | 45 deg min | 68.34 deg | fast | `loop_buffer_flat` | extracted outbuf, other blocks as schematics |
 | `pm_reference_extracted` | 45 deg min | 75.26 deg | fast | `loop_reference` | extracted refleg, other blocks as schematics |
 
 <!-- end of results -->
 
-In that run every block configuration ended `SIGNOFF PASS`, and `signoff/twilog.toml` ended `SIGNOFF OPEN` on `flat_slope_spread` alone, which, met before the blocks were drawn, still reads above its limit over the 24 samples and stays listed in `signoff/pending`. The log core's changed devices draw each seed's mismatch anew, which moves the rows over samples (`dnl_low`, `intercept_spread`) within their limits. `signoff/twilog.toml` took 1054 s and the whole of `.ci/run` 18 min 10 s on 8 cores, with the block configurations beside it and nothing else running. With every drawn block extracted in the whole-circuit rows the same run took 120 minutes and failed at slow (Design notes, "Every block extracted stopped the whole circuit at slow"), so those rows still simulate only the log core as extracted. The log core carries a fast overload path (a comparator on `sum` that sinks from `ve`), which holds Q1's Vce under a step from 1 uA straight to 100 uA in 1 us (`npn_vce_fast_step`), and a power-up hold that keeps the input pin low until the supply can run the loops, so that a sensor current present during a slow supply ramp leaves every npn near its Vbe (`npn_vce`, whose testbench includes a 500 us ramp with 10 uA at the input, and steps to 100 uA at nine times across the hold's release). The fast path is free whenever the log loop is, and a small capacitor across the emitter clamp's output device keeps the loop from ringing as the hold lets go.
+In that run every block configuration ended `SIGNOFF PASS`, and `signoff/twilog.toml` ended `SIGNOFF OPEN` on `flat_slope_spread` alone, which, met before the blocks were drawn, still reads above its limit over the 24 samples and stays listed in `signoff/pending`. The log core's changed devices draw each seed's mismatch anew, which moves the rows over samples (`dnl_low`, `intercept_spread`) within their limits. `signoff/twilog.toml` took 1888 s and the whole of `.ci/run` 32 min 40 s on 8 cores, with the block configurations beside it and nothing else running. With every drawn block extracted in the whole-circuit rows the same run took 120 minutes and failed at slow (Design notes, "Every block extracted stopped the whole circuit at slow"), so those rows still simulate only the log core as extracted. The log core carries a fast overload path (a comparator on `sum` that sinks from `ve`), which holds Q1's Vce under a step from 1 uA straight to 100 uA in 1 us (`npn_vce_fast_step`), and a power-up hold that keeps the input pin low until the supply can run the loops, so that a sensor current present during a slow supply ramp leaves every npn near its Vbe (`npn_vce`, whose testbench includes a 500 us ramp with 10 uA at the input, and steps to 100 uA at nine times across the hold's release). The fast path is free whenever the log loop is, and a small capacitor across the emitter clamp's output device keeps the loop from ringing as the hold lets go.
 
 With its earlier drawing (two transdiodes a side), the drawn core barely moved the figures that depend on it most. The table was not rerun after the core became eight transdiodes a side.
 

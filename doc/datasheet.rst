@@ -136,11 +136,11 @@ and holds one row with that block extracted and every other block as its schemat
      - Row of its own configuration
    * - Log core
      - ``layout/logcore.py``
-     - 104.3k um²
+     - 106.6k um²
      - log conformance at every corner (``law``)
    * - Bias core
      - ``layout/bias.py``
-     - 73.0k um²
+     - 74.1k um²
      - start-up at slow (``startup``)
    * - Reference leg
      - ``layout/refleg.py``
@@ -156,7 +156,7 @@ and holds one row with that block extracted and every other block as its schemat
      - self-test through the shifters at tt (``selftest``)
 
 The drawings are shown in ``doc/NAME_layout.png`` (``make curves`` redraws them). The areas are the bounding boxes that the block configurations' sign-off runs report. Together they come to about
-0.41 mm², more than the 0.35 mm² planned for the whole macro, because each net of a block has its own track and
+0.42 mm², more than the 0.35 mm² planned for the whole macro, because each net of a block has its own track and
 spine. The test DAC is not drawn yet, and the blocks are not yet assembled into one macro.
 The control logic is placed and routed by the stock OpenROAD flow in a 100 um square (``flow``), with its 16 inputs
 on the west edge and its 21 outputs, one for each level shifter, on the east edge. Its layout carries filler cells

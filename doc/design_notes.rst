@@ -694,6 +694,15 @@ Long PMOS and spread switches lay far from their ties
    between them, in schematic and drawing, and a tie stands beside each switch. The DAC's 103 um mirror parts
    met LU.b in the same way, and a tie now stands beside every part.
 
+Long NMOS lay far from a substrate tie along their length
+   The middles of the bias core's 45 um wide sink mirrors (xnm1, xnm3, xnm4) and of the log core's 40 um long
+   NMOS (xmln, xmrla, xmrlb) lay more than 20 um from every substrate tie (LU.b), since their rows had ties only
+   at the ends of each group. The kit's deck passes a device whose N+ Activ touches the grown tie region anywhere,
+   so the sign-off DRC showed none of the six places. A tie strip now runs between the bias core's two NMOS rows
+   and under each of those two log-core rows (``tie:LENGTH`` in ``layout/rows.py``). No check in CI reads the rule
+   part by part; the drawings were measured so with a script outside the project (no part of N+ Activ outside
+   NWell more than 20 um from a tie, and none of P+ Activ in NWell from a well tie, in every drawn block).
+
 Thick-oxide gaps between rows
    One thick-oxide shape a row left gaps under 0.86 um between the DAC's rows (TGO.e). The DAC draws one shape
    over all its rows.

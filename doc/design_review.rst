@@ -326,3 +326,10 @@ Review of the first cut on transistors and of the drawn core
      - serious
      - The fast path is left free; 0.2 pF across the clamp's Mo stops the release ringing.
      - ``stress`` release steps: 0.898 V at slow (``signoff sim``, extracted core).
+   * - R50
+     - Parts of six NMOS in the bias and log cores lay more than 20 um from a substrate tie (LU.b, read part by
+       part); the kit's deck passes them.
+     - serious
+     - A substrate tie strip between the bias core's two NMOS rows and under each log-core row of 40 um NMOS.
+     - A script outside the project finds no such part in any drawn block. DRC and LVS of the bias and log-core
+       configurations pass (``signoff run --only drc,lvs``).

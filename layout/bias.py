@@ -128,9 +128,12 @@ def under_taps(string_row):
 
 
 # list the rows, bottom up
+# The sinks' 45 um wide mirrors reach over 20 um from their row's end ties, so a tie strip runs between the two
+# NMOS rows and keeps every part of their N+ Activ within 20 um of a substrate tie (LU.b).
 STRING_ROW = "ptap 2 " + " 2 ".join(name for name, *_ in STRING) + " 2 ptap"
 ROWS = [
     "ptap 1 dnm xnm1 1 ptap 1 xnm2 1 ptap 1 xnmr xnma xsdet 1 ptap 1 xnm3 dnm 1 ptap",
+    "tie:198.5",
     "ptap 1 xnm4 1 ptap 1 xnc1 xnc2 1 ptap 1 xncr xn1 xn2 xsinj 1 ptap 1 xnc3 xnc4 1 ptap 1 xm3 xm4 1 ptap 1 xm6 1 ptap",
     "ptap 1 " + " ".join(["dq"] * 8) + " 1 ptap",
     *("ptap 1 dq " + " ".join(line) + " dq 1 ptap" for line in ARRAY),

@@ -104,6 +104,8 @@ DEVICES = {
 }
 
 # list the rows, bottom up
+# The 40 um long NMOS (xmln, xmrla, xmrlb) reach over 20 um from their row's end ties, so a tie strip runs under
+# each of their rows and keeps every part of its N+ Activ within 20 um of a substrate tie (LU.b).
 ROWS = [
     "ptap 1 dq1 " + " ".join(TRANSDIODES) + " dq2 1 xqra xqrb 1 xqda xqdb 1 ptap",
     "ptap 1 xm3 xm4 1 ptap 1 xm6 1 ptap 1 xmov xmo 1 ptap 1 xmfd xmfast 1 ptap 1 xmfth 1 ptap 1 xmg 1 ptap 1 xms xmi xmhn 1 ptap | "
@@ -115,9 +117,11 @@ ROWS = [
     "ptap 1 xssu3 xssu2 xssu1 xssd0 xssd1 xssd2 xssd3 1 ptap",
     "xcf1 xcf2 xcf3 xcf4",
     "xcc",
+    "tie:145.1",
     "ptap 1 xmrep 1 ptap 1 xmkd 1 ptap 1 xmln 1 ptap 1 xmrel xmlim 1 ptap 1 xmtrip 1 ptap 1 xmtl 1 ptap 1 xmsink 1 ptap | ntap:vdda 1 xmpd xmpm 1 ntap:vdda 1 xmlp 1 ntap:vdda | "
     "ntap:vcm 1 xmsat 1 ntap:vcm",
     "xcs1 xcs2 xcs3",
+    "tie:170.8",
     "ptap 1 xmrla 1 ptap 1 xmrlb 1 ptap 1 xmin xmid 1 ptap 1 xmcn 1 ptap 1 xmns 1 ptap 1 xmnv 1 ptap 1 xmcd 1 ptap",
     "ntap:vdda 1 xmra xmrt xmrd 1 ntap:vdda 1 xmip 1 ntap:vdda 1 xmcpa 1 ntap:vdda 1 xmcpb 1 ntap:vdda 1 xmps xmpr 1 ntap:vdda | "
     "xcn xcm",

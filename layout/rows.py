@@ -59,10 +59,11 @@ class Item:
 
     def __init__(self, word, devices):
         self.shapes, self.pins, self.turn, self.last = [], [], pya.DTrans(), False
-        if word == "ptap" or word.startswith("ntap"):
-            self.kind = "ptap1" if word == "ptap" else "ntap1"
-            self.cell = pcell(self.kind, {"w": "1u", "l": "1u"} if self.kind == "ntap1" else {})
-            self.net = "vss" if word == "ptap" else word.split(":")[1]
+        if word == "ptap" or word.startswith(("ntap", "tie:")):
+            self.kind = "ntap1" if word.startswith("ntap") else "ptap1"
+            self.cell = pcell(self.kind, {"w": "1u", "l": "1u"} if self.kind == "ntap1" else
+                              {"w": f"{word[4:]}u"} if word.startswith("tie:") else {})
+            self.net = word.split(":")[1] if self.kind == "ntap1" else "vss"
             center = shapes_of(self.cell, 8)[0].center()
             self.pins = [(self.net, center.x, center.y, "up", M1)]
         else:
@@ -134,7 +135,8 @@ class Item:
 def place_rows(name, texts, devices):
     """Place each row's items left to right.
 
-    A number is a gap in um, ptap a substrate tie, ntap:NET a well tie and | a break before the next well.
+    A number is a gap in um, ptap a substrate tie, tie:LENGTH a substrate tie strip that long in um, ntap:NET a
+    well tie and | a break before the next well.
     """
     rows = []
     for text in texts:

@@ -1,6 +1,6 @@
 .. This table is written by tools/datasheet.py from a sign-off run's spec/values.csv. Do not edit it.
 
-Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 min 40 s; every block configuration SIGNOFF PASS, signoff/twilog.toml SIGNOFF OPEN on flat_slope_spread alone, which stays in signoff/pending).
+Figures from the whole sign-off runs of .ci/run on a clean clone of ca85139 (25 min 34 s; every block configuration SIGNOFF PASS, signoff/twilog.toml SIGNOFF OPEN on flat_slope_spread alone, which stays in signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 
    * - Slope error at the part's temperature
      - 0, 27 and 70 C corners
      - 1.883 %
-     - 2.335 %
+     - 2.334 %
      - 3.065 %
      - -10 to 10 %
      - fast, slow, tt
@@ -89,13 +89,13 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 
      - 10 nA up, 10 uA down
      - 3.823 %
      - 3.969 %
-     - 4.205 %
+     - 4.206 %
      - 10 % max
      - fast, slow, tt
      - ``ringing``, extracted core
    * - Log loop phase margin
      - 10 uA, trim -4, 000, +3
-     - 62.62 deg
+     - 62.61 deg
      - 63.98 deg
      - 65 deg
      - 45 deg min
@@ -103,7 +103,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 
      - ``loop_log``, extracted core
    * - Log loop phase margin above the range
      - 20, 50 and 100 uA
-     - 63.02 deg
+     - 63.01 deg
      - 65.76 deg
      - 65.76 deg
      - 45 deg min
@@ -111,16 +111,16 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 
      - ``loop_overload``, extracted core
    * - Overload sink gate overshoot
      - 10 % step at 50 and 100 uA
-     - 8.859 %
-     - 8.859 %
-     - 19.31 %
+     - 8.837 %
+     - 8.837 %
+     - 19.32 %
      - 23 % max
      - fast, slow, tt
      - ``sink_step``, extracted core
    * - Reference loop phase margin
      - 10 nA and 10 uA
      - 76 deg
-     - 76.23 deg
+     - 76.22 deg
      - 76.27 deg
      - 45 deg min
      - fast, slow, tt
@@ -151,15 +151,15 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 
      - ``clamp``, extracted core
    * - Clamp ratio, 3 sigma
      - 24 mismatch samples
-     - 0.0009526
+     - -0.003236
      - 
-     - 0.06184
+     - 0.0728
      - 0.1 max
      - tt, mean ± 3 sigma
      - ``clamp``, extracted core
    * - Largest npn Vce
      - ramp, overload, reversed input, mode changes
-     - 0.777 V
+     - 0.7771 V
      - 0.844 V
      - 0.8976 V
      - 1 V max
@@ -216,7 +216,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 
    * - Whole chain in test mode, conformance
      - both DAC ranges, trim -4, 000, +3
      - 
-     - 0.8819 %
+     - 0.8818 %
      - 
      - 3 % max
      - tt
@@ -327,9 +327,9 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 
      - ``loop_buffer_flat``, extracted core
    * - Flat mode, settling after a mode or trim change
      - 10 nA and 10 uA
-     - 1.372 us
+     - 1.367 us
      - 1.986 us
-     - 3.116 us
+     - 3.12 us
      - 50 us max
      - fast, slow, tt
      - ``flat_settle``, extracted core
@@ -343,7 +343,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 
      - ``idle_flat``, extracted core
    * - Flat mode, largest npn Vce
      - ramp, stepped overload, zero and -1 uA
-     - 0.7219 V
+     - 0.722 V
      - 0.7926 V
      - 0.8446 V
      - 1 V max
@@ -352,7 +352,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 
    * - Largest npn Vce after a fast overload
      - 1 uA to 100 uA in 1 us
      - 0.725 V
-     - 0.8025 V
+     - 0.8026 V
      - 0.8637 V
      - 1 V max
      - fast, slow, tt

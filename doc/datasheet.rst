@@ -96,7 +96,7 @@ sensor current present during the ramp, as from a lit photodiode, leaves every n
 some 20 us after the supply is ready. The output then needs the log loop to settle, which is slowest at low
 current. With 10 nA at the input and a 10 us ramp, the output was within 3 %, input-referred, of its final value
 386 us after the start of the ramp at tt, 401 us at the slow corner and 382 us at the fast corner (``chain``,
-extracted core, clean-clone sign-off run of 871ad7d). With both supplies ramped over 500 us and 10 uA at the
+extracted core, clean-clone sign-off run of ca85139). With both supplies ramped over 500 us and 10 uA at the
 input from the start, the largest npn Vce was 0.715 V at tt, 0.749 V at slow and 0.694 V at fast (``stress``,
 same run). The fast overload path stays free while the hold lets go, so an overload that arrives then is
 taken as after power-up: with 10 nA rising with a 10 us ramp and a step to 100 uA in 1 us at times from 30 us
@@ -104,7 +104,7 @@ to 70 us, across the release, the largest npn Vce was 0.844 V at tt, 0.898 V at 
 (``stress``, same run). With 1 uA present at slow, the release can lift the input pin some 75 mV above ``vcm``
 (the ramp deck below, schematic core), and the fast path then trips once and pulls ``vcm`` down by 26 mV
 through the transdiodes' base current. In the bias block's own start-up run (``startup_extracted``, extracted
-bias core, schematic log core, sign-off run of 871ad7d) Iref dips 23 % there for under 0.2 us, so that row
+bias core, schematic log core, sign-off run of ca85139) Iref dips 23 % there for under 0.2 us, so that row
 reads 34.9 us, against 8.5 us for the whole circuit with the extracted log core (``startup``). A ramp deck outside the sign-off
 (schematic core) ran ramps from 10 us to 1 ms at every corner with 10 nA to 10 uA present from the
 start or rising with ``vdda``, and steps to 100 uA across the release after ramps of 10 us, 100 us and 1 ms:
@@ -364,13 +364,13 @@ Overload and reversed input
 
 Above the range, up to 100 uA, the log loop keeps at least 63 deg of phase margin (``loop_overload``). When the
 input comes back from 100 uA through 20 uA and 10 uA, 50 us each, to 10 nA, the output is back within 3 % of its
-10 nA value 116 us to 120 us after the input reaches 10 nA (``stress``, clean-clone sign-off run of 871ad7d). A
+10 nA value 116 us to 120 us after the input reaches 10 nA (``stress``, clean-clone sign-off run of ca85139). A
 direct fall from 100 uA to 10 nA trips the emitter clamp and was not back within 3 % inside 120 us at slow, so the
 output then recovers as after a reversed input (below).
 A step from 1 uA straight to 100 uA in 1 us is taken first by a fast path in the core, which sinks current from
 the emitter node while the input pin rises above ``vcm``, until the loop and the overload sink catch up. Q1's
 collector-emitter voltage then peaks at 0.864 V at slow, 0.803 V at tt and 0.725 V at fast, against the 1.4 V
-BVceo (``stress_flat``, extracted core, clean-clone sign-off run of 871ad7d).
+BVceo (``stress_flat``, extracted core, clean-clone sign-off run of ca85139).
 
 With no input or a reversed input (sensor open or leaking the wrong way), an emitter clamp holds the log core in
 range and a hold device keeps the input pin at ``vcm``. The clamp trips once the emitter has risen 0.14 V to

@@ -105,7 +105,7 @@ DEVICES = {
 
 # list the rows, bottom up
 # The 40 um long NMOS (xmln, xmrla, xmrlb) reach over 20 um from their row's end ties, so a tie strip runs under
-# each of their rows and keeps every part of its N+ Activ within 20 um of a substrate tie (LU.b).
+# each of their rows and keeps every part of their N+ Activ within 20 um of a substrate tie (LU.b).
 ROWS = [
     "ptap 1 dq1 " + " ".join(TRANSDIODES) + " dq2 1 xqra xqrb 1 xqda xqdb 1 ptap",
     "ptap 1 xm3 xm4 1 ptap 1 xm6 1 ptap 1 xmov xmo 1 ptap 1 xmfd xmfast 1 ptap 1 xmfth 1 ptap 1 xmg 1 ptap 1 xms xmi xmhn 1 ptap | "

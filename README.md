@@ -57,7 +57,7 @@ The log core, bias core, reference leg, output buffer and level shifters are eac
 
 <!-- results: written by tools/datasheet.py, do not edit by hand -->
 
-Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 min 40 s; every block configuration SIGNOFF PASS, signoff/twilog.toml SIGNOFF OPEN on flat_slope_spread alone, which stays in signoff/pending). The worst value over the corners and samples is shown, with where it occurs.
+Figures from the whole sign-off runs of .ci/run on a clean clone of ca85139 (25 min 34 s; every block configuration SIGNOFF PASS, signoff/twilog.toml SIGNOFF OPEN on flat_slope_spread alone, which stays in signoff/pending). The worst value over the corners and samples is shown, with where it occurs.
 
 | Row | Limit | Worst | Where | Testbench | Netlist |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 
 | `slope` | -3 to 3 % | 2.337 % | slow temp=27 | `law` | extracted core |
 | `conformance_1na` (stretch) | 5 % max | 0.9436 % | tt temp=27 | `law` | extracted core |
 | `bandwidth` | 2 kHz min | 4.759 kHz | fast | `bandwidth` | extracted core |
-| `pm_log` | 45 deg min | 62.62 deg | fast | `loop_log` | extracted core |
+| `pm_log` | 45 deg min | 62.61 deg | fast | `loop_log` | extracted core |
 | `pm_reference` | 45 deg min | 76 deg | fast | `loop_reference` | extracted core |
 | `pm_buffer` | 45 deg min | 85.06 deg | fast | `loop_buffer` | extracted core |
 | `pm_vcm` | 45 deg min | 71.07 deg | fast | `loop_vcm` | extracted core |
@@ -74,7 +74,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 
 | `dnl_high` | 0.5 LSB max | 0.034 LSB | tt sample 22 | `dac` | extracted core |
 | `supply_current` | 0.35 mA max | 0.1971 mA | tt | `idle` | extracted core |
 | `npn_vce` | 1 V max | 0.8976 V | slow | `stress` | extracted core |
-| `function_typical` | 3 % max | 0.8819 % | tt | `selftest` | extracted core |
+| `function_typical` | 3 % max | 0.8818 % | tt | `selftest` | extracted core |
 | `function_corners` | 3 % max | 0.0828 % | slow | `chain` | extracted core |
 | `model_agreement` | 1 mV max | 0.0674 mV | fast | `model` | model against extracted core |
 | `logic_bench` | 0 max | 0 | tt | `logic` | RTL and gate netlist in Icarus |
@@ -93,10 +93,10 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 
 | `conformance_trim_m4` | 3 % max | 0.106 % | slow | `law_trim` | extracted core |
 | `conformance_trim_p3` | 3 % max | 0.1027 % | slow | `law_trim` | extracted core |
 | `clamp_ratio` | 0.1 max | 0.03567 | fast | `clamp` | extracted core |
-| `clamp_ratio_spread` | 0.1 max | 0.06184 | tt, 3sigma of 24 samples | `clamp` | extracted core |
-| `pm_overload` | 45 deg min | 63.02 deg | fast | `loop_overload` | extracted core |
-| `sink_overshoot` | 23 % max | 19.31 % | fast | `sink_step` | extracted core |
-| `ringing_vlog` | 10 % max | 4.205 % | fast | `ringing` | extracted core |
+| `clamp_ratio_spread` | 0.1 max | 0.0728 | tt, 3sigma of 24 samples | `clamp` | extracted core |
+| `pm_overload` | 45 deg min | 63.01 deg | fast | `loop_overload` | extracted core |
+| `sink_overshoot` | 23 % max | 19.32 % | fast | `sink_step` | extracted core |
+| `ringing_vlog` | 10 % max | 4.206 % | fast | `ringing` | extracted core |
 | `flat_gain_span` | 1 % max | 0.4173 % | fast | `flat_gain` | outbuf schematic alone |
 | `pm_buffer_flat` | 45 deg min | 73.94 deg | fast | `loop_buffer_flat` | extracted core |
 | `flat_slope` | -3 to 3 % | -0.3878 % | fast | `flat_slope` | extracted core |
@@ -105,7 +105,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 
 | `flat_slope_spread` | 1 % max | 1.639 % | tt, 3sigma of 24 samples | `flat_slope` | extracted core |
 | `flat_intercept_drift` (stretch) | 10 to 35 mV | 23.48 mV | tt | `flat_slope` | extracted core |
 | `flat_bandwidth` | 2 kHz min | 4.759 kHz | fast | `bandwidth_flat` | extracted core |
-| `flat_settle` | 50 us max | 3.116 us | slow | `flat_settle` | extracted core |
+| `flat_settle` | 50 us max | 3.12 us | slow | `flat_settle` | extracted core |
 | `supply_current_flat` | 0.35 mA max | 0.1971 mA | tt | `idle_flat` | extracted core |
 | `idle_flat_live` | 0.5 to 2 uA | 1.001 uA | tt | `idle_flat` | extracted core |
 | `npn_vce_flat` | 1 V max | 0.8446 V | slow | `stress_flat` | extracted core |
@@ -113,7 +113,7 @@ Figures from the whole sign-off runs of .ci/run on a clean clone of 871ad7d (32 
 | `flat_swing` | -1 to 1 % | -0.1538 % | fast | `stress_flat` | extracted core |
 | `model_agreement_flat` | 1 mV max | 0.0902 mV | slow | `model` | model against extracted core |
 | `intercept_spread` | -34.5 to 49.8 mV | -31.59 mV | tt, 3sigma of 24 samples | `trim` | extracted core |
-| `startup_extracted` | 50 us max | 34.85 us | slow | `startup` | extracted bias, other blocks as schematics |
+| `startup_extracted` | 50 us max | 34.86 us | slow | `startup` | extracted bias, other blocks as schematics |
 | `conformance_extracted` | 3 % max | 0.1036 % | slow | `law` | extracted logcore, other blocks as schematics |
 | `function_typical_extracted` | 3 % max | 0.8824 % | tt | `selftest` | extracted lvlshift, other blocks as schematics |
 | `pm_buffer_flat_extracted` | 45 deg min | 68.34 deg | fast | `loop_buffer_flat` | extracted outbuf, other blocks as schematics |

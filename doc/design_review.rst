@@ -332,4 +332,4 @@ Review of the first cut on transistors and of the drawn core
      - serious
      - A substrate tie strip between the bias core's two NMOS rows and under each log-core row of 40 um NMOS.
      - A script outside the project finds no such part in any drawn block. DRC and LVS of the bias and log-core
-       configurations pass (``signoff run --only drc,lvs``).
+       configurations pass (clean-clone sign-off run of ca85139).

@@ -60,10 +60,10 @@ class Item:
     def __init__(self, word, devices):
         self.shapes, self.pins, self.turn, self.last = [], [], pya.DTrans(), False
         if word == "ptap" or word.startswith(("ntap", "tie:")):
-            self.kind = "ntap1" if word.startswith("ntap") else "ptap1"
-            self.cell = pcell(self.kind, {"w": "1u", "l": "1u"} if self.kind == "ntap1" else
-                              {"w": f"{word[4:]}u"} if word.startswith("tie:") else {})
-            self.net = word.split(":")[1] if self.kind == "ntap1" else "vss"
+            kind, _, value = word.partition(":")
+            self.kind = "ntap1" if kind == "ntap" else "ptap1"
+            self.cell = pcell(self.kind, {"ntap": {"w": "1u", "l": "1u"}, "tie": {"w": f"{value}u"}}.get(kind, {}))
+            self.net = value if kind == "ntap" else "vss"
             center = shapes_of(self.cell, 8)[0].center()
             self.pins = [(self.net, center.x, center.y, "up", M1)]
         else:

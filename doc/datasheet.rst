@@ -155,7 +155,7 @@ and holds one row with that block extracted and every other block as its schemat
      - 47.0k um²
      - self-test through the shifters at tt (``selftest``)
 
-The drawings are shown in ``doc/NAME_layout.png`` (``make curves`` redraws them). The areas are the bounding boxes that the block configurations' sign-off runs report. Together they come to about
+The drawings are shown in ``doc/NAME_layout.png`` (``make curves`` redraws them). The areas are the bounding boxes that the block configurations' sign-off runs report (clean-clone run of ca85139). Together they come to about
 0.42 mm², more than the 0.35 mm² planned for the whole macro, because each net of a block has its own track and
 spine. The test DAC is not drawn yet, and the blocks are not yet assembled into one macro.
 The control logic is placed and routed by the stock OpenROAD flow in a 100 um square (``flow``), with its 16 inputs
